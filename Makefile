@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# Makefile
+# Views, tests and sign-off of arlen-sizer
+# ----------------------------------------------------------------------------
+
+VENV     := .venv
+BIN      := $(VENV)/bin
+CONFIG   := signoff/lowgm_ota.toml
+
+export PDK      := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: views update-views signoff check clean
+
+# ---------------------------------------------------------------- environment
+$(BIN)/arlen-sizer: pyproject.toml
+	python3 -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# ---------------------------------------------------------------- views
+views: $(BIN)/arlen-sizer
+	$(BIN)/arlen-sizer views --build build
+
+update-views: views
+	cp build/views/spice/*.spice views/spice/
+	cp build/views/lef/*.lef views/lef/
+
+# ---------------------------------------------------------------- sign-off
+signoff: views
+	signoff run $(CONFIG)
+
+check: $(BIN)/arlen-sizer
+	@echo "==== tests at $$(date +%T)"
+	$(BIN)/pytest -q
+	@echo "==== views at $$(date +%T)"
+	$(MAKE) views
+	@echo "==== signoff at $$(date +%T)"
+	signoff run $(CONFIG)
+	@echo "==== check done at $$(date +%T)"
+
+clean:
+	rm -rf build

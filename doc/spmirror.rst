@@ -1,0 +1,301 @@
+..
+   ----------------------------------------------------------------------------
+   spmirror.rst
+   Datasheet of the series-parallel PMOS mirror
+   ----------------------------------------------------------------------------
+
+==================================
+spmirror: series-parallel mirror
+==================================
+
+1 Design
+========
+
+``spmirror`` is one side of the series-parallel PMOS mirror chain of the
+low-gm OTA (M10 with M15 in the architecture, section 1.2). It takes the
+16.4 nA of a split unit at IN and gives 1/900 of it at OUT, or 1/300 when
+SEL300 is high. Every transistor is the same ``sg13_lv_pmos`` unit of
+W = 0.15 µm and L = 1 µm, drawn as its own instance without ``m=``.
+
+The diode side is 12 parallel units with gate and drain on IN. Eight of them
+reach IN through the switch SW, a unit whose gate is SEL300. The output is a
+stack of 75 series units between VDD and OUT with gates on IN. With SEL300
+low the diode is 12 units wide and the ratio is 12 × 75 = 900. With SEL300
+high the switch opens, 4 diode units are left and the ratio is 300. A PMOS
+gate on SEL300 gives the pin table's sense without an inverter.
+
+The switch sits on the nanoampere diode side because a switch across the
+output stack leaks 57 pA at ff, 85 °C (design review, finding 1.6), three
+times the 18.2 pA it would be switching. On the diode side its off current
+is about 0.3 % of the 16.4 nA diode current.
+
+The cell's pins are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - IN
+     - input
+     - diode side, takes the input current (16.4 nA nominal)
+   * - OUT
+     - output
+     - end of the series stack, gives 1/900 or 1/300 of the input
+   * - SEL300
+     - input
+     - low selects 1/900, high selects 1/300
+   * - VDD
+     - supply
+     - sources, NWell and the ntap guard ring
+   * - VSS
+     - supply
+     - ptap guard ring around the well
+
+2 Sizing
+========
+
+2.1 Diode headroom
+------------------
+
+The diode must hold its source-drain voltage above 4 UT at ff, 85 °C with
+16.4 nA in, where 4 UT is 123.5 mV. In weak inversion one unit carries
+
+.. code-block:: text
+
+   I_unit = I_off · exp(Vsd / (n·UT)),   so   P ≤ I_in / (I_off · exp(4/n))
+
+with I_off the unit's current at zero drive. The architecture's table in
+section 1.1 gives 196 pA for a 0.5/0.5 µm PMOS at ff, 85 °C. Scaled by W/L to
+the 0.15/1 µm unit this is 29 pA, and with n = 1.28 the bound is P ≤ 24.
+
+That scaling is too kind to narrow units. A probe of the unit itself
+(``tests/cases/unit_leakage.sp``, ff, 85 °C, Vsd = 0.13 V) gave the figures
+in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Unit 0.15/1 µm
+     - Scaled from 0.5/0.5 µm
+   * - I_off at Vsg = 0
+     - 52.8 pA
+     - 29 pA
+   * - Current at Vsg = 0.1 V
+     - 661 pA
+     -
+   * - n·UT from the slope
+     - 39.6 mV (n = 1.28)
+     -
+   * - Largest P for 4 UT
+     - 13.7
+     - 24
+
+The narrow-width effect of the 0.15 µm unit raises its leakage per square by
+1.8 times. P is set to 12, the largest multiple of 12 below 13.7, because the
+diode row is drawn as a symmetric pattern of drain-sharing pairs (section 4).
+The hand value of the diode voltage is then
+
+.. code-block:: text
+
+   Vsd = n·UT · ln(16.4 nA / 12 / 52.8 pA) = 39.6 mV · 3.25 = 128.9 mV = 4.18 UT
+
+and the mirror bench at ff, 85 °C gives 128.95 mV. The test
+``test_diode_headroom_matches_the_hand_calculation`` repeats both runs and
+holds them within 5 %.
+
+2.2 Output stack
+----------------
+
+S = 900 / P = 75 series units. The unit is narrow and long because the
+stack's leakage grows with its gate area S·W·L, while the diode bound fixes
+P·W/L. For a given diode bound the gate area is smallest at the narrowest
+width, 11.25 µm² here. A probe with 3 diode units and a 300-unit stack of
+0.5/0.5 µm (75 µm² of gate) gave a ratio of 2440 at tt, 27 °C, while the
+chosen sizes give 943.
+
+3 Performance
+=============
+
+3.1 Ratios over corners
+-----------------------
+
+The bench ``benches/mirror.sp`` draws 16.4 nA from IN, holds OUT at VDD/2 and
+prints ``ratio_900`` (Iin/Iout with SEL300 low), ``ratio_300`` (SEL300 high,
+set by alterparam in the same run), the diode's ``vsd_mv`` and ``vsd_ut``.
+The next table gives the schematic results of
+``signoff sim signoff/lowgm_ota.toml mirror --schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ratio_900
+     - ratio_300
+     - Vsd (mV)
+     - Vsd / UT
+   * - typical
+     - 943.2
+     - 306.4
+     - 271.4
+     - 10.49
+   * - tt_cold
+     - 941.1
+     - 306.9
+     - 312.4
+     - 14.32
+   * - tt_hot
+     - 792.7
+     - 287.7
+     - 213.4
+     - 6.92
+   * - ss_cold
+     - 917.8
+     - 304.6
+     - 379.6
+     - 17.40
+   * - ss_hot
+     - 785.1
+     - 286.1
+     - 282.6
+     - 9.16
+   * - ff_cold
+     - 1004.1
+     - 314.0
+     - 229.9
+     - 10.54
+   * - ff_hot
+     - 798.2
+     - 292.5
+     - 129.0
+     - 4.18
+   * - sf_cold
+     - 964.7
+     - 309.5
+     - 271.2
+     - 12.43
+   * - sf_hot
+     - 799.1
+     - 289.6
+     - 171.1
+     - 5.54
+   * - fs_cold
+     - 926.1
+     - 305.3
+     - 346.0
+     - 15.86
+   * - fs_hot
+     - 787.1
+     - 286.5
+     - 248.0
+     - 8.04
+
+3.2 What sets the ratio
+-----------------------
+
+At 27 °C and below, the stack's gate current sets the ratio. Its gates sit
+about 0.27 V below its channel, and tunnelling takes current from the channel
+along the whole stack. At tt, 27 °C the top unit carries 19.25 pA and the last
+one 17.37 pA, so 1.9 pA leaves through the gates and the ratio reads 943
+instead of the 852 that the top unit alone would give. The cold corners
+behave alike (918 to 1004).
+
+At 85 °C the junctions of the stack's diffusions set the ratio. The well at
+VDD feeds every p+ diffusion of the stack, most of all the lower ones and the
+drain at OUT, which sit furthest below VDD. At tt, 85 °C the stack's current
+rises from 17.9 pA in its middle to 20.3 pA at its last unit, and the drain
+junction adds 0.4 pA more, so the ratio falls to 793. Every hot corner lies
+between 785 and 799, below the 810 of the stretch row.
+
+The binding rows hold at the typical corner, because the gm row that these
+ratios serve is specified at tt, 27 °C only. In the OTA both halves carry the
+same leakage, which cancels at OUT to first order, and the gm-C offset row
+judges the whole chain at every corner.
+
+3.3 Mismatch
+------------
+
+Over 40 mismatch samples at the typical corner (same run as section 3.1) the
+1/900 ratio spread from 893 to 1135 with a sigma of 54.3, which is 5.6 % of
+the mean. By hand, one unit has σ(Vt) = 2.2 mV·µm / √(0.15 µm²) = 5.7 mV. The
+12 diode units average to 1.64 mV and the 75 stack units to 0.66 mV, together
+1.77 mV, which over n·UT = 33.1 mV at 27 °C is 5.3 %.
+
+4 Layout
+========
+
+The layout is written by ``arlen-sizer views`` from the cell's floorplan and
+the kit's ``pmos`` PCell. Units are abutted so that neighbours share one
+contacted diffusion. The rows are given in the next table, from bottom to
+top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - dummy_bottom
+     - shorted dummy units on VDD
+   * - stack1 to stack5
+     - 15 series units each, joined as a serpentine, with a dummy island at each end
+   * - diode
+     - 12 diode units as pairs B A B B A B (A always on, B switched), a dummy at each end, and the switch SW
+   * - dummy_top
+     - shorted dummy units on VDD
+
+The dummies at the ends of the stack rows stand on islands of their own. A
+dummy that shared diffusion with a stack node would be a VDD-gated device
+leaking into the 18 pA branch. An ntap ring to VDD surrounds the array inside
+its NWell, and a ptap ring to VSS surrounds the well.
+
+5 Sign-off
+==========
+
+The rows of the project's configuration that judge this cell are given in the
+next table. Binding rows gate the sign-off; stretch rows are printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+     - Kind
+   * - mirror_ratio_900
+     - ratio_900
+     - 810 to 990
+     - typical
+     - binding
+   * - mirror_ratio_300
+     - ratio_300
+     - 270 to 330
+     - typical
+     - binding
+   * - mirror_diode_headroom
+     - vsd_ut
+     - at least 4
+     - all 11
+     - binding
+   * - mirror_ratio_900_corners
+     - ratio_900
+     - 810 to 990
+     - all 11
+     - stretch
+   * - mirror_ratio_300_corners
+     - ratio_300
+     - 270 to 330
+     - all 11
+     - stretch
+   * - mirror_ratio_900_spread
+     - sigma/mean of ratio_900, 40 samples
+     - at most 0.10
+     - typical
+     - stretch
+
+The ratio_900 stretch row at every corner is not met. Six corners fall
+outside it on the schematic, the hot ones for the junction leakage of
+section 3.2 and ff_cold for gate current. Its best figure is 943 at typical
+and its worst 785 at ss_hot.

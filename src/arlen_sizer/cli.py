@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# cli.py
+# The arlen-sizer command
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import __version__
+from .blocks.spmirror import SeriesParallelMirror
+from .devices import DesignError
+from .kit import KitError, check_kit
+
+
+def drawn_cells():
+    return [SeriesParallelMirror()]
+
+
+def views(args):
+    check_kit(args.kit)
+    from . import layout
+
+    build = Path(args.build)
+    spice_dir = build / "views" / "spice"
+    lef_dir = build / "views" / "lef"
+    gds_dir = build / "gds"
+    plan_dir = build / "floorplan"
+    for folder in (spice_dir, lef_dir, gds_dir, plan_dir):
+        folder.mkdir(parents=True, exist_ok=True)
+
+    cells = [c for c in drawn_cells() if not args.cell or c.name in args.cell]
+    if args.cell and len(cells) != len(args.cell):
+        known = ", ".join(c.name for c in drawn_cells())
+        raise DesignError(f"cell {', '.join(args.cell)} is not drawn; drawn cells are {known}")
+
+    for number, cell in enumerate(cells, 1):
+        print(f"[{number}/{len(cells)}] {cell.name}: spice, gds, lef", flush=True)
+        (spice_dir / f"{cell.name}.spice").write_text(cell.spice())
+        plan = cell.floorplan()
+        plan_path = plan_dir / f"{cell.name}.json"
+        plan_path.write_text(json.dumps(plan, indent=1) + "\n")
+        gds = gds_dir / f"{cell.name}.gds"
+        layout.draw(plan_path, gds, build / "run" / cell.name)
+        layout.write_lef(gds, cell.name, plan["pins"], lef_dir / f"{cell.name}.lef")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="arlen-sizer", description="Size picosiemens OTAs on IHP SG13G2.")
+    parser.add_argument("--version", action="version", version=f"arlen-sizer {__version__}")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    p = commands.add_parser("views", help="write SPICE, GDS and LEF of every drawn cell")
+    p.add_argument("--build", default="build", help="output folder (default build)")
+    p.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
+    p.set_defaults(run=views)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (DesignError, KitError) as error:
+        print(f"arlen-sizer: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+# ----------------------------------------------------------------------------
+# kit.py
+# Process kit paths, corner sections and run folders
+# ----------------------------------------------------------------------------
+
+import os
+import shutil
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def check_kit(name):
+    if name != KIT:
+        raise KitError(f"kit {name!r} is not supported; the only kit is {KIT!r}")
+    return name
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise KitError(f"kit {KIT} not found under PDK_ROOT={root}")
+    return Path(root)
+
+
+def kit_path(*parts):
+    return pdk_root() / KIT / Path(*parts)
+
+
+def spiceinit():
+    path = kit_path("libs.tech", "ngspice", ".spiceinit")
+    if not path.is_file():
+        raise KitError(f"the kit's .spiceinit is missing at {path}")
+    return path
+
+
+def klayout_path():
+    return kit_path("libs.tech", "klayout")
+
+
+def mos_section(process, mismatch=False):
+    if process not in PROCESSES:
+        raise KitError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    return f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
+
+
+def simulation_env():
+    env = dict(os.environ)
+    env["PDK"] = KIT
+    env["PDK_ROOT"] = str(pdk_root())
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def prepare_run_folder(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit(), folder / ".spiceinit")
+    return folder

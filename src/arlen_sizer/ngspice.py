@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------------
+# ngspice.py
+# Batch ngspice runs and their printed figures
+# ----------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"\b(error|aborted|singular matrix|timestep too small|no convergence)\b", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header(process, temp, vdd, options, mismatch=False):
+    models = kit.kit_path("libs.tech", "ngspice", "models", "cornerMOSlv.lib")
+    return "\n".join([
+        f".lib {models} {kit.mos_section(process, mismatch)}",
+        f".temp {temp}",
+        f".option {options}",
+        f".param vdd={vdd}",
+    ])
+
+
+def deck(bench, cells, process="tt", temp=27, vdd=1.2, options="gmin=1e-18 abstol=1e-15 reltol=1e-4"):
+    """A runnable deck: the bench's title, the corner header, the cells, then the bench body."""
+    lines = Path(bench).read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"bench {bench} is empty")
+    body = "\n".join(lines[1:])
+    netlists = "\n".join(Path(c).read_text() for c in cells)
+    return "\n".join([lines[0], header(process, temp, vdd, options), netlists, body, ""])
+
+
+def parse_figures(text, expected):
+    figures = {}
+    for line in text.splitlines():
+        if FAILURE.search(line) and "warning" not in line.lower():
+            raise SimulationError(f"ngspice reported: {line.strip()}")
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in expected:
+            continue
+        name, value = match.groups()
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"figure {name} has no number: {line.strip()!r}") from None
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise SimulationError(f"ngspice printed no value for {', '.join(missing)}")
+    return figures
+
+
+def run(text, folder, expected, limit=600):
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = kit.prepare_run_folder(folder)
+    (folder / "run.sp").write_text(text)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", "run.sp"], cwd=folder, env=kit.simulation_env(),
+            capture_output=True, text=True, timeout=limit,
+        )
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran past {limit} s in {folder}") from None
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode}; see {folder / 'run.log'}")
+    return parse_figures(result.stdout + "\n" + result.stderr, expected)

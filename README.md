@@ -1,0 +1,39 @@
+# arlen-sizer
+
+arlen-sizer sizes picosiemens OTAs for slow gm-C cells on IHP SG13G2 (`sg13_lv` devices at 1.2 V) and proves them on real blocks. The first blocks are the low-gm OTA of "OTA based 200 GΩ resistance on 700 µm² in 180 nm CMOS for neuromorphic applications", rebuilt in SG13G2, and the gm-C decay cell around it. The tool writes the SPICE, GDS and LEF views of each cell and hands them to the sign-off command.
+
+## 1 Cells
+
+The cells drawn so far are listed below, with their datasheets.
+
+| Cell | Function | Datasheet |
+|---|---|---|
+| `spmirror` | series-parallel PMOS mirror, 1/900 or 1/300 by SEL300 | `doc/spmirror.rst` |
+| `lowgm_ota` | the low-gm OTA | not drawn yet |
+| `gmc_cell` | the gm-C decay cell | not drawn yet |
+
+The review of the plan and the cover of each finding are kept in `doc/design_review.rst`.
+
+## 2 Set-up
+
+A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, KLayout, Magic, Netgen, Python 3.11 and the sign-off command `signoff`. The project is signed off with `signoff` alone, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
+
+The two commands below build the views of every drawn cell and run every test with the whole sign-off. Each creates the Python environment `.venv` on first use.
+
+```
+make views
+make check
+```
+
+`make views` writes the SPICE, GDS and LEF of each cell under `build/`. After a change to a cell, `make update-views` copies the rebuilt SPICE and LEF into `views/`, where sign-off compares them with the built ones.
+
+## 3 Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| `src/arlen_sizer/` | the tool and its layout generator |
+| `views/spice/`, `views/lef/` | committed schematic netlists and LEF abstracts |
+| `benches/` | ngspice decks of the sign-off benches |
+| `signoff/` | sign-off configuration, the locked specification and the pending list |
+| `doc/` | datasheets and the design review table |
+| `tests/` | pytest cases, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
