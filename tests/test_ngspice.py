@@ -55,9 +55,10 @@ def test_empty_bench_fails(tmp_path):
 # ---------------------------------------------------------------- tolerance
 @pytest.mark.ngspice
 def test_ratio_moves_less_than_one_percent_between_abstol_1e15_and_1e16(tmp_path):
+    # at -20 C, where abstol 1e-18 aborted the review's sweeps
     ratios = []
     for abstol in ("1e-15", "1e-16"):
-        text = ngspice.deck(BENCH, [CELL], options=f"gmin=1e-18 abstol={abstol} reltol=1e-4")
+        text = ngspice.deck(BENCH, [CELL], temp=-20, options=f"gmin=1e-18 abstol={abstol} reltol=1e-4")
         ratios.append(ngspice.run(text, tmp_path / abstol, FIGURES)["ratio_900"])
     assert abs(ratios[1] / ratios[0] - 1) < 0.01
 

@@ -12,6 +12,7 @@ from . import __version__
 from .blocks.spmirror import SeriesParallelMirror
 from .devices import DesignError
 from .kit import KitError, check_kit
+from .ngspice import SimulationError
 
 
 def drawn_cells():
@@ -47,6 +48,23 @@ def views(args):
     return 0
 
 
+def characterise(args):
+    from . import characterise as sweeps
+
+    build = Path(args.build) / "characterise"
+    cell = Path(args.build) / "views" / "spice" / "spmirror.spice"
+    cell.parent.mkdir(parents=True, exist_ok=True)
+    cell.write_text(SeriesParallelMirror().spice())
+    rows = sweeps.sweep(cell, build, jobs=args.jobs)
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    sweeps.write_csv(rows, out / "spmirror_sweep.csv")
+    sweeps.plot(rows, out / "spmirror_sweep.png")
+    print(f"wrote {out / 'spmirror_sweep.csv'} and {out / 'spmirror_sweep.png'}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arlen-sizer", description="Size picosiemens OTAs on IHP SG13G2.")
     parser.add_argument("--version", action="version", version=f"arlen-sizer {__version__}")
@@ -58,10 +76,16 @@ def main(argv=None):
     p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
     p.set_defaults(run=views)
 
+    p = commands.add_parser("characterise", help="sweep the mirror ratio against input current over corners")
+    p.add_argument("--build", default="build", help="run folders (default build)")
+    p.add_argument("--out", default="doc", help="where the CSV and PNG go (default doc)")
+    p.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs, one thread each (default 2)")
+    p.set_defaults(run=characterise)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (DesignError, KitError) as error:
+    except (DesignError, KitError, SimulationError) as error:
         print(f"arlen-sizer: {error}", file=sys.stderr)
         return 2
 

@@ -54,7 +54,9 @@ def simulation_env():
     env = dict(os.environ)
     env["PDK"] = KIT
     env["PDK_ROOT"] = str(pdk_root())
+    # ngspice 45 starts a second thread under OMP_NUM_THREADS=1 alone
     env["OMP_NUM_THREADS"] = "1"
+    env["OMP_THREAD_LIMIT"] = "1"
     return env
 
 

@@ -1,0 +1,404 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst
+   Review findings of the low-gm OTA and their covers
+   ----------------------------------------------------------------------------
+
+=====================================
+Low-gm OTA: design review table
+=====================================
+
+1 Design
+========
+
+``lowgm_ota`` is a picosiemens OTA for gm-C decay cells, built from
+``sg13_lv_nmos`` and ``sg13_lv_pmos`` units at 1.2 V. It follows the OTA of
+*OTA based 200 GΩ resistance on 700 µm² in 180 nm CMOS for neuromorphic
+applications*, Section 2. A degenerated NMOS pair of 61 units per side sends
+the current of one unit (M1a, M2a) to the mirrors and returns the other 60 to
+dump diodes. Series-parallel PMOS mirrors divide that current by 900, or by
+300 when SEL300 is high, and a weak-inversion NMOS output mirror subtracts the
+two halves at OUT. The architecture, section 1.2, lists every device.
+
+``gmc_cell`` ties OUT to INN and loads that node with a ``cap_cmim``
+capacitor. Its output follows a step at INP with the time constant C/gm, and a
+decoupling buffer reads the node (the architecture, section 2).
+
+Of these blocks only ``spmirror`` is built. It is one side of the mirror chain
+(M10 with M15), and its parts are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Group
+     - Units
+     - Connection
+   * - Diode, always on
+     - 4
+     - gate and drain on IN
+   * - Diode, switched
+     - 8
+     - gate on IN, drain on IN through SW
+   * - Switch SW
+     - 1
+     - gate on SEL300, in series with the 8 switched diode units
+   * - Output stack
+     - 75
+     - in series from VDD to OUT, gates on IN
+
+Every unit is an ``sg13_lv_pmos`` of W = 0.15 µm and L = 1 µm. SEL300 low
+leaves SW on and gives 12 × 75 = 900. SEL300 high opens SW and gives
+4 × 75 = 300.
+
+1.1 Figures used by the review
+------------------------------
+
+The rows of sections 3 and 4 rely on the figures in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 30 26
+
+   * - Quantity
+     - Value
+     - Source
+   * - Bias current Ibias
+     - 1 µA
+     - the architecture, section 1.2
+   * - Output branch current I_out
+     - 18.2 pA
+     - the architecture, section 1.3
+   * - gm target and row
+     - 5.5 pS, row 3 to 10 pS
+     - the architecture, section 1.5
+   * - Lowest gm of the fixed-gate probe
+     - 3.97 pS
+     - the architecture, section 1.4
+   * - Gate current into INN
+     - at most 0.5 pA at every corner
+     - the architecture, section 1.5
+   * - Buffer input current, draft
+     - at most 0.5 pA at every corner
+     - the architecture, section 2
+   * - Split unit M1a, M2a
+     - one 0.5/0.5 µm NMOS at 16.6 nA
+     - the architecture, section 1.5
+   * - gm-C offset, OUT against INP
+     - ±200 mV at every corner
+     - the design review, finding 1.2
+
+2 Reading the tables
+====================
+
+A blocking case leaves the design as first planned failing a binding row, or
+leaves the cell unable to work. A serious case lets a row pass or fail for a
+reason other than the design, or leaves a mode unjudged.
+
+A cover is a sign-off row, a test or a named run. Where the cover is not built
+yet, the row names the entry of the pending list that stands for it. Sign-off
+rows are named as in the project's sign-off configuration.
+
+3 Findings of the design review
+===============================
+
+The design review, section 1, reported eight findings against the first plan.
+The next table gives each with its fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1.1
+     - With the whole pair in weak inversion, the tanh law holds the linear
+       range near 0.06 V against the 0.6 V row.
+     - blocking
+     - The architecture, section 1.4, sets a fixed-gate MOS resistor between
+       the source nodes against the reference's gate-driven M3/M4, and the
+       model carries the tanh law. A probe of the fixed-gate candidate held
+       the slope within 20 % over ±0.5 V at five corners.
+     - Not built yet. The ``linear_range`` row at every corner stands as
+       ``lowgm_ota:spec:linear_range``. The model test against an ngspice
+       sweep of the pair stands as ``unbuilt:sizing_model`` and
+       ``unbuilt:model_check``.
+   * - 1.2
+     - Overlap tunnelling from 60 M2b drains at VDD puts 2.5 to 19 pA onto
+       INN, and the gm-C cell settles near 1.11 V.
+     - blocking
+     - The M1b/M2b drains go to the dump diodes MD1/MD2 near 0.7 V. The
+       gate-current table gains a Vgd axis, and the tau model includes the
+       gate-current conductance. The ``gmc_offset`` row holds the cell within
+       ±200 mV at every corner.
+     - Not built yet. ``gmc_offset`` stands as
+       ``lowgm_ota:spec:gmc_offset`` and the cell as ``unbuilt:gmc_cell``.
+       The table test against a direct probe of one unit at Vgd = -0.6 V
+       stands as ``unbuilt:gm_id_tables``.
+   * - 1.3
+     - Short tails add a conductance of 0.89 µS to the pair's 294 nS, and gm
+       rises to 13.8 pS.
+     - blocking
+     - Long or cascoded tails keep g_tail at most a tenth of the pair's gm.
+       The dump diodes give M1a and M1b the same Vds, and the model carries
+       the tail conductance and Vds-dependent ratios.
+     - Not built yet. The ``gm`` row stands as ``lowgm_ota:spec:gm``. The
+       ``compare`` case on tail conductance stands as
+       ``unbuilt:model_check``.
+   * - 1.4
+     - Flicker noise of the single split unit reaches the output undivided
+       and, with the output path, gives 2.88 mV at 500 fF against the 1.5 mV
+       row (the architecture, section 1.5).
+     - blocking
+     - The noise budget is rebuilt from the kit's noise tables. The gm-C
+       capacitor, the gate area of the split unit and output path, and the
+       pair's inversion level become variables of the optimiser. A ``.noise``
+       probe confirms each candidate before layout.
+     - Not built yet. The ``noise`` row, at 27 °C at each corner, stands as
+       ``lowgm_ota:spec:noise`` and the cell as ``unbuilt:gmc_cell``. The
+       flicker tables stand as ``unbuilt:gm_id_tables``, the optimiser as
+       ``unbuilt:optimiser``, and the check against ``.noise`` as
+       ``unbuilt:model_check``.
+   * - 1.5
+     - At σ(ln gm) = 0.42 the design sits exactly on 90 % yield, where the
+       40-sample row passes with probability 0.63 and the Wilson bound of
+       500 samples with 0.02.
+     - serious
+     - The optimiser targets σ(ln gm) ≤ 0.35 at VDD 1.08 V, including the
+       shift of the median from 1.2 V. ``make yield`` prints the pass
+       probability of the 40-sample row beside the Wilson bound.
+     - Not built yet. The ``gm_yield`` row stands as
+       ``lowgm_ota:spec:gm_yield`` and the target as ``unbuilt:optimiser``.
+       ``make yield`` and its unit tests of the Wilson bound and the pass
+       probability stand as ``unbuilt:yield_run``.
+   * - 1.6
+     - At ff, 85 °C leakage starves a wide mirror diode, inflates a long
+       NMOS output mirror and, through a switch across the output stack,
+       erases the 1/300 mode.
+     - serious
+     - The mirror diode has few parallel units and the output stack is long.
+       The SEL300 switch sits in series with diode units on the nanoampere
+       side, where a PMOS gate on SEL300 gives the pin table's sense, which
+       the first switch had reversed. The
+       output mirror gets a lifted source and a level-shifted diode.
+     - Built for the mirror, section 3.1. The switch's place and sense are
+       tested by
+       ``tests/test_spmirror.py::test_switch_gate_is_sel300_on_the_diode_side``.
+       The output mirror M16/M17 is not built
+       (``unbuilt:block_dataclasses``). The whole chain is judged by
+       ``gmc_offset`` (``lowgm_ota:spec:gmc_offset``).
+   * - 1.7
+     - With abstol 1e-18 the pair sweep aborted at -20 °C, and sign-off voids
+       any run with an ngspice error.
+     - serious
+     - The ``[spice]`` table of the sign-off configuration sets gmin=1e-18,
+       abstol=1e-15 and reltol=1e-4.
+     - Built for the mirror.
+       ``tests/test_ngspice.py::test_ratio_moves_less_than_one_percent_between_abstol_1e15_and_1e16``
+       runs the ``mirror`` bench at both tolerances at tt, -20 °C and
+       compares ``ratio_900``. The test on
+       the OTA's gm waits for the OTA under ``lowgm_ota:spec:gm``.
+   * - 1.8
+     - ``make check`` built no tables, so ``arlen-sizer compare`` had nothing
+       to read in a fresh checkout and the swapped-tables fault could not
+       pass its clean copy.
+     - serious
+     - ``make check`` builds the compare table set before ``signoff run``,
+       and the architecture, section 5.1, counts its time.
+     - Not built yet. The tables stand as ``unbuilt:gm_id_tables``, the
+       command as ``unbuilt:model_check`` and the fault as
+       ``fault:corner_tables_swapped``. The ``check`` target has no table
+       step yet.
+
+The design review asked for the mirror rows at every corner. The ratio rows
+bind at the typical corner and print at every corner as stretch rows, because
+equal leakage on both halves cancels at OUT to first order (the architecture,
+section 1.1). The diode headroom binds at every corner.
+
+3.1 Mirror results
+------------------
+
+The mirror rows that cover finding 1.6 are given in the next table with the
+figures of two schematic runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 14 18 18
+
+   * - Row
+     - Figure
+     - Limit
+     - tt, 27 °C
+     - ff, 85 °C
+   * - ``mirror_ratio_900``
+     - input over output, SEL300 low
+     - 810 to 990
+     - 943.2
+     - about 797
+   * - ``mirror_ratio_300``
+     - input over output, SEL300 high
+     - 270 to 330
+     - 306.4
+     - about 295
+   * - ``mirror_diode_headroom``
+     - diode Vsd at 16.4 nA
+     - at least 4 UT
+     - 271 mV (10.5 UT)
+     - about 129 mV (4.2 UT)
+
+The tt column was made by
+``signoff sim signoff/lowgm_ota.toml mirror --corner typical --schematic``.
+The ff column comes from a schematic probe at ff, 85 °C. At that corner the
+1/900 ratio falls below 810, so ``mirror_ratio_900_corners`` prints a failure,
+which gates nothing, and the binding headroom row passes by 0.2 UT.
+The stretch rows ``mirror_ratio_300_corners`` and ``mirror_ratio_900_spread``
+complete the mirror's rows.
+
+4 Cases of the second review
+============================
+
+The second review came as an issue filed against the plan. Its author found
+the cases by reading and did not simulate them, so each was checked here
+against the plan. The premise of S1 was simulated (section 4.1), and S2 and
+S3 were checked by reading and arithmetic. The next table gives each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 19 8 26 21 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Finding here
+     - Fix
+     - Cover
+   * - S1
+     - Mismatch of the single split units M1a and M2a gives the gm-C cell an
+       offset sigma near 1 V, so most cells sit at a rail while every binding
+       row passes.
+     - blocking
+     - Holds. The probe of section 4.1 gives 21.2 % per unit against the
+       plan's 23 %. The difference of two units is then 30 %, or 5.5 pA of
+       18.2 pA, and 1.0 V over 5.5 pS. ``gm_yield`` sees the split only as
+       about 0.15 in σ(ln gm), and ``gmc_offset`` runs without mismatch. The
+       stretch row ``offset_sigma`` would print the spread but gates nothing.
+     - None yet. The optimiser is to bound the offset sigma
+       (I_out/gm)·σ(ΔI/I). Larger units do not fit the gate-current budget.
+       By hand, a sigma of 67 mV, a third of the row, needs about 55 µm² per
+       unit. That is some 3400 µm² of M2 gate on INN, or about 100 pA at
+       0.03 pA/µm².
+     - Not built yet. ``gmc_offset_mismatch`` reads ``decay.offset_mv`` over
+       40 mismatch samples, each within ±200 mV, and stands as
+       ``lowgm_ota:spec:gmc_offset_mismatch``.
+   * - S2
+     - The OTA and the buffer may each draw 0.5 pA from the gm-C node, and
+       together they pull it 252 mV at 3.97 pS past the offset row while each
+       block signs off alone.
+     - serious
+     - Holds, by arithmetic on the budgets of section 1.1. With the 0.57 pA
+       that the dump-diode probe gave (the architecture, section 1.4), the
+       sum gives 270 mV.
+     - The buffer's input-current limit becomes about 0.05 pA at every
+       corner before its rows are locked. The decay offset is also run with
+       the buffer connected.
+     - Not built yet. ``gmc_offset_buffer`` stands as
+       ``lowgm_ota:spec:gmc_offset_buffer``. The buffer limit rides with
+       ``unbuilt:buffer_sizing``.
+   * - S3
+     - No OTA or gm-C bench sets SEL300 high, so a switch gate tied to VSS
+       passes every row.
+     - serious
+     - Holds, by reading the bench table of the architecture, section 4.1.
+       With one side stuck, the 1/300 mode sets 54.6 pA against 18.2 pA and
+       drives the cell to a rail. With both sides stuck, the 1/300 mode stays
+       at 1/900 and gm is a third of its value.
+     - Fixed at the mirror cell. The ``mirror`` bench runs SEL300 high by
+       ``alterparam``, and ``mirror_ratio_300`` must hold. The planted fault
+       ``switch_gate_on_vss``, a patch in ``tests/faults/`` that ties the
+       switch gate to VSS, must fail ``spec:mirror_ratio_300``.
+     - For the OTA and the gm-C cell, not built yet. ``gm_scale_ratio``, gm
+       at SEL300 high over gm at SEL300 low within 2.7 to 3.3, stands as
+       ``lowgm_ota:spec:gm_scale_ratio``. ``gmc_offset_sel300``, ±200 mV with
+       SEL300 high, stands as ``lowgm_ota:spec:gmc_offset_sel300``.
+
+The reference, Section 4, finds the splitter's share of gm and offset spread
+small and credits its operation above threshold. The plan's split unit runs
+in weak inversion, where gm/ID is 30.8 /V, so that reasoning does not carry
+over to S1.
+
+4.1 Probe of S1
+---------------
+
+The probe reads the drain current of one 0.5/0.5 µm ``sg13_lv_nmos`` unit in
+40 mismatch samples at tt, 27 °C. The kit's ``mos_tt_mismatch`` section draws
+delvto per instance with a sigma of 3.9 mV·µm over sqrt(W·L), which is
+7.8 mV for this unit, beside small draws of mobility, W and L.
+
+The gate voltage was found first in the ``mos_tt`` section. A DC sweep of Vgs
+at Vds = 0.6 V gave 16.6 nA at Vgs = 172.0 mV, where gm/ID is 30.8 /V. That
+sweep, ``/tmp/review_probe/nominal/vgs.sp``, ran the same way from its own
+folder and is not committed.
+
+The deck ``tests/cases/probe_unit_mismatch.sp`` biases the unit at 172 mV and
+Vds = 0.6 V, beside a second unit with ``mm_ok=0`` as the nominal reference.
+Its control loop sets the seeds 1 to 40 in order with ``setseed`` and
+re-reads the deck with ``mc_source`` for each sample. Seeds 1 to 3 were also
+run as separate decks with ``.option seed``, and they gave the same currents.
+The run used the command below.
+
+.. code-block:: sh
+
+   mkdir -p /tmp/review_probe/run && cd /tmp/review_probe/run
+   cp /opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk OMP_NUM_THREADS=1 OMP_THREAD_LIMIT=1 \
+       ngspice -b /work/main/tests/cases/probe_unit_mismatch.sp > probe.log 2>&1
+
+``OMP_THREAD_LIMIT=1`` is set because ngspice-45 started a second thread with
+``OMP_NUM_THREADS=1`` alone.
+
+The run gave the figures in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Samples
+     - 40, seeds 1 to 40
+   * - Nominal current, ``mm_ok=0``
+     - 16.60 nA
+   * - Mean current
+     - 17.27 nA
+   * - Sigma
+     - 3.67 nA
+   * - Sigma over mean
+     - 21.2 %
+   * - Lowest and highest sample
+     - 11.06 nA and 27.06 nA
+   * - Expected from 7.8 mV × 30.8 /V
+     - 24 %
+
+A sigma from 40 samples has a 95 % interval of about 17 % to 27 % around
+21.2 %, which contains the plan's 23 %. The premise of S1 holds.
+
+5 Open points
+=============
+
+Three points in the plan came up while this table was written.
+
+The gate-current budget at INN is 0.3 pA in the design review, finding 1.2,
+and 0.5 pA in the architecture, section 1.5. The only probe of the dump-diode
+fix gave up to 0.57 pA (the architecture, section 1.4), which is above both.
+One budget should be chosen before the buffer's limit of S2 is fixed.
+
+The split unit's current is 16.6 nA in the architecture, section 1.5, and in
+finding 1.4. One microampere over 61 units is 16.4 nA, the current of the
+mirror rows. The difference is about 1 % and changes no figure here.
+
+The architecture, section 3.1, runs ngspice with one thread per run. In the
+probe of section 4.1, ``OMP_NUM_THREADS=1`` alone did not hold ngspice-45 to
+one thread, and ``OMP_THREAD_LIMIT=1`` did. The tool's runner now sets both.
