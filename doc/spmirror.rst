@@ -214,7 +214,20 @@ ratios serve is specified at tt, 27 °C only. In the OTA both halves carry the
 same leakage, which cancels at OUT to first order, and the gm-C offset row
 judges the whole chain at every corner.
 
-3.3 Mismatch
+3.3 Ratio against input current
+-------------------------------
+
+``make characterise`` sweeps the input current from a tenth to ten times the
+nominal 16.4 nA with ``benches/mirror_sweep.sp`` at five corners and writes
+``spmirror_sweep.csv`` and ``spmirror_sweep.png`` beside this datasheet. Both
+are generated files. The stack's leakage does not scale with the input, so it
+weighs more as the current falls. At 9.2 nA the 1/900 ratio is still within
+±10 % at typical, tt_cold and ss_cold, while the hot corners lie outside the band at 16.4 nA and
+below. From 29 nA up every corner of the sweep lies within it.
+
+.. image:: spmirror_sweep.png
+
+3.4 Mismatch
 ------------
 
 Over 40 mismatch samples at the typical corner (same run as section 3.1) the

@@ -12,6 +12,7 @@ from . import __version__
 from .blocks.spmirror import SeriesParallelMirror
 from .devices import DesignError
 from .kit import KitError, check_kit
+from .layout import LayoutError
 from .ngspice import SimulationError
 
 
@@ -85,7 +86,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (DesignError, KitError, SimulationError) as error:
+    except (DesignError, KitError, LayoutError, SimulationError) as error:
         print(f"arlen-sizer: {error}", file=sys.stderr)
         return 2
 

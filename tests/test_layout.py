@@ -1,0 +1,169 @@
+# ----------------------------------------------------------------------------
+# test_layout.py
+# Array drawing and LEF writer
+# ----------------------------------------------------------------------------
+
+import json
+import shutil
+
+import klayout.db as db
+import pytest
+
+from arlen_sizer.layout import LayoutError, draw, write_lef
+
+needs_klayout = pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout is not on PATH")
+
+METAL1, VIA1, METAL2 = (8, 0), (19, 0), (10, 0)
+METAL1_LABEL, METAL2_LABEL = (8, 25), (10, 25)
+
+
+# ---------------------------------------------------------------- helpers
+def small_plan(pins):
+    dummy = {"segments": [{"gates": ["VDD"] * 3, "diffusions": ["VDD"] * 4}]}
+    signal = {"segments": [{"gates": ["IN", "IN"], "diffusions": ["IN", "VDD", "IN"]}]}
+    return {
+        "cell": "small",
+        "unit": {"model": "sg13_lv_pmos", "w": "0.15u", "l": "1u"},
+        "well": "VDD",
+        "substrate": "VSS",
+        "pins": pins,
+        "rows": [dict(dummy, name="dummy_bottom"), dict(signal, name="pair"), dict(dummy, name="dummy_top")],
+    }
+
+
+def write_gds(path, shapes, texts, cell="block"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    for (layer, datatype), box in shapes:
+        top.shapes(layout.layer(layer, datatype)).insert(db.Box(*box))
+    for (layer, datatype), name, x, y in texts:
+        top.shapes(layout.layer(layer, datatype)).insert(db.Text(name, db.Trans(x, y)))
+    layout.write(str(path))
+    return path
+
+
+def block_gds(path):
+    """Pin A on Metal1 and Metal2 through a via, pin B on Metal1, one unlabelled Metal1 bar."""
+    shapes = [
+        (METAL1, (0, 0, 1000, 400)),
+        (VIA1,   (400, 100, 590, 290)),
+        (METAL2, (300, 0, 3000, 400)),
+        (METAL1, (0, 1000, 1000, 1400)),
+        (METAL1, (0, 2000, 2000, 2300)),
+    ]
+    texts = [(METAL2_LABEL, "A", 2800, 200), (METAL1_LABEL, "B", 500, 1200)]
+    return write_gds(path, shapes, texts)
+
+
+def section(text, start, end):
+    return text.split(start, 1)[1].split(end, 1)[0]
+
+
+# ---------------------------------------------------------------- drawing inputs
+def test_draw_refuses_a_missing_plan(tmp_path):
+    with pytest.raises(LayoutError, match="is missing"):
+        draw(tmp_path / "absent.json", tmp_path / "out.gds", tmp_path / "run")
+
+
+def test_draw_refuses_a_garbled_plan(tmp_path):
+    plan = tmp_path / "plan.json"
+    plan.write_text('{"cell": "small", "rows": [')
+    with pytest.raises(LayoutError, match="is not JSON"):
+        draw(plan, tmp_path / "out.gds", tmp_path / "run")
+
+
+@needs_klayout
+def test_draw_refuses_a_plan_without_rows(tmp_path):
+    plan = small_plan(["IN", "VDD", "VSS"])
+    del plan["rows"]
+    path = tmp_path / "plan.json"
+    path.write_text(json.dumps(plan))
+    with pytest.raises(LayoutError, match="has no 'rows'"):
+        draw(path, tmp_path / "out.gds", tmp_path / "run")
+    assert not (tmp_path / "out.gds").exists()
+
+
+@needs_klayout
+def test_segment_with_a_missing_diffusion_is_refused(tmp_path):
+    plan = small_plan(["IN", "VDD", "VSS"])
+    plan["rows"][1]["segments"][0]["diffusions"].pop()
+    path = tmp_path / "plan.json"
+    path.write_text(json.dumps(plan))
+    with pytest.raises(LayoutError, match="2 gates needs 3 diffusions, not 2"):
+        draw(path, tmp_path / "out.gds", tmp_path / "run")
+
+
+# ---------------------------------------------------------------- lone pin
+@needs_klayout
+def test_port_without_devices_gets_a_lone_pin(tmp_path):
+    path = tmp_path / "plan.json"
+    path.write_text(json.dumps(small_plan(["IN", "SPARE", "VDD", "VSS"])))
+    gds = tmp_path / "small.gds"
+    draw(path, gds, tmp_path / "run")
+    assert "pin SPARE reaches no device" in (tmp_path / "run" / "draw.log").read_text()
+
+    lef = tmp_path / "small.lef"
+    write_lef(gds, "small", ["IN", "SPARE", "VDD", "VSS"], lef)
+    spare = section(lef.read_text(), "PIN SPARE", "END SPARE")
+    assert "LAYER Metal2 ;" in spare
+    assert spare.count(" RECT ") == 1
+
+
+# ---------------------------------------------------------------- LEF writer
+def test_lef_puts_each_pin_on_its_labelled_metal(tmp_path):
+    lef = tmp_path / "block.lef"
+    write_lef(block_gds(tmp_path / "block.gds"), "block", ["A", "B"], lef)
+    text = lef.read_text()
+
+    assert "SIZE 3.000 BY 2.300 ;" in text
+    pin_a = section(text, "PIN A", "END A")
+    assert pin_a.count(" RECT ") == 1 and "LAYER Metal2 ;\n        RECT 0.300 0.000 3.000 0.400 ;" in pin_a
+    pin_b = section(text, "PIN B", "END B")
+    assert pin_b.count(" RECT ") == 1 and "LAYER Metal1 ;\n        RECT 0.000 1.000 1.000 1.400 ;" in pin_b
+
+    # net A's Metal1 under the via is obstructed with the unlabelled bar
+    hidden = section(text, "  OBS", "  END\n")
+    assert [line.strip() for line in hidden.strip().splitlines()] == [
+        "LAYER Metal1 ;",
+        "RECT 0.000 0.000 1.000 0.400 ;",
+        "RECT 0.000 2.000 2.000 2.300 ;",
+    ]
+
+
+def test_lef_pins_follow_the_given_order(tmp_path):
+    gds = block_gds(tmp_path / "block.gds")
+    for order in (["A", "B"], ["B", "A"]):
+        lef = tmp_path / f"{''.join(order)}.lef"
+        write_lef(gds, "block", order, lef)
+        text = lef.read_text()
+        assert text.index(f"PIN {order[0]}") < text.index(f"PIN {order[1]}")
+
+
+def test_lef_refuses_a_pin_without_label(tmp_path):
+    with pytest.raises(LayoutError, match="pin C has no label on metal"):
+        write_lef(block_gds(tmp_path / "block.gds"), "block", ["A", "B", "C"], tmp_path / "block.lef")
+    assert not (tmp_path / "block.lef").exists()
+
+
+def test_lef_refuses_a_label_off_metal(tmp_path):
+    gds = write_gds(tmp_path / "block.gds", [(METAL1, (0, 0, 1000, 400))], [(METAL1_LABEL, "A", 5000, 5000)])
+    with pytest.raises(LayoutError, match="lies on no Metal1 shape"):
+        write_lef(gds, "block", ["A"], tmp_path / "block.lef")
+
+
+def test_lef_refuses_a_missing_gds(tmp_path):
+    with pytest.raises(LayoutError, match="is missing"):
+        write_lef(tmp_path / "absent.gds", "block", ["A"], tmp_path / "block.lef")
+
+
+def test_lef_refuses_a_garbled_gds(tmp_path):
+    gds = tmp_path / "block.gds"
+    gds.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 20)
+    with pytest.raises(LayoutError, match="can't be read"):
+        write_lef(gds, "block", ["A"], tmp_path / "block.lef")
+
+
+def test_lef_refuses_a_missing_cell(tmp_path):
+    with pytest.raises(LayoutError, match="has no cell spmirror; its top cells are block"):
+        write_lef(block_gds(tmp_path / "block.gds"), "spmirror", ["A"], tmp_path / "block.lef")
