@@ -10,7 +10,7 @@ CONFIG   := signoff/lowgm_ota.toml
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: views update-views characterise signoff check clean
+.PHONY: views update-views pictures characterise signoff check clean
 
 # ---------------------------------------------------------------- environment
 $(BIN)/arlen-sizer: pyproject.toml
@@ -25,6 +25,10 @@ views: $(BIN)/arlen-sizer
 update-views: views
 	cp build/views/spice/*.spice views/spice/
 	cp build/views/lef/*.lef views/lef/
+
+# ---------------------------------------------------------------- pictures
+pictures: views
+	$(BIN)/arlen-sizer pictures --build build --out doc
 
 # ---------------------------------------------------------------- characterisation
 characterise: $(BIN)/arlen-sizer

@@ -222,7 +222,8 @@ section 1.1). The diode headroom binds at every corner.
 ------------------
 
 The mirror rows that cover finding 1.6 are given in the next table with the
-figures of two schematic runs.
+figures after extraction. They come from ``signoff run signoff/lowgm_ota.toml``,
+run whole on a clean clone on 2026-12-23, whose verdict was SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -236,26 +237,26 @@ figures of two schematic runs.
    * - ``mirror_ratio_900``
      - input over output, SEL300 low
      - 810 to 990
-     - 943.2
-     - about 797
+     - 927.4
+     - 778.4
    * - ``mirror_ratio_300``
      - input over output, SEL300 high
      - 270 to 330
-     - 306.4
-     - about 295
+     - 304.4
+     - 288.0
    * - ``mirror_diode_headroom``
      - diode Vsd at 16.4 nA
      - at least 4 UT
      - 271 mV (10.5 UT)
-     - about 129 mV (4.2 UT)
+     - 129 mV (4.18 UT)
 
-The tt column was made by
-``signoff sim signoff/lowgm_ota.toml mirror --corner typical --schematic``.
-The ff column comes from a schematic probe at ff, 85 °C. At that corner the
-1/900 ratio falls below 810, so ``mirror_ratio_900_corners`` prints a failure,
-which gates nothing, and the binding headroom row passes by 0.2 UT.
-The stretch rows ``mirror_ratio_300_corners`` and ``mirror_ratio_900_spread``
-complete the mirror's rows.
+The ratio rows bind at tt, 27 °C, so the ff column is read from the stretch
+rows of the same run. At ff, 85 °C the 1/900 ratio falls below 810, and
+``mirror_ratio_900_corners`` prints it as missed, which gates nothing. The
+binding headroom row passes there by 0.18 UT. The stretch rows
+``mirror_ratio_300_corners`` and ``mirror_ratio_900_spread`` are met. The
+spmirror datasheet, section 3, gives every corner on the schematic and after
+extraction.
 
 4 Cases of the second review
 ============================
@@ -318,7 +319,11 @@ S3 were checked by reading and arithmetic. The next table gives each case.
      - Fixed at the mirror cell. The ``mirror`` bench runs SEL300 high by
        ``alterparam``, and ``mirror_ratio_300`` must hold. The planted fault
        ``switch_gate_on_vss``, a patch in ``tests/faults/`` that ties the
-       switch gate to VSS, must fail ``spec:mirror_ratio_300``.
+       switch gate to VSS, must fail ``spec:mirror_ratio_300``. In the run
+       of section 3.1 it did, at 927.4. The patched copy also fails LVS,
+       because the drawing gives the VSS gate a label of its own off the
+       ring, so in this cell the review's premise that LVS passes does not
+       hold.
      - For the OTA and the gm-C cell, not built yet. ``gm_scale_ratio``, gm
        at SEL300 high over gm at SEL300 low within 2.7 to 3.3, stands as
        ``lowgm_ota:spec:gm_scale_ratio``. ``gmc_offset_sel300``, ±200 mV with
@@ -337,10 +342,10 @@ The probe reads the drain current of one 0.5/0.5 µm ``sg13_lv_nmos`` unit in
 delvto per instance with a sigma of 3.9 mV·µm over sqrt(W·L), which is
 7.8 mV for this unit, beside small draws of mobility, W and L.
 
-The gate voltage was found first in the ``mos_tt`` section. A DC sweep of Vgs
-at Vds = 0.6 V gave 16.6 nA at Vgs = 172.0 mV, where gm/ID is 30.8 /V. That
-sweep, ``/tmp/review_probe/nominal/vgs.sp``, ran the same way from its own
-folder and is not committed.
+The gate voltage was found first in the ``mos_tt`` section. The DC sweep of
+Vgs at Vds = 0.6 V in ``tests/cases/probe_unit_vgs.sp`` gave 16.6 nA at
+Vgs = 172.0 mV, where gm/ID is 30.8 /V. It ran the same way from its own
+folder.
 
 The deck ``tests/cases/probe_unit_mismatch.sp`` biases the unit at 172 mV and
 Vds = 0.6 V, beside a second unit with ``mm_ok=0`` as the nominal reference.

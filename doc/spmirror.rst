@@ -125,77 +125,109 @@ chosen sizes give 943.
 The bench ``benches/mirror.sp`` draws 16.4 nA from IN, holds OUT at VDD/2 and
 prints ``ratio_900`` (Iin/Iout with SEL300 low), ``ratio_300`` (SEL300 high,
 set by alterparam in the same run), the diode's ``vsd_mv`` and ``vsd_ut``.
-The next table gives the schematic results of
-``signoff sim signoff/lowgm_ota.toml mirror --schematic``.
+The extracted figures come from ``signoff run signoff/lowgm_ota.toml``, run
+whole on a clean clone on 2026-12-23 (verdict SIGNOFF OPEN), which simulates
+the netlist extracted from the layout. The schematic figures come from
+``signoff sim signoff/lowgm_ota.toml mirror --schematic`` in the same clone.
+The next table gives both.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - ratio_900
-     - ratio_300
+     - ratio_900 schematic
+     - ratio_900 extracted
+     - ratio_300 schematic
+     - ratio_300 extracted
      - Vsd (mV)
      - Vsd / UT
    * - typical
      - 943.2
+     - 927.4
      - 306.4
+     - 304.4
      - 271.4
      - 10.49
    * - tt_cold
      - 941.1
+     - 927.2
      - 306.9
+     - 305.2
      - 312.4
      - 14.32
    * - tt_hot
      - 792.7
-     - 287.7
+     - 782.0
+     - 287.6
+     - 285.7
      - 213.4
      - 6.92
    * - ss_cold
      - 917.8
+     - 913.1
      - 304.6
+     - 304.0
      - 379.6
      - 17.40
    * - ss_hot
-     - 785.1
+     - 785.0
+     - 781.0
      - 286.1
+     - 285.4
      - 282.6
      - 9.16
    * - ff_cold
      - 1004.1
+     - 965.0
      - 314.0
+     - 309.2
      - 229.9
      - 10.54
    * - ff_hot
      - 798.2
+     - 778.4
      - 292.5
-     - 129.0
+     - 288.0
+     - 128.9
      - 4.18
    * - sf_cold
      - 964.7
+     - 941.4
      - 309.5
+     - 306.6
      - 271.2
      - 12.43
    * - sf_hot
      - 799.1
+     - 783.4
      - 289.6
+     - 286.6
      - 171.1
      - 5.54
    * - fs_cold
      - 926.1
+     - 918.1
      - 305.3
+     - 304.3
      - 346.0
      - 15.86
    * - fs_hot
      - 787.1
-     - 286.5
+     - 780.5
+     - 286.4
+     - 285.3
      - 248.0
      - 8.04
+
+The diode's Vsd/UT from the two netlists agrees to four digits at every
+corner, so one column is given. Section 3.3 explains why the extracted ratios
+lie lower.
 
 3.2 What sets the ratio
 -----------------------
 
-At 27 °C and below, the stack's gate current sets the ratio. Its gates sit
+The figures of this section are schematic ones. At 27 °C and below, the
+stack's gate current sets the ratio. Its gates sit
 about 0.27 V below its channel, and tunnelling takes current from the channel
 along the whole stack. At tt, 27 °C the top unit carries 19.25 pA and the last
 one 17.37 pA, so 1.9 pA leaves through the gates and the ratio reads 943
@@ -207,34 +239,108 @@ VDD feeds every p+ diffusion of the stack, most of all the lower ones and the
 drain at OUT, which sit furthest below VDD. At tt, 85 °C the stack's current
 rises from 17.9 pA in its middle to 20.3 pA at its last unit, and the drain
 junction adds 0.4 pA more, so the ratio falls to 793. Every hot corner lies
-between 785 and 799, below the 810 of the stretch row.
+between 785 and 799 on the schematic and between 778 and 784 after
+extraction, below the 810 of the stretch row.
 
 The binding rows hold at the typical corner, because the gm row that these
 ratios serve is specified at tt, 27 °C only. In the OTA both halves carry the
 same leakage, which cancels at OUT to first order, and the gm-C offset row
 judges the whole chain at every corner.
 
-3.3 Ratio against input current
+3.3 Schematic against extraction
+--------------------------------
+
+The extracted 1/900 ratio lies 0.5 % to 3.9 % below the schematic one, most
+at ff_cold and ff_hot. The extracted netlist differs from the schematic in
+three ways. Its units carry their drawn diffusion areas, 42.6 fF of wiring
+capacitance is added, and every unit has ``pre_layout=0``. For the low-voltage
+PMOS the kit uses that flag to shorten the overlap length LOV from 25.3 nm to
+16.4 nm and to move the charge length offset DLQ by 30 nm.
+
+The mirror bench was run with three netlists at tt, 27 °C and ff, 85 °C
+through the tool's own runner: the schematic, the schematic with
+``pre_layout=0`` on every unit, and the extracted netlist of the sign-off
+run. The results are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - ratio_900 at tt, 27 °C
+     - ratio_900 at ff, 85 °C
+     - ratio_300 at ff, 85 °C
+   * - schematic
+     - 943.22
+     - 798.23
+     - 292.46
+   * - schematic, ``pre_layout=0``
+     - 927.37
+     - 778.37
+     - 287.96
+   * - extracted
+     - 927.37
+     - 778.38
+     - 287.96
+
+The flag alone accounts for the whole shift, and the drawn diffusion areas
+and the wiring capacitance move no ratio by more than 0.01. The extracted
+figures at ff, 85 °C also agree with the sign-off run to five digits, which
+is the second simulation of its reported figures. The schematic views keep
+the kit's default ``pre_layout=1``, since they carry no extracted parasitics.
+
+3.4 Ratio against input current
 -------------------------------
 
 ``make characterise`` sweeps the input current from a tenth to ten times the
-nominal 16.4 nA with ``benches/mirror_sweep.sp`` at five corners and writes
-``spmirror_sweep.csv`` and ``spmirror_sweep.png`` beside this datasheet. Both
-are generated files. The stack's leakage does not scale with the input, so it
-weighs more as the current falls. At 9.2 nA the 1/900 ratio is still within
-±10 % at typical, tt_cold and ss_cold, while the hot corners lie outside the band at 16.4 nA and
-below. From 29 nA up every corner of the sweep lies within it.
+nominal 16.4 nA with ``benches/mirror_sweep.sp`` at five corners on the
+schematic and writes ``spmirror_sweep.csv`` and ``spmirror_sweep.png`` beside
+this datasheet. Both are generated files. The stack's leakage does not scale
+with the input, so it weighs more as the current falls. At 9.2 nA the 1/900
+ratio is still within ±10 % at typical, tt_cold and ss_cold, while the hot
+corners lie outside the band at 16.4 nA and below. From 29 nA up every corner
+of the sweep lies within it.
 
 .. image:: spmirror_sweep.png
 
-3.4 Mismatch
+3.5 Mismatch
 ------------
 
-Over 40 mismatch samples at the typical corner (same run as section 3.1) the
-1/900 ratio spread from 893 to 1135 with a sigma of 54.3, which is 5.6 % of
-the mean. By hand, one unit has σ(Vt) = 2.2 mV·µm / √(0.15 µm²) = 5.7 mV. The
-12 diode units average to 1.64 mV and the 75 stack units to 0.66 mV, together
-1.77 mV, which over n·UT = 33.1 mV at 27 °C is 5.3 %.
+The spread of the 1/900 ratio over 40 mismatch samples at the typical corner
+is given in the next table for the two runs of section 3.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Lowest
+     - Highest
+     - Mean
+     - Sigma
+     - Sigma / mean
+   * - schematic
+     - 893
+     - 1135
+     - 967.6
+     - 54.3
+     - 5.6 %
+   * - extracted
+     - 831
+     - 1148
+     - 957.7
+     - 70.2
+     - 7.3 %
+
+By hand, one unit has σ(Vt) = 2.2 mV·µm / √(0.15 µm²) = 5.7 mV. The 12 diode
+units average to 1.64 mV and the 75 stack units to 0.66 mV, together 1.77 mV,
+which over n·UT = 33.1 mV at 27 °C is 5.3 %.
+
+The extracted netlist lists its 134 devices, the 46 shorted dummies among
+them, in another order than the schematic, so one seed draws for other
+devices, and the two sets of samples correlate only by 0.22.
+A sigma from 40 samples has a 95 % interval of about ±22 %, and the two
+figures lie a little further apart than that. The cause was not looked into
+further. Both lie below the 10 % of the stretch row, which judges the
+extracted figure.
 
 4 Layout
 ========
@@ -263,11 +369,63 @@ dummy that shared diffusion with a stack node would be a VDD-gated device
 leaking into the 18 pA branch. An ntap ring to VDD surrounds the array inside
 its NWell, and a ptap ring to VSS surrounds the well.
 
+The IN gates of all rows meet on a Metal3 spine that leaves at the top edge.
+OUT and SEL300 leave on Metal2 at the right edge, and VDD and VSS are pinned on
+the Metal1 of their rings at the left edge. The figures of the drawn cell,
+from the sign-off run of section 3.1, are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Size
+     - 28.62 µm by 10.99 µm
+   * - Area
+     - 314.5 µm²
+   * - Devices in the schematic
+     - 88
+   * - Devices extracted
+     - 134, of which 46 are shorted dummies on VDD
+   * - Wiring capacitance extracted
+     - 42.6 fF
+
+``make pictures`` draws the cell from its GDS into ``spmirror_layout.png``, a
+generated file shown below.
+
+.. image:: spmirror_layout.png
+
 5 Sign-off
 ==========
 
+5.1 Layout checks
+-----------------
+
+In the sign-off run of section 3.1 the cell passed the checks in the next
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - no violation of the kit's rules (antenna and density rules are not run)
+   * - lvs
+     - 88 devices and 5 ports match, in the configuration's port order
+   * - pex
+     - 42.6 fF of wiring, no resistors (capacitance only)
+   * - lef
+     - 5 pins, size 28.62 by 10.99 µm, no metal outside a PIN or OBS
+   * - rebuilt
+     - the committed SPICE and LEF views equal the built ones
+
+5.2 Rows
+--------
+
 The rows of the project's configuration that judge this cell are given in the
-next table. Binding rows gate the sign-off; stretch rows are printed.
+next table with their figures after extraction. Binding rows gate the
+sign-off, and stretch rows are printed.
 
 .. list-table::
    :header-rows: 1
@@ -277,38 +435,65 @@ next table. Binding rows gate the sign-off; stretch rows are printed.
      - Limit
      - Corners
      - Kind
+     - Worst, where
+     - Status
    * - mirror_ratio_900
      - ratio_900
      - 810 to 990
      - typical
      - binding
+     - 927.4, typical
+     - met
    * - mirror_ratio_300
      - ratio_300
      - 270 to 330
      - typical
      - binding
+     - 304.4, typical
+     - met
    * - mirror_diode_headroom
      - vsd_ut
      - at least 4
      - all 11
      - binding
+     - 4.18, ff_hot
+     - met
    * - mirror_ratio_900_corners
      - ratio_900
      - 810 to 990
      - all 11
      - stretch
+     - 778.4, ff_hot
+     - missed
    * - mirror_ratio_300_corners
      - ratio_300
      - 270 to 330
      - all 11
      - stretch
+     - 285.3, fs_hot
+     - met
    * - mirror_ratio_900_spread
      - sigma/mean of ratio_900, 40 samples
      - at most 0.10
      - typical
      - stretch
+     - 0.073, typical
+     - met
 
-The ratio_900 stretch row at every corner is not met. Six corners fall
-outside it on the schematic, the hot ones for the junction leakage of
-section 3.2 and ff_cold for gate current. Its best figure is 943 at typical
-and its worst 785 at ss_hot.
+The ratio_900 stretch row at every corner is not met. After extraction the
+five 85 °C corners fall below it, from 778.4 at ff_hot to 783.4 at sf_hot,
+for the junction leakage of section 3.2. Its best figure is 927.4 at typical.
+On the schematic ff_cold also lay outside, at 1004.1, for gate current, and
+after extraction it reads 965.0. No attempt to raise the hot-corner ratio has
+been made yet. The row gates nothing and is printed by every sign-off run.
+
+5.3 Planted fault
+-----------------
+
+The fault ``switch_gate_on_vss`` applies ``tests/faults/switch_gate_on_vss.patch``
+to a copy of the project, which ties the switch gate to VSS in the netlist and
+in the floorplan, rebuilds the views and must fail ``spec:mirror_ratio_300``.
+In the sign-off run it did, with a ratio of 927.4 at SEL300 high. The drawing
+of the patched floorplan gives SEL300 a lone pin, and its VSS gate leaves on
+Metal2 to a VSS label of its own that the ring does not reach, so LVS of the
+patched copy fails as well.

@@ -167,3 +167,22 @@ def test_lef_refuses_a_garbled_gds(tmp_path):
 def test_lef_refuses_a_missing_cell(tmp_path):
     with pytest.raises(LayoutError, match="has no cell spmirror; its top cells are block"):
         write_lef(block_gds(tmp_path / "block.gds"), "spmirror", ["A"], tmp_path / "block.lef")
+
+
+# ---------------------------------------------------------------- pictures
+def test_picture_has_the_asked_size(tmp_path):
+    from arlen_sizer.layout.picture import picture
+
+    png = tmp_path / "block.png"
+    picture(block_gds(tmp_path / "block.gds"), "block", png, width=300, height=120)
+    header = png.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    assert (int.from_bytes(header[16:20], "big"), int.from_bytes(header[20:24], "big")) == (300, 120)
+
+
+def test_picture_refuses_a_missing_gds(tmp_path):
+    from arlen_sizer.layout.picture import picture
+
+    with pytest.raises(LayoutError, match="is missing"):
+        picture(tmp_path / "absent.gds", "block", tmp_path / "block.png")
+    assert not (tmp_path / "block.png").exists()

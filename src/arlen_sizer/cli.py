@@ -49,6 +49,18 @@ def views(args):
     return 0
 
 
+def pictures(args):
+    from .layout.picture import picture
+
+    out = Path(args.out)
+    for cell in drawn_cells():
+        gds = Path(args.build) / "gds" / f"{cell.name}.gds"
+        png = out / f"{cell.name}_layout.png"
+        picture(gds, cell.name, png)
+        print(f"wrote {png}")
+    return 0
+
+
 def characterise(args):
     from . import characterise as sweeps
 
@@ -76,6 +88,11 @@ def main(argv=None):
     p.add_argument("--cell", action="append", help="only this cell (repeatable)")
     p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
     p.set_defaults(run=views)
+
+    p = commands.add_parser("pictures", help="draw a PNG of every drawn cell's GDS")
+    p.add_argument("--build", default="build", help="where views put the GDS (default build)")
+    p.add_argument("--out", default="doc", help="where the pictures go (default doc)")
+    p.set_defaults(run=pictures)
 
     p = commands.add_parser("characterise", help="sweep the mirror ratio against input current over corners")
     p.add_argument("--build", default="build", help="run folders (default build)")

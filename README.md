@@ -27,6 +27,8 @@ make check
 
 `make views` writes the SPICE, GDS and LEF of each cell under `build/`. After a change to a cell, `make update-views` copies the rebuilt SPICE and LEF into `views/`, where sign-off compares them with the built ones.
 
+`make characterise` sweeps the mirror ratio against input current over corners, and `make pictures` draws each cell's layout. Both write generated files beside the datasheets in `doc/`.
+
 ## 3 Layout of the tree
 
 | Folder | Contents |
