@@ -234,13 +234,41 @@ one 17.37 pA, so 1.9 pA leaves through the gates and the ratio reads 943
 instead of the 852 that the top unit alone would give. The cold corners
 behave alike (918 to 1004).
 
-At 85 °C the junctions of the stack's diffusions set the ratio. The well at
-VDD feeds every p+ diffusion of the stack, most of all the lower ones and the
-drain at OUT, which sit furthest below VDD. At tt, 85 °C the stack's current
-rises from 17.9 pA in its middle to 20.3 pA at its last unit, and the drain
-junction adds 0.4 pA more, so the ratio falls to 793. Every hot corner lies
-between 785 and 799 on the schematic and between 778 and 784 after
-extraction, below the 810 of the stretch row.
+At 85 °C the junctions of the stack's diffusions set the ratio, through the
+gate-edge part of the junction model. It scales with the width of the unit at
+each diffusion edge and grows steeply with the reverse bias to the well at
+VDD, while the bottom (area) and isolation-edge parts stay below 0.001 pA. The
+probe ``tests/cases/probe_stack_leakage.sp``, run through the tool's
+``ngspice.deck`` with the committed view at the bench's bias, gave the
+figures in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity at tt, 85 °C
+     - Value
+   * - Channel current of the top unit
+     - 18.28 pA
+   * - Channel current of unit 38, mid-stack
+     - 17.89 pA
+   * - Channel current of unit 75, the last
+     - 20.26 pA
+   * - Current into OUT
+     - 20.69 pA
+   * - Gate-edge junction current, drain of unit 38
+     - 0.02 pA
+   * - Gate-edge junction current, drain of unit 74
+     - 0.10 pA
+   * - Gate-edge junction current, drain of unit 75 on OUT
+     - 0.40 pA
+
+The lower half of the stack collects 2.4 pA from its diffusion edges and the
+drain on OUT 0.4 pA more, so the ratio falls to 793. Since this current does
+not depend on the diffusion's area or perimeter, the drawn areas of the
+extracted netlist leave the hot ratio unchanged (section 3.3). It depends on
+the number of diffusions in the stack, which section 3.6 uses. Every hot
+corner lies between 785 and 799 on the schematic and between 778 and 784
+after extraction, below the 810 of the stretch row.
 
 The binding rows hold at the typical corner, because the gm row that these
 ratios serve is specified at tt, 27 °C only. In the OTA both halves carry the
@@ -341,6 +369,100 @@ A sigma from 40 samples has a 95 % interval of about ±22 %, and the two
 figures lie a little further apart than that. The cause was not looked into
 further. Both lie below the 10 % of the stretch row, which judges the
 extracted figure.
+
+3.6 Fewer and longer units
+--------------------------
+
+The gate-edge current of section 3.2 grows with the number of diffusions in
+the stack, S + 1, while the signal is set by P·S alone. Identical units keep
+the ratio at P·S for any unit length, and the diode's headroom depends on the
+diode's total W/L. P can therefore rise and S fall together with L.
+
+``make characterise`` runs the mirror bench at all 11 corners for the
+candidates in the next table and writes ``spmirror_units.csv``, a generated
+file. Each runs on a study netlist, which is the cell's netlist with
+``pre_layout=0`` on every unit, since section 3.3 showed that this flag
+carries the whole shift to the extracted figures. The test
+``test_study_reproduces_the_extracted_ratio`` holds the drawn candidate
+within 0.1 % of the sign-off run at typical and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - P
+     - S
+     - L (µm)
+     - Gate area (µm²)
+     - ratio_900 at typical
+     - Least ratio_900
+     - Greatest ratio_900
+     - Least Vsd / UT
+   * - 12
+     - 75
+     - 1
+     - 13.2
+     - 927.4
+     - 778.4
+     - 965.0
+     - 4.18
+   * - 18
+     - 50
+     - 2
+     - 20.7
+     - 915.3
+     - 810.6
+     - 938.7
+     - 4.41
+   * - 30
+     - 30
+     - 3
+     - 27.4
+     - 904.6
+     - 828.7
+     - 917.0
+     - 4.22
+   * - 30
+     - 30
+     - 4
+     - 36.6
+     - 905.4
+     - 833.3
+     - 917.8
+     - 4.55
+   * - 36
+     - 25
+     - 4
+     - 37.2
+     - 902.1
+     - 835.0
+     - 911.8
+     - 4.33
+   * - 45
+     - 20
+     - 5
+     - 49.5
+     - 899.2
+     - 839.1
+     - 906.3
+     - 4.31
+   * - 90
+     - 10
+     - 9
+     - 136.3
+     - 892.5
+     - 843.1
+     - 894.2
+     - 4.16
+
+From 30 × 30 units of L = 3 µm on, every candidate holds ratio_900 within 810
+to 990 at all 11 corners with more than 4 UT of diode headroom. The 18 × 50
+candidate at L = 2 µm reaches only 810.6 at its worst corner. The gain costs
+gate area, 2.8 times the drawn cell's for 30 × 30 at L = 4 µm, and the drawn
+area grows with it, since the pitch along a row is 1.44 µm at L = 1 µm and
+rises with L. The OTA holds two of these mirrors under its area row of
+2000 µm². The drawn cell therefore keeps 12 × 75 units of L = 1 µm, and the
+choice between hot-corner ratio and area is left to the sizing step. The
+other candidates are not drawn, so no extracted figure of theirs exists.
 
 4 Layout
 ========
@@ -484,8 +606,10 @@ The ratio_900 stretch row at every corner is not met. After extraction the
 five 85 °C corners fall below it, from 778.4 at ff_hot to 783.4 at sf_hot,
 for the junction leakage of section 3.2. Its best figure is 927.4 at typical.
 On the schematic ff_cold also lay outside, at 1004.1, for gate current, and
-after extraction it reads 965.0. No attempt to raise the hot-corner ratio has
-been made yet. The row gates nothing and is printed by every sign-off run.
+after extraction it reads 965.0. Section 3.6 records six other unit sizings, and
+those from 30 × 30 units of L = 3 µm on meet the row on the study netlist at a
+cost in area. None of them is drawn. The row gates nothing and is printed by
+every sign-off run.
 
 5.3 Planted fault
 -----------------

@@ -4,14 +4,11 @@
 # ----------------------------------------------------------------------------
 
 import json
-import shutil
 
 import klayout.db as db
 import pytest
 
 from arlen_sizer.layout import LayoutError, draw, write_lef
-
-needs_klayout = pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout is not on PATH")
 
 METAL1, VIA1, METAL2 = (8, 0), (19, 0), (10, 0)
 METAL1_LABEL, METAL2_LABEL = (8, 25), (10, 25)
@@ -73,7 +70,15 @@ def test_draw_refuses_a_garbled_plan(tmp_path):
         draw(plan, tmp_path / "out.gds", tmp_path / "run")
 
 
-@needs_klayout
+def test_draw_without_klayout_fails(tmp_path, monkeypatch):
+    path = tmp_path / "plan.json"
+    path.write_text(json.dumps(small_plan(["IN", "VDD", "VSS"])))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LayoutError, match="klayout is not on PATH"):
+        draw(path, tmp_path / "out.gds", tmp_path / "run")
+
+
+@pytest.mark.klayout
 def test_draw_refuses_a_plan_without_rows(tmp_path):
     plan = small_plan(["IN", "VDD", "VSS"])
     del plan["rows"]
@@ -84,7 +89,7 @@ def test_draw_refuses_a_plan_without_rows(tmp_path):
     assert not (tmp_path / "out.gds").exists()
 
 
-@needs_klayout
+@pytest.mark.klayout
 def test_segment_with_a_missing_diffusion_is_refused(tmp_path):
     plan = small_plan(["IN", "VDD", "VSS"])
     plan["rows"][1]["segments"][0]["diffusions"].pop()
@@ -95,7 +100,7 @@ def test_segment_with_a_missing_diffusion_is_refused(tmp_path):
 
 
 # ---------------------------------------------------------------- lone pin
-@needs_klayout
+@pytest.mark.klayout
 def test_port_without_devices_gets_a_lone_pin(tmp_path):
     path = tmp_path / "plan.json"
     path.write_text(json.dumps(small_plan(["IN", "SPARE", "VDD", "VSS"])))

@@ -9,11 +9,14 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import ngspice
-from .devices import DesignError
+from .blocks.spmirror import PORTS, mirror_arrays
+from .devices import DesignError, Device, micron
+from .netlist import subcircuit
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "lowgm_ota.limits.toml"
 SWEEP = ROOT / "benches" / "mirror_sweep.sp"
+BENCH = ROOT / "benches" / "mirror.sp"
 POINTS = 9
 SWEEP_CORNERS = ("typical", "tt_cold", "tt_hot", "ss_cold", "ff_hot")
 
@@ -92,3 +95,83 @@ def plot(rows, path):
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
+
+
+# ---------------------------------------------------------------- unit study
+# (parallel, series, unit length in m); the first is the drawn cell
+UNIT_STUDY = (
+    (12, 75, 1.0e-6),
+    (18, 50, 2.0e-6),
+    (30, 30, 3.0e-6),
+    (30, 30, 4.0e-6),
+    (36, 25, 4.0e-6),
+    (45, 20, 5.0e-6),
+    (90, 10, 9.0e-6),
+)
+STUDY_FIGURES = ["ratio_900", "ratio_300", "vsd_ut"]
+SCALE = 900
+
+
+def study_netlist(parallel, series, length):
+    if parallel % 3:
+        raise DesignError(f"parallel = {parallel} is not a multiple of 3; the switch removes two thirds of the diode units")
+    if parallel * series != SCALE:
+        raise DesignError(f"parallel x series = {parallel} x {series} = {parallel * series} differs from {SCALE}")
+    unit = Device("sg13_lv_pmos", 0.15e-6, length)
+    text = subcircuit("spmirror", PORTS, mirror_arrays(unit, parallel, series),
+                      title=f"Unit study, {parallel} by {series} units of L = {micron(length)}")
+
+    # pre_layout=0 carries the whole shift to the extracted netlist (spmirror datasheet, section 3.3)
+    units = parallel + series + 1
+    if text.count(" ng=1\n") != units:
+        raise DesignError(f"the study netlist holds {text.count(' ng=1')} units where {units} were written")
+    return text.replace(" ng=1\n", " ng=1 pre_layout=0\n")
+
+
+def study_one(candidate, corner, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / "spmirror.spice"
+    cell.write_text(study_netlist(*candidate))
+    text = ngspice.deck(BENCH, [cell], process=corner["process"], temp=corner["temp"], vdd=corner["vdd"])
+    figures = ngspice.run(text, folder / "run", STUDY_FIGURES)
+    return (*candidate, corner["name"], *(figures[name] for name in STUDY_FIGURES))
+
+
+def unit_study(build, candidates=UNIT_STUDY, jobs=2):
+    table = corners()
+    plan = [(c, name) for c in candidates for name in table]
+    rows = []
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [
+            pool.submit(study_one, c, table[name], Path(build) / f"p{c[0]}_s{c[1]}_l{micron(c[2])}" / name)
+            for c, name in plan
+        ]
+        for done, future in enumerate(futures, 1):
+            rows.append(future.result())
+            if done % len(table) == 0 or done == len(plan):
+                print(f"[{done}/{len(plan)}] unit study", flush=True)
+    return rows
+
+
+def write_study_csv(rows, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["parallel", "series", "l_um", "corner", "ratio_900", "ratio_300", "vsd_ut"])
+        for parallel, series, length, corner, ratio_900, ratio_300, vsd_ut in rows:
+            writer.writerow([parallel, series, f"{length * 1e6:g}", corner, f"{ratio_900:.1f}", f"{ratio_300:.1f}", f"{vsd_ut:.3f}"])
+
+
+def study_summary(rows):
+    """(parallel, series, length, gate area, typical ratio_900, least and greatest ratio_900, least vsd_ut) a candidate."""
+    summary = []
+    for candidate in dict.fromkeys(r[:3] for r in rows):
+        mine = [r for r in rows if r[:3] == candidate]
+        typical = [r for r in mine if r[3] == "typical"]
+        if len(typical) != 1:
+            raise DesignError(f"candidate {candidate} has {len(typical)} typical results, not 1")
+        parallel, series, length = candidate
+        area = (parallel + series + 1) * 0.15e-6 * length
+        ratios = [r[4] for r in mine]
+        summary.append((parallel, series, length, area, typical[0][4], min(ratios), max(ratios), min(r[6] for r in mine)))
+    return summary

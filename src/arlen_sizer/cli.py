@@ -75,6 +75,13 @@ def characterise(args):
     sweeps.write_csv(rows, out / "spmirror_sweep.csv")
     sweeps.plot(rows, out / "spmirror_sweep.png")
     print(f"wrote {out / 'spmirror_sweep.csv'} and {out / 'spmirror_sweep.png'}")
+
+    study = sweeps.unit_study(Path(args.build) / "unit_study", jobs=args.jobs)
+    sweeps.write_study_csv(study, out / "spmirror_units.csv")
+    print(f"wrote {out / 'spmirror_units.csv'}")
+    print(f"{'P':>4} {'S':>4} {'L um':>6} {'gate um2':>9} {'typical':>8} {'least':>7} {'greatest':>9} {'Vsd/UT':>7}")
+    for parallel, series, length, area, typical, least, greatest, headroom in sweeps.study_summary(study):
+        print(f"{parallel:>4} {series:>4} {length * 1e6:>6g} {area * 1e12:>9.2f} {typical:>8.1f} {least:>7.1f} {greatest:>9.1f} {headroom:>7.3f}")
     return 0
 
 
@@ -94,7 +101,7 @@ def main(argv=None):
     p.add_argument("--out", default="doc", help="where the pictures go (default doc)")
     p.set_defaults(run=pictures)
 
-    p = commands.add_parser("characterise", help="sweep the mirror ratio against input current over corners")
+    p = commands.add_parser("characterise", help="sweep the mirror ratio over input current and run the unit study")
     p.add_argument("--build", default="build", help="run folders (default build)")
     p.add_argument("--out", default="doc", help="where the CSV and PNG go (default doc)")
     p.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs, one thread each (default 2)")

@@ -20,6 +20,16 @@ def default_unit():
     return Device("sg13_lv_pmos", 0.15e-6, 1.0e-6)
 
 
+def mirror_arrays(unit, parallel, series):
+    always_on = parallel // 3
+    return [
+        UnitArray("DA", unit, always_on, drain="IN", gate="IN", source="VDD", bulk="VDD"),
+        UnitArray("DB", unit, parallel - always_on, drain="SWITCHED", gate="IN", source="VDD", bulk="VDD"),
+        UnitArray("SW", unit, 1, drain="IN", gate="SEL300", source="SWITCHED", bulk="VDD"),
+        UnitArray("ST", unit, series, drain="OUT", gate="IN", source="VDD", bulk="VDD", series=True),
+    ]
+
+
 @dataclass(frozen=True)
 class SeriesParallelMirror:
     name: str = "spmirror"
@@ -57,13 +67,7 @@ class SeriesParallelMirror:
         return self.parallel - self.always_on
 
     def arrays(self):
-        u = self.unit
-        return [
-            UnitArray("DA", u, self.always_on, drain="IN", gate="IN", source="VDD", bulk="VDD"),
-            UnitArray("DB", u, self.switched, drain="SWITCHED", gate="IN", source="VDD", bulk="VDD"),
-            UnitArray("SW", u, 1, drain="IN", gate="SEL300", source="SWITCHED", bulk="VDD"),
-            UnitArray("ST", u, self.series, drain="OUT", gate="IN", source="VDD", bulk="VDD", series=True),
-        ]
+        return mirror_arrays(self.unit, self.parallel, self.series)
 
     def spice(self):
         return subcircuit(self.name, PORTS, self.arrays(), title="Series-parallel PMOS mirror, 1/900 or 1/300")

@@ -16,7 +16,7 @@ The review of the plan and the cover of each finding are kept in `doc/design_rev
 
 ## 2 Set-up
 
-A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, KLayout, Magic, Netgen, Python 3.11 and the sign-off command `signoff`. The project is signed off with `signoff` alone, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
+A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, KLayout, Magic, Netgen, Python 3.11 or newer with its venv module, and the sign-off command `signoff`. The project is signed off with `signoff` alone, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
 
 The two commands below build the views of every drawn cell and run every test with the whole sign-off. Each creates the Python environment `.venv` on first use.
 
@@ -27,7 +27,7 @@ make check
 
 `make views` writes the SPICE, GDS and LEF of each cell under `build/`. After a change to a cell, `make update-views` copies the rebuilt SPICE and LEF into `views/`, where sign-off compares them with the built ones.
 
-`make characterise` sweeps the mirror ratio against input current over corners, and `make pictures` draws each cell's layout. Both write generated files beside the datasheets in `doc/`.
+`make characterise` sweeps the mirror ratio against input current over corners and compares unit sizings of the mirror, and `make pictures` draws each cell's layout. Both write generated files beside the datasheets in `doc/`.
 
 ## 3 Layout of the tree
 
