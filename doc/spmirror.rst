@@ -112,9 +112,11 @@ holds them within 5 %.
 S = 900 / P = 75 series units. The unit is narrow and long because the
 stack's leakage grows with its gate area S·W·L, while the diode bound fixes
 P·W/L. For a given diode bound the gate area is smallest at the narrowest
-width, 11.25 µm² here. A probe with 3 diode units and a 300-unit stack of
-0.5/0.5 µm (75 µm² of gate) gave a ratio of 2440 at tt, 27 °C, while the
-chosen sizes give 943.
+width, 11.25 µm² here. The mirror bench on a netlist from ``mirror_arrays``
+with 3 diode units and a 300-unit stack of 0.5/0.5 µm (75 µm² of gate) gave a
+ratio of 2442 at tt, 27 °C, while the chosen sizes give 943. Section 3.6
+weighs this gate area against the number of stack diffusions, which sets the
+ratio at 85 °C.
 
 3 Performance
 =============
