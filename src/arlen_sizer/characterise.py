@@ -109,7 +109,8 @@ UNIT_STUDY = (
     (90, 10, 9.0e-6),
 )
 STUDY_FIGURES = ["ratio_900", "ratio_300", "vsd_ut"]
-SCALE = 900
+STUDY_WIDTH   = 0.15e-6
+SCALE         = 900
 
 
 def study_netlist(parallel, series, length):
@@ -117,7 +118,7 @@ def study_netlist(parallel, series, length):
         raise DesignError(f"parallel = {parallel} is not a multiple of 3; the switch removes two thirds of the diode units")
     if parallel * series != SCALE:
         raise DesignError(f"parallel x series = {parallel} x {series} = {parallel * series} differs from {SCALE}")
-    unit = Device("sg13_lv_pmos", 0.15e-6, length)
+    unit = Device("sg13_lv_pmos", STUDY_WIDTH, length)
     text = subcircuit("spmirror", PORTS, mirror_arrays(unit, parallel, series),
                       title=f"Unit study, {parallel} by {series} units of L = {micron(length)}")
 
@@ -171,7 +172,7 @@ def study_summary(rows):
         if len(typical) != 1:
             raise DesignError(f"candidate {candidate} has {len(typical)} typical results, not 1")
         parallel, series, length = candidate
-        area = (parallel + series + 1) * 0.15e-6 * length
+        area = (parallel + series + 1) * STUDY_WIDTH * length
         ratios = [r[4] for r in mine]
         summary.append((parallel, series, length, area, typical[0][4], min(ratios), max(ratios), min(r[6] for r in mine)))
     return summary
