@@ -123,9 +123,9 @@ def study_netlist(parallel, series, length):
                       title=f"Unit study, {parallel} by {series} units of L = {micron(length)}")
 
     # pre_layout=0 carries the whole shift to the extracted netlist (spmirror datasheet, section 3.3)
-    units = parallel + series + 1
-    if text.count(" ng=1\n") != units:
-        raise DesignError(f"the study netlist holds {text.count(' ng=1')} units where {units} were written")
+    units, written = parallel + series + 1, text.count(" ng=1\n")
+    if written != units:
+        raise DesignError(f"the study netlist holds {written} units where {units} were written")
     return text.replace(" ng=1\n", " ng=1 pre_layout=0\n")
 
 
