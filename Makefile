@@ -10,7 +10,7 @@ CONFIG   := signoff/lowgm_ota.toml
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: views update-views pictures characterise signoff check clean
+.PHONY: views update-views pictures characterise tables table-slice table-report signoff check clean
 
 # ---------------------------------------------------------------- environment
 $(BIN)/arlen-sizer: pyproject.toml
@@ -33,6 +33,16 @@ pictures: views
 # ---------------------------------------------------------------- characterisation
 characterise: $(BIN)/arlen-sizer
 	$(BIN)/arlen-sizer characterise --build build --out doc
+
+# ---------------------------------------------------------------- device tables
+tables: $(BIN)/arlen-sizer
+	$(BIN)/arlen-sizer tables --build build
+
+table-slice: $(BIN)/arlen-sizer
+	$(BIN)/arlen-sizer tables --slice --build build --out tests/cases/tables
+
+table-report: tables
+	$(BIN)/arlen-sizer table-report --tables build/tables --build build --out doc
 
 # ---------------------------------------------------------------- sign-off
 signoff: views

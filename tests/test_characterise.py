@@ -89,7 +89,7 @@ def test_study_summary_picks_least_and_greatest_in_either_order(order):
     rows = [result("typical", 905.0, 9.0), result("ff_hot", 833.0, 4.5), result("ff_cold", 918.0, 8.0)][::order]
     (summary,) = characterise.study_summary(rows)
     assert summary[4:] == (905.0, 833.0, 918.0, 4.5)
-    assert summary[3] == pytest.approx(61 * 0.15e-6 * 4e-6)
+    assert summary[3] == pytest.approx(61 * 0.15e-6 * 4e-6, rel=1e-9, abs=0)
 
 
 def test_study_summary_without_typical_fails():

@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ from .devices import DesignError
 from .kit import KitError, check_kit
 from .layout import LayoutError
 from .ngspice import SimulationError
+from .tables import TableError
 
 
 def drawn_cells():
@@ -85,6 +87,51 @@ def characterise(args):
     return 0
 
 
+def tables(args):
+    check_kit(args.kit)
+    from . import tables as device_tables
+
+    if args.slice:
+        grid, out = device_tables.SLICE, Path(args.out or "tests/cases/tables")
+        processes = args.process or device_tables.SLICE_PROCESSES
+        temperatures = args.temperature or device_tables.SLICE_TEMPERATURES
+        generator = "arlen-sizer tables --slice (make table-slice)"
+    else:
+        grid, out = device_tables.FULL, Path(args.out or Path(args.build) / "tables")
+        processes = args.process or device_tables.kit.PROCESSES
+        temperatures = args.temperature or device_tables.TEMPERATURES
+        generator = "arlen-sizer tables (make tables)"
+    devices = args.device or device_tables.DEVICES
+    jobs = args.jobs or device_tables.default_jobs()
+
+    planned = len(devices) * len(processes) * len(temperatures)
+    print(f"{planned} tables of the {grid.name} grid on {jobs} workers, one ngspice thread each", flush=True)
+    paths, seconds = device_tables.generate(
+        out, Path(args.build) / "run" / "tables", devices=devices, processes=processes,
+        temperatures=temperatures, grid=grid, jobs=jobs, generator=generator,
+        progress=lambda line: print(line, flush=True),
+    )
+    print(f"wrote {len(paths)} tables and {out / 'manifest.json'} in {seconds:.1f} s")
+    return 0
+
+
+def table_report(args):
+    from . import tables as device_tables
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    found = device_tables.TableSet(args.tables)
+    for path in device_tables.plot_all(found, out):
+        print(f"wrote {path}")
+
+    rows = device_tables.comparisons(found, Path(args.build) / "run" / "table-report")
+    device_tables.write_comparisons(rows, out / "tables_checks.csv")
+    print(f"wrote {out / 'tables_checks.csv'}")
+    worst = max(rows, key=lambda row: abs(math.log(row[3] / row[4])))
+    print(f"{len(rows)} comparisons; farthest: {worst[0]}, {worst[1]} {worst[2]}, ratio {worst[3] / worst[4]:.3f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arlen-sizer", description="Size picosiemens OTAs on IHP SG13G2.")
     parser.add_argument("--version", action="version", version=f"arlen-sizer {__version__}")
@@ -107,10 +154,27 @@ def main(argv=None):
     p.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs, one thread each (default 2)")
     p.set_defaults(run=characterise)
 
+    p = commands.add_parser("tables", help="build the device tables over cornerMOSlv")
+    p.add_argument("--build", default="build", help="tables and run folders (default build)")
+    p.add_argument("--out", help="where the tables go (default build/tables, or tests/cases/tables with --slice)")
+    p.add_argument("--slice", action="store_true", help="the small slice that the tests read")
+    p.add_argument("--device", action="append", help="only this device (repeatable)")
+    p.add_argument("--process", action="append", help="only this process, tt, ss, ff, sf or fs (repeatable)")
+    p.add_argument("--temperature", action="append", type=int, help="only this temperature in C (repeatable)")
+    p.add_argument("--jobs", type=int, help="parallel ngspice runs, one thread each (default every core)")
+    p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
+    p.set_defaults(run=tables)
+
+    p = commands.add_parser("table-report", help="plot the tables and compare them with the plan and probes")
+    p.add_argument("--tables", default="build/tables", help="the tables (default build/tables)")
+    p.add_argument("--build", default="build", help="run folders of the probes (default build)")
+    p.add_argument("--out", default="doc", help="where the PNG and CSV files go (default doc)")
+    p.set_defaults(run=table_report)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (DesignError, KitError, LayoutError, SimulationError) as error:
+    except (DesignError, KitError, LayoutError, SimulationError, TableError) as error:
         print(f"arlen-sizer: {error}", file=sys.stderr)
         return 2
 

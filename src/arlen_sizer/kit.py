@@ -3,7 +3,9 @@
 # Process kit paths, corner sections and run folders
 # ----------------------------------------------------------------------------
 
+import hashlib
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -42,6 +44,36 @@ def spiceinit():
 
 def klayout_path():
     return kit_path("libs.tech", "klayout")
+
+
+def corner_library(name="cornerMOSlv.lib"):
+    path = kit_path("libs.tech", "ngspice", "models", name)
+    if not path.is_file():
+        raise KitError(f"the kit's corner library {name} is missing at {path}")
+    return path
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+
+
+def identity():
+    """The kit's release heading and the digests of the files that set device behaviour."""
+    changelog = kit_path("CHANGELOG.md")
+    if not changelog.is_file():
+        raise KitError(f"the kit's CHANGELOG.md is missing at {changelog}")
+    heading = re.search(r"^## \[(.+?)\](.*)$", changelog.read_text(), re.MULTILINE)
+    if not heading:
+        raise KitError(f"{changelog} holds no release heading")
+    model = kit_path("libs.tech", "ngspice", "osdi", "psp103.osdi")
+    if not model.is_file():
+        raise KitError(f"the kit's PSP model is missing at {model}")
+    return {
+        "kit": KIT,
+        "release": (heading.group(1) + heading.group(2)).strip(),
+        "cornerMOSlv.lib": digest(corner_library()),
+        "psp103.osdi": digest(model),
+    }
 
 
 def mos_section(process, mismatch=False):

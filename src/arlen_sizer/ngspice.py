@@ -38,11 +38,16 @@ def deck(bench, cells, process="tt", temp=27, vdd=1.2, options="gmin=1e-18 absto
     return "\n".join([lines[0], header(process, temp, vdd, options), netlists, body, ""])
 
 
-def parse_figures(text, expected):
-    figures = {}
+def check_output(text):
     for line in text.splitlines():
         if FAILURE.search(line) and "warning" not in line.lower():
             raise SimulationError(f"ngspice reported: {line.strip()}")
+
+
+def parse_figures(text, expected):
+    check_output(text)
+    figures = {}
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if not match or match.group(1) not in expected:
             continue
@@ -57,19 +62,35 @@ def parse_figures(text, expected):
     return figures
 
 
-def run(text, folder, expected, limit=600):
+def version():
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    match = re.search(r"\bngspice-(\S+)", result.stdout + result.stderr)
+    if not match:
+        raise SimulationError("ngspice -v printed no version")
+    return f"ngspice-{match.group(1)}"
+
+
+def batch(text, folder, name="run", limit=600):
+    """ngspice's output of one deck run in folder, which gets the kit's .spiceinit."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = kit.prepare_run_folder(folder)
-    (folder / "run.sp").write_text(text)
+    (folder / f"{name}.sp").write_text(text)
     try:
         result = subprocess.run(
-            ["ngspice", "-b", "run.sp"], cwd=folder, env=kit.simulation_env(),
+            ["ngspice", "-b", f"{name}.sp"], cwd=folder, env=kit.simulation_env(),
             capture_output=True, text=True, timeout=limit,
         )
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice ran past {limit} s in {folder}") from None
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    output = result.stdout + "\n" + result.stderr
+    (folder / f"{name}.log").write_text(output)
     if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode}; see {folder / 'run.log'}")
-    return parse_figures(result.stdout + "\n" + result.stderr, expected)
+        raise SimulationError(f"ngspice exited with {result.returncode}; see {folder / (name + '.log')}")
+    return output
+
+
+def run(text, folder, expected, limit=600):
+    return parse_figures(batch(text, folder, limit=limit), expected)

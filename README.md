@@ -12,7 +12,7 @@ The cells drawn so far are listed below, with their datasheets.
 | `lowgm_ota` | the low-gm OTA | not drawn yet |
 | `gmc_cell` | the gm-C decay cell | not drawn yet |
 
-The review of the plan and the cover of each finding are kept in `doc/design_review.rst`.
+The device tables that the sizing reads are described in `doc/tables.rst`, and the review of the plan and the cover of each finding are kept in `doc/design_review.rst`.
 
 ## 2 Set-up
 
@@ -28,6 +28,8 @@ make check
 `make views` writes the SPICE, GDS and LEF of each cell under `build/`. After a change to a cell, `make update-views` copies the rebuilt SPICE and LEF into `views/`, where sign-off compares them with the built ones.
 
 `make characterise` sweeps the mirror ratio against input current over corners and compares unit sizings of the mirror, and `make pictures` draws each cell's layout. Both write generated files beside the datasheets in `doc/`.
+
+`make tables` builds the gm/ID, noise, gate-current and off-current tables of both devices at the five processes and three temperatures under `build/tables/`, with one ngspice run per core. `make table-report` plots them and compares them with the plan's figures and with direct probes, and `make table-slice` rewrites the small slice in `tests/cases/tables/` that the tests read.
 
 ## 3 Layout of the tree
 
