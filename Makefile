@@ -41,7 +41,10 @@ tables: $(BIN)/arlen-sizer
 table-slice: $(BIN)/arlen-sizer
 	$(BIN)/arlen-sizer tables --slice --build build --out tests/cases/tables
 
-table-report: tables
+build/tables/manifest.json: | $(BIN)/arlen-sizer
+	$(MAKE) tables
+
+table-report: build/tables/manifest.json
 	$(BIN)/arlen-sizer table-report --tables build/tables --build build --out doc
 
 # ---------------------------------------------------------------- sign-off

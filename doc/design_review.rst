@@ -134,10 +134,14 @@ The next table gives each with its fix and its cover.
        gate-current table gains a Vgd axis, and the tau model includes the
        gate-current conductance. The ``gmc_offset`` row holds the cell within
        ±200 mV at every corner.
-     - Not built yet. ``gmc_offset`` stands as
-       ``lowgm_ota:spec:gmc_offset`` and the cell as ``unbuilt:gmc_cell``.
-       The table test against a direct probe of one unit at Vgd = -0.6 V
-       stands as ``unbuilt:gm_id_tables``.
+     - Built at the device level. The gate-current table has its VGD axis
+       (tables datasheet, section 5.3).
+       ``tests/test_tables.py::test_gate_current_matches_a_direct_probe_of_one_unit``
+       holds it against a direct probe of one unit at VGD = -0.6 V, and
+       ``tests/test_tables.py::test_overlap_current_at_vgd_minus_0_6_matches_the_plan``
+       against the plan's 42 fA. The cell is not built yet. ``gmc_offset``
+       stands as ``lowgm_ota:spec:gmc_offset`` and the cell as
+       ``unbuilt:gmc_cell``.
    * - 1.3
      - Short tails add a conductance of 0.89 µS to the pair's 294 nS, and gm
        rises to 13.8 pS.
@@ -157,11 +161,18 @@ The next table gives each with its fix and its cover.
        capacitor, the gate area of the split unit and output path, and the
        pair's inversion level become variables of the optimiser. A ``.noise``
        probe confirms each candidate before layout.
-     - Not built yet. The ``noise`` row, at 27 °C at each corner, stands as
-       ``lowgm_ota:spec:noise`` and the cell as ``unbuilt:gmc_cell``. The
-       flicker tables stand as ``unbuilt:gm_id_tables``, the optimiser as
-       ``unbuilt:optimiser``, and the check against ``.noise`` as
-       ``unbuilt:model_check``.
+     - Built at the device level. The noise tables hold flicker at 1, 10
+       and 100 Hz and the white level on a gm/ID grid at five drain
+       voltages, and
+       ``tests/test_tables.py::test_noise_matches_a_direct_noise_run`` holds
+       them against direct ``.noise`` runs at three biases.
+       ``tests/test_tables.py::test_flicker_of_the_split_unit_matches_the_review``
+       is a listed miss. The review's 3.0e-7 holds only near VDS = 1.0 V,
+       and at the pair drains' 0.7 V the unit gives 3.61e-7 (tables
+       datasheet, section 6.1). The ``noise`` row, at 27 °C at each corner,
+       stands as ``lowgm_ota:spec:noise`` and the cell as
+       ``unbuilt:gmc_cell``. The optimiser stands as ``unbuilt:optimiser``
+       and the model's check against ``.noise`` as ``unbuilt:model_check``.
    * - 1.5
      - At σ(ln gm) = 0.42 the design sits exactly on 90 % yield, where the
        40-sample row passes with probability 0.63 and the Wilson bound of
@@ -187,6 +198,12 @@ The next table gives each with its fix and its cover.
      - Built for the mirror, section 3.1. The switch's place and sense are
        tested by
        ``tests/test_spmirror.py::test_switch_gate_is_sel300_on_the_diode_side``.
+       At the device level
+       ``tests/test_tables.py::test_off_current_matches_the_plan_within_5_percent``
+       holds the off current of both devices at the five corners of the
+       architecture, section 1.1. Nine of the ten cases pass, and the PMOS
+       at ss, -20 °C is a listed miss at 1.097 of the plan's one-digit
+       0.03 pA.
        The output mirror M16/M17 is not built
        (``unbuilt:block_dataclasses``). The whole chain is judged by
        ``gmc_offset`` (``lowgm_ota:spec:gmc_offset``).
@@ -208,10 +225,11 @@ The next table gives each with its fix and its cover.
      - serious
      - ``make check`` builds the compare table set before ``signoff run``,
        and the architecture, section 5.1, counts its time.
-     - Not built yet. The tables stand as ``unbuilt:gm_id_tables``, the
-       command as ``unbuilt:model_check`` and the fault as
-       ``fault:corner_tables_swapped``. The ``check`` target has no table
-       step yet.
+     - The tables are built by ``make tables``, in 47.2 s on 8 cores and
+       153.0 s on 2 (tables datasheet, section 4), and the tests read the
+       committed slice. The ``check`` target has no table step yet. The
+       compare table set and the command stand as ``unbuilt:model_check``,
+       and the fault as ``fault:corner_tables_swapped``.
 
 The design review asked for the mirror rows at every corner. The ratio rows
 bind at the typical corner and print at every corner as stretch rows, because

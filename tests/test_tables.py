@@ -277,6 +277,16 @@ def test_an_ngspice_error_in_the_noise_run_fails():
         tables.parse_noise("Error: no such vector onoise_spectrum\n", [(1, 0, 0, 0.3)], TINY)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_farthest_comparison_is_found_above_and_below_one(order):
+    rows = [("a", NMOS, "tt", 1.2, 1.0, ""), ("b", NMOS, "tt", 1.0, 1.3, ""), ("c", NMOS, "tt", 0.9, 1.0, "")][::order]
+    assert tables.farthest(rows)[0] == "b"
+    rows = [("a", NMOS, "tt", 1.4, 1.0, ""), ("b", NMOS, "tt", 1.0, 1.3, "")][::order]
+    assert tables.farthest(rows)[0] == "a"
+    with pytest.raises(TableError, match="no comparisons"):
+        tables.farthest([])
+
+
 # ---------------------------------------------------------------- runner
 def test_missing_ngspice_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))

@@ -5,7 +5,6 @@
 
 import argparse
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -127,7 +126,7 @@ def table_report(args):
     rows = device_tables.comparisons(found, Path(args.build) / "run" / "table-report")
     device_tables.write_comparisons(rows, out / "tables_checks.csv")
     print(f"wrote {out / 'tables_checks.csv'}")
-    worst = max(rows, key=lambda row: abs(math.log(row[3] / row[4])))
+    worst = device_tables.farthest(rows)
     print(f"{len(rows)} comparisons; farthest: {worst[0]}, {worst[1]} {worst[2]}, ratio {worst[3] / worst[4]:.3f}")
     return 0
 

@@ -883,6 +883,13 @@ def comparisons(tables, folder):
     return rows
 
 
+def farthest(rows):
+    """The comparison whose table value lies farthest from its reference, by ratio."""
+    if not rows:
+        raise TableError("there are no comparisons to rank")
+    return max(rows, key=lambda row: abs(math.log(row[3] / row[4])))
+
+
 def write_comparisons(rows, path):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
