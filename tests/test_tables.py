@@ -235,24 +235,17 @@ def test_tables_of_another_kit_build_fail(tmp_path):
 
 
 # ---------------------------------------------------------------- parsers
-def test_a_garbled_sweep_value_fails(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    (" v-sweep a b\n0.0 1.0 2.0\n0.1 1.x 2.0\n", "line 3: a value is not a number"),
+    (" v-sweep a b\n0.0 1.0 2.0\n", "holds 1 sweep points where the grid has 2"),
+    (" v-sweep a c\n0.0 1.0 2.0\n0.1 1.0 2.0\n", "where the deck saved 2 vectors"),
+    (" v-sweep a b\n0.0 1.0 2.0\n0.1 1.0\n", "line 3 has 2 values where the header names 3"),
+    (" v-sweep a b\n0.0 1.0 2.0\n0.2 1.0 2.0\n", "line 3 is at vg = 0.2 V, not 0.1 V"),
+], ids=["garbled", "short", "other-columns", "cut-row", "off-grid"])
+def test_a_bad_sweep_file_fails(tmp_path, text, message):
     path = tmp_path / "sweep.txt"
-    path.write_text(" v-sweep a b\n0.0 1.0 2.0\n0.1 1.x 2.0\n")
-    with pytest.raises(TableError, match="line 3: a value is not a number"):
-        tables.parse_sweep(path, ["a", "b"], (0.0, 0.1), 1)
-
-
-def test_a_short_sweep_fails(tmp_path):
-    path = tmp_path / "sweep.txt"
-    path.write_text(" v-sweep a b\n0.0 1.0 2.0\n")
-    with pytest.raises(TableError, match="holds 1 sweep points where the grid has 2"):
-        tables.parse_sweep(path, ["a", "b"], (0.0, 0.1), 1)
-
-
-def test_a_sweep_with_other_columns_fails(tmp_path):
-    path = tmp_path / "sweep.txt"
-    path.write_text(" v-sweep a c\n0.0 1.0 2.0\n0.1 1.0 2.0\n")
-    with pytest.raises(TableError, match="where the deck saved 2 vectors"):
+    path.write_text(text)
+    with pytest.raises(TableError, match=message):
         tables.parse_sweep(path, ["a", "b"], (0.0, 0.1), 1)
 
 
