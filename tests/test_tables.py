@@ -304,12 +304,17 @@ def test_a_bad_request_is_refused(tmp_path, change, message):
 
 
 @pytest.mark.ngspice
-def test_the_slice_reproduces_from_its_generator(tmp_path):
-    paths, _ = tables.generate(tmp_path / "slice", tmp_path / "runs", processes=tables.SLICE_PROCESSES,
-                               temperatures=tables.SLICE_TEMPERATURES, grid=tables.SLICE, jobs=2,
-                               generator="arlen-sizer tables --slice (make table-slice)", progress=lambda line: None)
-    for path in [*paths, tmp_path / "slice" / "manifest.json"]:
-        assert path.read_text() == (SLICE / path.name).read_text(), path.name
+def test_the_slice_reproduces_from_its_generator(tmp_path, capsys):
+    generator = json.loads((SLICE / "manifest.json").read_text())["generator"]
+    assert generator.startswith("arlen-sizer tables --slice")
+    out = tmp_path / "slice"
+    assert cli.main(["tables", "--slice", "--build", str(tmp_path), "--out", str(out), "--jobs", "2"]) == 0
+    printed = capsys.readouterr().out
+    assert "[4/4]" in printed and "wrote 4 tables" in printed
+    committed = sorted(path.name for path in SLICE.iterdir())
+    assert sorted(path.name for path in out.iterdir()) == committed
+    for name in committed:
+        assert (out / name).read_text() == (SLICE / name).read_text(), name
 
 
 # ---------------------------------------------------------------- hand comparisons

@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, ngspice
+from .devices import Device
 
 FORMAT       = "arlen-sizer device table 1"
 DEVICES      = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -149,14 +150,13 @@ SLICE = Grid(
 
 SLICE_PROCESSES    = ("tt", "ff")
 SLICE_TEMPERATURES = (27,)
-GRIDS              = {"full": FULL, "slice": SLICE}
 
 
 def table_name(device, process, temperature):
     return f"{device}_{process}_{temperature}C"
 
 
-def micron(value):
+def in_microns(value):
     return f"{value * 1e6:g} um"
 
 
@@ -182,7 +182,7 @@ def dc_deck(device, process, temperature, grid, stem):
              "vg g 0 0", "vd d 0 0", "vb b 0 0"]
     vectors = []
     for number, (w, l) in enumerate(grid.devices, 1):
-        lines.append(f"x{number} d g 0 b {device} w={w * 1e6:g}u l={l * 1e6:g}u ng=1")
+        lines.append(Device(device, w, l).spice(number, "d", "g", "0", "b"))
         vectors += [vector(device, number, q) for q in OPERATING_POINT]
 
     lines += [".control", "save " + " ".join(vectors), "set wr_singlescale", "set wr_vecnames"]
@@ -208,7 +208,7 @@ def noise_deck(device, process, temperature, grid, points):
     # the noise-free CCVS turns each drain current into a voltage of one volt per ampere
     for number, (w, l) in enumerate(grid.devices, 1):
         lines += [f"vm{number} d d{number} 0", f"h{number} out{number} 0 vm{number} 1",
-                  f"x{number} d{number} g 0 b {device} w={w * 1e6:g}u l={l * 1e6:g}u ng=1"]
+                  Device(device, w, l).spice(number, f"d{number}", "g", "0", "b")]
 
     lines.append(".control")
     for number, d, target, vgs in points:
@@ -512,7 +512,7 @@ class DeviceTable:
             values = self.noise_data["gm_id"][w, l, d][reached[w, l, d]]
             if np.any(np.diff(values) <= 0):
                 raise TableError(f"table {path}: noise gm/ID does not rise along the targets at "
-                                 f"W = {micron(self.grid.widths[w])}, L = {micron(self.grid.lengths[l])}, "
+                                 f"W = {in_microns(self.grid.widths[w])}, L = {in_microns(self.grid.lengths[l])}, "
                                  f"VDS = {self.grid.noise_vds[d]:g} V")
 
     # ------------------------------------------------------------ interpolation
@@ -525,10 +525,10 @@ class DeviceTable:
         low, high = float(grid[0]), float(grid[-1])
         slack = 1e-9 * max(abs(low), abs(high)) + (0.0 if is_length else 1e-12)
         if value < low - slack:
-            bound = micron(low) if is_length else f"{low:g} V"
+            bound = in_microns(low) if is_length else f"{low:g} V"
             raise TableRangeError(f"{quantity}: {axis} = {shown} is below the grid's lower bound {bound} ({self.label})")
         if value > high + slack:
-            bound = micron(high) if is_length else f"{high:g} V"
+            bound = in_microns(high) if is_length else f"{high:g} V"
             raise TableRangeError(f"{quantity}: {axis} = {shown} is above the grid's upper bound {bound} ({self.label})")
         if len(grid) == 1:
             return [(0, 1.0)]
@@ -624,11 +624,11 @@ class DeviceTable:
     def vgs_at_gm_id(self, target, width, length, vds, vsb=0.0):
         vgs, ratio = self.gm_id_branch(width, length, vds, vsb)
         if target > ratio[0]:
-            raise TableRangeError(f"gm/ID = {target:g} /V is above the peak {ratio[0]:.4g} /V at W = {micron(width)}, "
-                                  f"L = {micron(length)} ({self.label})")
+            raise TableRangeError(f"gm/ID = {target:g} /V is above the peak {ratio[0]:.4g} /V at W = {in_microns(width)}, "
+                                  f"L = {in_microns(length)} ({self.label})")
         if target < ratio[-1]:
             raise TableRangeError(f"gm/ID = {target:g} /V is below {ratio[-1]:.4g} /V, reached at VGS = {vgs[-1]:g} V, "
-                                  f"at W = {micron(width)}, L = {micron(length)} ({self.label})")
+                                  f"at W = {in_microns(width)}, L = {in_microns(length)} ({self.label})")
         return float(np.interp(target, ratio[::-1], vgs[::-1]))
 
     def vgs_at_current(self, current, width, length, vds, vsb=0.0):
@@ -638,7 +638,7 @@ class DeviceTable:
         currents = self.over_vgs("id", width, length, vds, vsb)[start:start + len(vgs)]
         if not currents[0] <= current <= currents[-1]:
             raise TableRangeError(f"id = {current:g} A is outside {currents[0]:.4g} to {currents[-1]:.4g} A above the "
-                                  f"peak of gm/ID at W = {micron(width)}, L = {micron(length)} ({self.label})")
+                                  f"peak of gm/ID at W = {in_microns(width)}, L = {in_microns(length)} ({self.label})")
         return float(np.interp(math.log(current), np.log(currents), vgs))
 
     def noise_ratio(self, width, length, gm_id, frequency, vds):
@@ -657,7 +657,7 @@ class DeviceTable:
                 w, l, d = row
                 span = f"{nodes[0]:.4g} to {nodes[-1]:.4g} /V" if len(nodes) else "no point"
                 raise TableRangeError(f"{quantity}: gm/ID = {gm_id:g} /V is outside the tabulated {span} at "
-                                      f"W = {micron(self.grid.widths[w])}, L = {micron(self.grid.lengths[l])}, "
+                                      f"W = {in_microns(self.grid.widths[w])}, L = {in_microns(self.grid.lengths[l])}, "
                                       f"VDS = {self.grid.noise_vds[d]:g} V ({self.label})")
             current = self.noise_data["id"][row][reached]
             scale = 2 * CHARGE * current if frequency == "white" else current ** 2
@@ -729,7 +729,7 @@ def plot_gm_id(tables, process, path):
                 # below the peak GIDL and junction current turn gm/ID over; show the branch above it
                 start = int(np.argmax(ratio))
                 axis.plot(current[start:] / (PLOT_WIDTH * 1e6), ratio[start:], style, color=COLOURS[temperature],
-                          label=f"{temperature} C, L = {micron(length)}")
+                          label=f"{temperature} C, L = {in_microns(length)}")
         axis.set_xscale("log")
         axis.set_xlim(1e-13, 1e-3)
         axis.set_ylim(0, 40)
@@ -738,7 +738,7 @@ def plot_gm_id(tables, process, path):
         axis.grid(True, which="both", linewidth=0.3)
     axes[0].set_ylabel("gm / ID (1/V)")
     axes[1].legend(fontsize=7, ncol=1)
-    figure.suptitle(f"gm/ID against ID/W, mos_{process}, W = {micron(PLOT_WIDTH)}, VDS = {PLOT_VDS} V, VSB = 0")
+    figure.suptitle(f"gm/ID against ID/W, mos_{process}, W = {in_microns(PLOT_WIDTH)}, VDS = {PLOT_VDS} V, VSB = 0")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
@@ -763,9 +763,9 @@ def plot_gate(tables, path):
             axes[1, column].plot(-vds, np.abs(edge) / (PLOT_WIDTH * 1e6), marker="o",
                                  color=COLOURS[temperature], label=label)
 
-        axes[0, column].set_title(f"{device}, W/L = {micron(wide)} / {micron(long)}, VDS = {PLOT_VDS} V", fontsize=9)
+        axes[0, column].set_title(f"{device}, W/L = {in_microns(wide)} / {in_microns(long)}, VDS = {PLOT_VDS} V", fontsize=9)
         axes[0, column].set_xlabel("VGS (V)")
-        axes[1, column].set_title(f"{device}, W/L = {micron(PLOT_WIDTH)} / {micron(PLOT_WIDTH)}, VGS = 0", fontsize=9)
+        axes[1, column].set_title(f"{device}, W/L = {in_microns(PLOT_WIDTH)} / {in_microns(PLOT_WIDTH)}, VGS = 0", fontsize=9)
         axes[1, column].set_xlabel("VGD (V)")
         axes[1, column].set_ylabel("drain overlap |igd - igcd| per edge (A/um)")
         for axis in axes[:, column]:
