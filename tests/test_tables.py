@@ -65,7 +65,7 @@ def synthetic(dc=None):
     data["gm"] = data["id"] / 0.035
     data["vth"] = 0.3 + 0.1 * vgs
     data.update(dc or {})
-    return DeviceTable(head, data, None, source="synthetic")
+    return DeviceTable(head, data, None)
 
 
 def test_log_interpolation_is_exact_for_an_exponential():

@@ -8,7 +8,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import __version__
+from . import __version__, kit
 from .blocks.spmirror import SeriesParallelMirror
 from .devices import DesignError
 from .kit import KitError, check_kit
@@ -97,7 +97,7 @@ def tables(args):
         generator = "arlen-sizer tables --slice (make table-slice)"
     else:
         grid, out = device_tables.FULL, Path(args.out or Path(args.build) / "tables")
-        processes = args.process or device_tables.kit.PROCESSES
+        processes = args.process or kit.PROCESSES
         temperatures = args.temperature or device_tables.TEMPERATURES
         generator = "arlen-sizer tables (make tables)"
     devices = args.device or device_tables.DEVICES

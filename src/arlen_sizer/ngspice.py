@@ -19,7 +19,7 @@ class SimulationError(RuntimeError):
 
 
 def header(process, temp, vdd, options, mismatch=False):
-    models = kit.kit_path("libs.tech", "ngspice", "models", "cornerMOSlv.lib")
+    models = kit.corner_library()
     return "\n".join([
         f".lib {models} {kit.mos_section(process, mismatch)}",
         f".temp {temp}",
@@ -62,9 +62,13 @@ def parse_figures(text, expected):
     return figures
 
 
-def version():
+def require():
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
+
+
+def version():
+    require()
     result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
     match = re.search(r"\bngspice-(\S+)", result.stdout + result.stderr)
     if not match:
@@ -74,8 +78,7 @@ def version():
 
 def batch(text, folder, name="run", limit=600):
     """ngspice's output of one deck run in folder, which gets the kit's .spiceinit."""
-    if shutil.which("ngspice") is None:
-        raise SimulationError("ngspice is not on PATH")
+    require()
     folder = kit.prepare_run_folder(folder)
     (folder / f"{name}.sp").write_text(text)
     try:

@@ -269,7 +269,7 @@ def parse_dc(folder, stem, vectors, device, grid):
                 raw[name[name.index("[") + 1:-1]][w, l, b, d, :] = values[:, column]
             path.unlink()
 
-    return {name: sum(sign * raw[part] for part, sign in SOURCES.get(name, ((name, 1),))) for name in QUANTITIES}
+    return {name: sum(factor * raw[part] for part, factor in SOURCES.get(name, ((name, 1),))) for name in QUANTITIES}
 
 
 def parse_noise(text, points, grid):
@@ -350,7 +350,7 @@ def build(device, process, temperature, grid, folder, versions, generator):
     dc = parse_dc(folder, stem, vectors, device, grid)
 
     head = manifest(device, process, temperature, grid, versions)
-    table = DeviceTable(head, dc, None, source=stem)
+    table = DeviceTable(head, dc, None)
     points = noise_points(table, grid) if grid.gm_id else []
     output = ngspice.batch(noise_deck(device, process, temperature, grid, points), folder, f"{stem}_noise") if points else ""
     noise = parse_noise(output, points, grid)
@@ -444,11 +444,10 @@ def generate(out, runs, devices=DEVICES, processes=kit.PROCESSES, temperatures=T
 class DeviceTable:
     """One device, process and temperature; values in SI units, PMOS mirrored."""
 
-    def __init__(self, head, dc, noise, source):
+    def __init__(self, head, dc, noise):
         self.manifest = head
         self.dc = dc
         self.noise_data = noise
-        self.source = source
         self.grid = Grid(**{k: tuple(v) if isinstance(v, list) else v for k, v in head["grid"].items()})
         self.axes = {name: np.array(self.grid.axis(name), dtype=float) for name in (*AXES, "noise_vds")}
         self.nodes = {name: [float(v) for v in values] for name, values in self.axes.items()}
@@ -478,7 +477,7 @@ class DeviceTable:
                     raise TableError(f"table {path} holds {key} {head[key]!r} in its manifest, not {value!r}")
             if head["section"] != kit.mos_section(head["process"]):
                 raise TableError(f"table {path} names section {head['section']} for process {head['process']}")
-            table = cls(head, {}, {}, source=str(path))
+            table = cls(head, {}, {})
             table.dc = cls.arrays(document["dc"], QUANTITIES, table.grid.shape(), path, "dc", nulls=False)
             table.noise_data = cls.arrays(document["noise"], NOISE_QUANTITIES, table.grid.noise_shape(), path,
                                           "noise", nulls=True)
