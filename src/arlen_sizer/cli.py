@@ -8,7 +8,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import __version__, kit
+from . import __version__, design, kit, units
 from .blocks.spmirror import SeriesParallelMirror
 from .devices import DesignError
 from .kit import KitError, check_kit
@@ -17,14 +17,11 @@ from .ngspice import SimulationError
 from .tables import TableError
 
 
-def drawn_cells():
-    return [SeriesParallelMirror()]
-
-
 def views(args):
     check_kit(args.kit)
     from . import layout
 
+    point = design.load(args.design)
     build = Path(args.build)
     spice_dir = build / "views" / "spice"
     lef_dir = build / "views" / "lef"
@@ -33,13 +30,17 @@ def views(args):
     for folder in (spice_dir, lef_dir, gds_dir, plan_dir):
         folder.mkdir(parents=True, exist_ok=True)
 
-    cells = [c for c in drawn_cells() if not args.cell or c.name in args.cell]
-    if args.cell and len(cells) != len(args.cell):
-        known = ", ".join(c.name for c in drawn_cells())
-        raise DesignError(f"cell {', '.join(args.cell)} is not drawn; drawn cells are {known}")
+    drawn = point.drawn()
+    known = [c.name for c in drawn] + [c.name for c in point.schematic_only()]
+    unknown = [name for name in args.cell or [] if name not in known]
+    if unknown:
+        raise DesignError(f"cell {', '.join(unknown)} is not in {point.path}; its cells are {', '.join(known)}")
+    cells = [c for c in drawn if not args.cell or c.name in args.cell]
+    schematics = [c for c in point.schematic_only() if not args.cell or c.name in args.cell]
 
+    total = len(cells) + len(schematics)
     for number, cell in enumerate(cells, 1):
-        print(f"[{number}/{len(cells)}] {cell.name}: spice, gds, lef", flush=True)
+        print(f"[{number}/{total}] {cell.name}: spice, gds, lef", flush=True)
         (spice_dir / f"{cell.name}.spice").write_text(cell.spice())
         plan = cell.floorplan()
         plan_path = plan_dir / f"{cell.name}.json"
@@ -47,6 +48,22 @@ def views(args):
         gds = gds_dir / f"{cell.name}.gds"
         layout.draw(plan_path, gds, build / "run" / cell.name)
         layout.write_lef(gds, cell.name, plan["pins"], lef_dir / f"{cell.name}.lef")
+    for number, cell in enumerate(schematics, len(cells) + 1):
+        print(f"[{number}/{total}] {cell.name}: spice only, the whole layout is not drawn yet", flush=True)
+        (spice_dir / f"{cell.name}.spice").write_text(cell.spice())
+    return 0
+
+
+def show(args):
+    point = design.load(args.design)
+    print(f"{point.path}: {point.generator}")
+    for name, value in point.ota.summary():
+        print(f"  {name:<24} {value}")
+    print(f"  {'gm-C capacitor':<24} {units.show(point.gmc.capacitance, 'F')}")
+    print()
+    print(f"  {'cell':<24} {'units':>6} {'gate um2':>9}")
+    for cell in point.drawn():
+        print(f"  {cell.name:<24} {cell.unit_count:>6} {cell.gate_area * 1e12:>9.2f}")
     return 0
 
 
@@ -54,7 +71,7 @@ def pictures(args):
     from .layout.picture import picture
 
     out = Path(args.out)
-    for cell in drawn_cells():
+    for cell in design.load(args.design).drawn():
         gds = Path(args.build) / "gds" / f"{cell.name}.gds"
         png = out / f"{cell.name}_layout.png"
         picture(gds, cell.name, png)
@@ -139,12 +156,18 @@ def main(argv=None):
     p = commands.add_parser("views", help="write SPICE, GDS and LEF of every drawn cell")
     p.add_argument("--build", default="build", help="output folder (default build)")
     p.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    p.add_argument("--design", default=str(design.DEFAULT), help=f"design point (default {design.DEFAULT})")
     p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
     p.set_defaults(run=views)
+
+    p = commands.add_parser("show", help="print the design point's currents, cells and gate areas")
+    p.add_argument("--design", default=str(design.DEFAULT), help=f"design point (default {design.DEFAULT})")
+    p.set_defaults(run=show)
 
     p = commands.add_parser("pictures", help="draw a PNG of every drawn cell's GDS")
     p.add_argument("--build", default="build", help="where views put the GDS (default build)")
     p.add_argument("--out", default="doc", help="where the pictures go (default doc)")
+    p.add_argument("--design", default=str(design.DEFAULT), help=f"design point (default {design.DEFAULT})")
     p.set_defaults(run=pictures)
 
     p = commands.add_parser("characterise", help="sweep the mirror ratio over input current and run the unit study")

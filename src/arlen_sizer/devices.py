@@ -117,3 +117,51 @@ class UnitArray:
     @property
     def gate_area(self):
         return self.count * self.unit.area
+
+
+# ---------------------------------------------------------------- parallel stacks
+@dataclass(frozen=True)
+class StackArray:
+    """Parallel stacks, each a series chain of identical units with common gates."""
+
+    name: str
+    unit: Device
+    stacks: int
+    length: int
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+    def __post_init__(self):
+        check_net("name", self.name)
+        if not isinstance(self.unit, Device):
+            raise DesignError(f"unit = {self.unit!r} is not a Device")
+        check_count("stacks", self.stacks)
+        check_count("length", self.length)
+        for field in ("drain", "gate", "source", "bulk"):
+            check_net(field, getattr(self, field))
+
+    def chain(self, stack):
+        """Nets of one stack from source to drain."""
+        inner = [f"{self.name.lower()}_{stack}_{k}" for k in range(1, self.length)]
+        return [self.source] + inner + [self.drain]
+
+    def terminals(self):
+        rows = []
+        for stack in range(1, self.stacks + 1):
+            nets = self.chain(stack)
+            for k in range(self.length):
+                rows.append((f"{self.name}_{stack}_{k + 1}", nets[k + 1], self.gate, nets[k], self.bulk))
+        return rows
+
+    def spice_lines(self):
+        return [self.unit.spice(*t) for t in self.terminals()]
+
+    @property
+    def count(self):
+        return self.stacks * self.length
+
+    @property
+    def gate_area(self):
+        return self.count * self.unit.area

@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# output.py
+# Output mirror M16, M17 with lifted source and level shift
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from ..devices import Device, StackArray, check_count
+from . import floorplan as fp
+from .cell import Cell, require_model
+
+NMOS = "sg13_lv_nmos"
+
+
+@dataclass(frozen=True)
+class OutputMirror(Cell):
+    """M16 diode stack and M17 output stack with their sources on LIFT.
+
+    The follower MF holds the gate line G one Vgs below the M16 drain, so M16
+    keeps Vds above Vgs even where its Vgs is near zero.  MB sinks the
+    follower's current from G into LIFT, and the diode ML lifts LIFT above
+    VSS with that current, so the stacks can run at negative Vgs.
+    """
+
+    unit: Device
+    length: int
+    follower: Device
+    follower_length: int
+    sink: Device
+    sink_length: int
+    lift: Device
+    lift_length: int
+    per_row: int = 10
+    name: str = "output_mirror"
+
+    ports = ("IN", "OUT", "NBIAS", "VDD", "VSS")
+    title = "Output mirror M16, M17 with lifted source"
+
+    def __post_init__(self):
+        for field in ("unit", "follower", "sink", "lift"):
+            require_model(field, getattr(self, field), NMOS)
+        for field in ("length", "follower_length", "sink_length", "lift_length", "per_row"):
+            check_count(field, getattr(self, field))
+        self.floorplan()
+
+    def arrays(self):
+        return [
+            StackArray("M16", self.unit, 1, self.length, "IN", "G", "LIFT", "VSS"),
+            StackArray("M17", self.unit, 1, self.length, "OUT", "G", "LIFT", "VSS"),
+            StackArray("MF", self.follower, 1, self.follower_length, "VDD", "IN", "G", "VSS"),
+            StackArray("MB", self.sink, 1, self.sink_length, "G", "NBIAS", "LIFT", "VSS"),
+            StackArray("ML", self.lift, 1, self.lift_length, "LIFT", "LIFT", "VSS", "VSS"),
+        ]
+
+    def floorplan(self):
+        diode, output, follower, sink, lift = self.arrays()
+        rows = []
+
+        # M16 and M17 folded side by side, so both stacks see the same rows
+        first = fp.fold(diode.chain(1), "G", self.per_row)
+        second = fp.fold(output.chain(1), "G", self.per_row)
+        for k, (a, b) in enumerate(zip(first, second)):
+            rows.append(fp.signal_row(f"mirror{k + 1}", self.unit, [a, b], "VSS"))
+        mirror = fp.framed(rows, self.unit, "VSS")
+
+        # level shift and lift, one row each for their own unit
+        bias = []
+        for array, gate in ((follower, "IN"), (sink, "NBIAS"), (lift, "LIFT")):
+            for k, piece in enumerate(fp.fold(array.chain(1), gate, self.per_row)):
+                bias.append(fp.signal_row(f"{array.name.lower()}{k + 1}", array.unit, [piece], "VSS"))
+        return fp.plan(self.name, NMOS, "VSS", self.ports, mirror[:-1] + bias + mirror[-1:])

@@ -1,0 +1,136 @@
+# ----------------------------------------------------------------------------
+# test_design.py
+# Reading and validating design points
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from arlen_sizer import design, units
+from arlen_sizer.cli import main
+from arlen_sizer.devices import DesignError
+
+ROOT = Path(__file__).resolve().parents[1]
+TEXT = (ROOT / "designs" / "lowgm_ota.toml").read_text()
+
+
+def edited(tmp_path, old, new):
+    assert old in TEXT, old
+    path = tmp_path / "point.toml"
+    path.write_text(TEXT.replace(old, new, 1))
+    return path
+
+
+# ---------------------------------------------------------------- the committed point
+def test_committed_point_gives_the_plan_currents():
+    point = design.load(ROOT / "designs" / "lowgm_ota.toml")
+    assert point.ota.tail.ratio == pytest.approx(0.12, rel=1e-12, abs=0)
+    assert point.ota.side_current == pytest.approx(120e-9, rel=1e-12, abs=0)
+    assert point.ota.split_current == pytest.approx(120e-9 / 61, rel=1e-12, abs=0)
+    assert point.ota.output_current == pytest.approx(120e-9 / 61 / 900, rel=1e-12, abs=0)
+    assert point.ota.degeneration.kind == "resistor"
+    assert [c.kind for c in point.candidates] == ["resistor", "triode"]
+
+
+def test_committed_point_names_its_generator():
+    assert "hand-sized" in design.load(ROOT / "designs" / "lowgm_ota.toml").generator
+
+
+def test_the_triode_candidate_can_be_chosen(tmp_path):
+    point = design.load(edited(tmp_path, 'degeneration = "resistor"', 'degeneration = "triode"'))
+    assert point.ota.degeneration.kind == "triode"
+    assert "Xdegeneration S1 S2 INP INN VSS degeneration_triode" in point.ota.spice()
+
+
+# ---------------------------------------------------------------- limits
+@pytest.mark.parametrize("value", ['"1 uA"', '"10 uA"', '"1000 nA"'])
+def test_bias_at_its_limits_is_accepted(tmp_path, value):
+    design.load(edited(tmp_path, 'ibias = "1 uA"', f"ibias = {value}"))
+
+
+@pytest.mark.parametrize("value, message", [
+    ('"0.999 uA"', r"ibias = 999 nA is below 1 µA; allowed 1 µA to 10 µA"),
+    ('"10.01 uA"', r"ibias = 10.01 µA is above 10 µA; allowed 1 µA to 10 µA"),
+])
+def test_bias_just_past_a_limit_is_refused(tmp_path, value, message):
+    with pytest.raises(DesignError, match=re.escape(message)):
+        design.load(edited(tmp_path, 'ibias = "1 uA"', f"ibias = {value}"))
+
+
+def test_capacitor_side_below_the_pcell_minimum_is_refused(tmp_path):
+    path = edited(tmp_path, 'capacitor_w = "36.5 um"', 'capacitor_w = "1.135 um"')
+    with pytest.raises(DesignError, match=re.escape("capacitor_w = 1.135 µm is below 1.14 µm")):
+        design.load(path)
+
+
+def test_capacitor_above_one_pcell_is_refused(tmp_path):
+    path = edited(tmp_path, 'capacitor_l = "36.5 um"', 'capacitor_l = "146.2 um"')
+    with pytest.raises(DesignError, match=re.escape("is above 8 pF, the most that one cap_cmim PCell draws")):
+        design.load(path)
+
+
+def test_unit_length_just_past_the_model_is_refused(tmp_path):
+    path = edited(tmp_path, 'unit    = {w = "0.15 um", l = "10 um"}', 'unit    = {w = "0.15 um", l = "10.005 um"}')
+    with pytest.raises(DesignError, match=re.escape("degeneration.resistor.unit.l = 10.005u is outside the model range 0.13u to 10u")):
+        design.load(path)
+
+
+# ---------------------------------------------------------------- garbled or missing input
+def test_missing_design_is_refused(tmp_path):
+    with pytest.raises(DesignError, match="is missing"):
+        design.load(tmp_path / "none.toml")
+
+
+def test_garbled_design_is_refused(tmp_path):
+    path = tmp_path / "point.toml"
+    path.write_text(TEXT[: len(TEXT) // 2] + "\n[pair\n")
+    with pytest.raises(DesignError, match="is not TOML"):
+        design.load(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[gmc]", "[gm_c]", "unknown section [gm_c]"),
+    ("[degeneration.triode]", "[degeneration.bump]", "unknown section [degeneration.bump]"),
+    ("split = 1", "split = 1\nsplits = 2", "[pair] has unknown key 'splits'"),
+    ("split = 1", "", "pair.split is missing"),
+    ('ibias = "1 uA"', 'ibias = "1"', "ota.ibias = '1' has no unit"),
+    ('ibias = "1 uA"', 'ibias = "1 V"', "ota.ibias = '1 V' is not in A"),
+    ('ibias = "1 uA"', "ibias = 1e-6", "ota.ibias = 1e-06 has no unit"),
+    ("units = 61", "units = 61.0", "pair.units = 61.0 is not a whole number"),
+    ('degeneration = "resistor"', 'degeneration = "bump"', "design.degeneration = 'bump' is not a candidate"),
+    ('unit  = {w = "0.5 um", l = "0.5 um"}', 'unit  = {w = "0.5 um"}', "pair.unit gives no l"),
+    ('unit  = {w = "0.5 um", l = "0.5 um"}', 'unit  = {w = "0.5 um", l = "0.5 um", model = "sg13_lv_pmos"}',
+     "pair.unit.model = 'sg13_lv_pmos' is not allowed here"),
+    ('unit  = {w = "0.5 um", l = "0.5 um"}', 'unit  = {w = "0.5 um", l = "0.5 um", nf = 2}', "pair.unit has unknown key 'nf'"),
+])
+def test_bad_entry_is_refused_by_name(tmp_path, old, new, message):
+    with pytest.raises(DesignError, match=re.escape(message)):
+        design.load(edited(tmp_path, old, new))
+
+
+def test_command_reports_a_bad_design_and_exits_2(tmp_path, capsys):
+    path = edited(tmp_path, "units = 61", "units = 7")
+    assert main(["show", "--design", str(path)]) == 2
+    assert "[pair] units = 7 is below 8; allowed 8 or more" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- quantities
+@pytest.mark.parametrize("text, unit, value", [
+    ("0.5 um", "m", 5e-7), ("500 nm", "m", 5e-7), ("16.4 nA", "A", 16.4e-9), ("2 pF", "F", 2e-12), ("30 nS", "S", 30e-9),
+])
+def test_quantities_parse_to_si(text, unit, value):
+    assert units.parse("x", text, unit) == pytest.approx(value, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("value, unit, text", [(1.64e-8, "A", "16.4 nA"), (5e-7, "m", "500 nm"), (2e-12, "F", "2 pF")])
+def test_quantities_print_with_a_prefix(value, unit, text):
+    assert units.show(value, unit) == text
+
+
+@pytest.mark.parametrize("text, message", [("abc", "is not a quantity"), ("nan um", "is not finite"), ("", "is not a quantity"),
+                                           (True, "is not a quantity"), ("1 um um", "is not in m")])
+def test_garbled_quantity_is_refused(text, message):
+    with pytest.raises(DesignError, match=message):
+        units.parse("x", text, "m")
