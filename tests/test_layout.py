@@ -1,31 +1,45 @@
 # ----------------------------------------------------------------------------
 # test_layout.py
-# Array drawing and LEF writer
+# Row drawing and LEF writer
 # ----------------------------------------------------------------------------
 
 import json
+import os
+import subprocess
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from arlen_sizer.layout import LayoutError, draw, write_lef
+from arlen_sizer import kit
+from arlen_sizer.layout import SCRIPT, LayoutError, draw, write_lef
 
+CASES = Path(__file__).resolve().parent / "cases" / "layout"
 METAL1, VIA1, METAL2 = (8, 0), (19, 0), (10, 0)
 METAL1_LABEL, METAL2_LABEL = (8, 25), (10, 25)
+METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3"}
+LABEL = 25
 
 
 # ---------------------------------------------------------------- helpers
 def small_plan(pins):
-    dummy = {"segments": [{"gates": ["VDD"] * 3, "diffusions": ["VDD"] * 4}]}
-    signal = {"segments": [{"gates": ["IN", "IN"], "diffusions": ["IN", "VDD", "IN"]}]}
+    dummy = {"w": "0.15u", "l": "1u", "segments": [{"gates": ["VDD"] * 3, "diffusions": ["VDD"] * 4}]}
+    signal = {"w": "0.15u", "l": "1u", "segments": [{"gates": ["IN", "IN"], "diffusions": ["IN", "VDD", "IN"]}]}
     return {
         "cell": "small",
-        "unit": {"model": "sg13_lv_pmos", "w": "0.15u", "l": "1u"},
-        "well": "VDD",
+        "model": "sg13_lv_pmos",
+        "bulk": "VDD",
         "substrate": "VSS",
         "pins": pins,
         "rows": [dict(dummy, name="dummy_bottom"), dict(signal, name="pair"), dict(dummy, name="dummy_top")],
     }
+
+
+def run_drawer(plan_path, gds, home):
+    home.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), KLAYOUT_HOME=str(home))
+    command = ["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"plan={plan_path}", "-rd", f"gds={gds}"]
+    return subprocess.run(command, env=env, capture_output=True, text=True, timeout=120)
 
 
 def write_gds(path, shapes, texts, cell="block"):
@@ -113,6 +127,80 @@ def test_port_without_devices_gets_a_lone_pin(tmp_path):
     spare = section(lef.read_text(), "PIN SPARE", "END SPARE")
     assert "LAYER Metal2 ;" in spare
     assert spare.count(" RECT ") == 1
+
+
+# ---------------------------------------------------------------- refused plans
+def plan_text(change):
+    plan = small_plan(["IN", "VDD", "VSS"])
+    change(plan)
+    return json.dumps(plan)
+
+
+def old_form(plan):
+    plan["unit"] = {"model": plan.pop("model"), "w": "0.15u", "l": "1u"}
+    plan["well"] = plan.pop("bulk")
+
+
+def off_step_finger(plan):
+    plan["rows"][1]["w"] = "0.155u"
+
+
+def unknown_model(plan):
+    plan["model"] = "sg13_hv_nmos"
+
+
+@pytest.mark.klayout
+@pytest.mark.parametrize("text, message", [
+    ('{"cell": "small", "rows": [', "is not JSON"),
+    (plan_text(old_form), "is in the old array form"),
+    (plan_text(off_step_finger), "row pair: w = 0.155u is under 0.3u and no multiple of 10 nm"),
+    (plan_text(unknown_model), "model = 'sg13_hv_nmos' is not drawn"),
+], ids=["garbled", "old_form", "off_step_finger", "unknown_model"])
+def test_drawer_stops_on_a_bad_plan_with_exit_2(tmp_path, text, message):
+    path = tmp_path / "plan.json"
+    path.write_text(text)
+    result = run_drawer(path, tmp_path / "out.gds", tmp_path / "home")
+    assert result.returncode == 2, result.stderr
+    assert f"draw_rows: " in result.stderr and message in result.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
+# ---------------------------------------------------------------- drawn cell
+def labels_on_metal(gds, cell):
+    """{label: lies on drawn metal of its layer} for the label texts of the top cell."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer not in METALS or info.datatype != LABEL:
+            continue
+        metal = db.Region(top.begin_shapes_rec(layout.layer(info.layer, 0))).merged()
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            text = shape.text
+            spot = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+            found[text.string] = not (spot & metal).is_empty()
+    return found
+
+
+@pytest.mark.klayout
+def test_drawn_cell_has_every_unit_and_each_pin_on_metal(tmp_path):
+    plan_path = CASES / "pmos_lengths.json"
+    plan = json.loads(plan_path.read_text())
+    gds = tmp_path / "pmos_lengths.gds"
+    draw(plan_path, gds, tmp_path / "run")
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(plan["cell"])
+    gates = sum(len(segment["gates"]) for row in plan["rows"] for segment in row["segments"])
+    units = [layout.cell(instance.cell_index).basic_name() for instance in top.each_inst()]
+    assert units == ["pmos"] * gates == ["pmos"] * 6
+
+    labels = labels_on_metal(gds, plan["cell"])
+    assert sorted(labels) == sorted(plan["pins"])
+    assert all(labels.values()), [pin for pin, good in labels.items() if not good]
 
 
 # ---------------------------------------------------------------- LEF writer

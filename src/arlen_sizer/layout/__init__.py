@@ -18,7 +18,7 @@ class LayoutError(RuntimeError):
 
 from .lef import write_lef  # noqa: E402  (lef.py raises LayoutError)
 
-SCRIPT = Path(__file__).with_name("draw_array.py")
+SCRIPT = Path(__file__).with_name("draw_rows.py")
 LIMIT = 300
 TAIL = 15
 

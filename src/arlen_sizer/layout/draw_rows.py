@@ -1,0 +1,606 @@
+# ----------------------------------------------------------------------------
+# draw_rows.py
+# KLayout drawing of rows of kit unit transistors
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import re
+import sys
+from collections import Counter, defaultdict
+from dataclasses import dataclass, field
+
+import pya
+
+# ---------------------------------------------------------------- layers
+LAYERS = {
+    "Activ":   (1, 0),
+    "GatPoly": (5, 0),
+    "Cont":    (6, 0),
+    "pSD":     (14, 0),
+    "NWell":   (31, 0),
+    "Metal1":  (8, 0),
+    "Via1":    (19, 0),
+    "Metal2":  (10, 0),
+    "Via2":    (29, 0),
+    "Metal3":  (30, 0),
+}
+PIN_PURPOSE, LABEL_PURPOSE = 2, 25
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+
+# ---------------------------------------------------------------- rounding
+def up(value, step=10):
+    return -(-value // step) * step
+
+
+def snap(value):
+    return GRID * (value // GRID)
+
+
+# ---------------------------------------------------------------- rules in nm
+GRID           = 5
+W_RANGE        = (150, 10000)
+L_RANGE        = (130, 10000)
+NARROW_FINGER  = 300
+FINGER_STEP    = 10
+ACTIV_SPACE    = 210
+POLY_SPACE     = 180
+POLY_CONT      = 70
+CONT           = 160
+M1_SPACE       = 220
+ENDCAP         = 50
+M1_AREA        = 90000
+VIA            = 190
+M2_SPACE       = 210
+M2_AREA        = 144000
+PSD_TAP        = 30
+NWELL_TAP      = 240
+NWELL_PTAP     = 240
+TAP_WIDTH      = 300
+TAP_PITCH      = 360
+LATCHUP        = 20000
+
+# ---------------------------------------------------------------- drawing choices
+SEGMENT_GAP    = 300
+PAD            = CONT + 2 * POLY_CONT
+PAD_M1_WIDTH   = 290
+PAD_M1_HEIGHT  = up(M1_AREA // PAD_M1_WIDTH + 1)
+HEAD_M1        = (25, 275)
+HEAD_M1_LENGTH = up(M1_AREA // (HEAD_M1[1] - HEAD_M1[0]) + 1)
+WIRE           = 240
+STEP           = WIRE + M2_SPACE
+LOWER_FIRST    = 250
+UPPER_FIRST    = 150
+VIA_M1         = VIA // 2 + ENDCAP
+VIA_M2         = VIA // 2 + ENDCAP
+COLUMN_OFFSET  = 600
+RING_MARGIN    = 400
+PSD_ENCLOSURE  = 200
+PIN_LENGTH     = 500
+LONE_PIN       = (800, 300)
+LONE_PIN_STEP  = 1200
+
+
+class PlanError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- sheet of boxes
+class Sheet:
+    def __init__(self):
+        self.boxes = defaultdict(list)
+
+    def add(self, layer, left, bottom, right, top):
+        self.boxes[layer].append(pya.Box(left, bottom, right, top))
+
+    def bbox(self, layers):
+        region = pya.Region()
+        for layer in layers:
+            for box in self.boxes.get(layer, []):
+                region.insert(box)
+        return region.bbox()
+
+
+def square(x, y, size):
+    half = size // 2
+    return x - half, y - half, x + half, y + half
+
+
+def even_points(start, stop, pitch):
+    count = max(1, (stop - start) // pitch + 1)
+    first = start + ((stop - start) - (count - 1) * pitch) // 2
+    first -= first % GRID
+    return [first + k * pitch for k in range(count)]
+
+
+# ---------------------------------------------------------------- reading the plan
+LENGTH = re.compile(r"^(\d+(?:\.\d+)?)u$")
+NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+
+
+def length(text, what, limits):
+    match = LENGTH.match(text) if isinstance(text, str) else None
+    if not match:
+        raise PlanError(f"{what} = {text!r} is not a length such as \"0.5u\"")
+    value = float(match.group(1)) * 1000
+    nm = round(value)
+    if abs(value - nm) > 1e-6 or nm % GRID:
+        raise PlanError(f"{what} = {text} is off the {GRID} nm grid")
+    if not limits[0] <= nm <= limits[1]:
+        raise PlanError(f"{what} = {text} is outside {limits[0] / 1000:g}u to {limits[1] / 1000:g}u")
+    return nm
+
+
+def net_name(value, what):
+    if not isinstance(value, str) or not NET.match(value):
+        raise PlanError(f"{what} = {value!r} is not a net name (a letter, then letters, digits or _)")
+    return value
+
+
+def read_plan(path):
+    try:
+        with open(path) as handle:
+            plan = json.load(handle)
+    except OSError as error:
+        raise PlanError(f"floorplan {path} can't be read: {error.strerror}")
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise PlanError(f"floorplan {path} is not JSON: {error}")
+    if not isinstance(plan, dict):
+        raise PlanError(f"floorplan {path} is not a JSON object")
+    if "unit" in plan or "well" in plan:
+        raise PlanError(f"floorplan {path} is in the old array form ('unit', 'well'); "
+                        "give model and bulk at the top and w and l in each row")
+    for key in ("cell", "model", "bulk", "substrate", "pins", "rows"):
+        if key not in plan:
+            raise PlanError(f"floorplan {path} has no '{key}'")
+    net_name(plan["cell"], "cell")
+    if plan["model"] not in MODELS:
+        raise PlanError(f"model = {plan['model']!r} is not drawn; allowed {', '.join(MODELS)}")
+    net_name(plan["bulk"], "bulk")
+    net_name(plan["substrate"], "substrate")
+    if plan["model"] == "sg13_lv_nmos" and plan["bulk"] != plan["substrate"]:
+        raise PlanError(f"an NMOS cell's bulk {plan['bulk']} must be its substrate net {plan['substrate']}")
+    if plan["model"] == "sg13_lv_pmos" and plan["bulk"] == plan["substrate"]:
+        raise PlanError(f"a PMOS cell's NWell net {plan['bulk']} can't be its substrate net")
+    if not isinstance(plan["pins"], list):
+        raise PlanError("pins is not a list of net names")
+    for pin in plan["pins"]:
+        net_name(pin, "pin")
+    repeated = [pin for pin, count in Counter(plan["pins"]).items() if count > 1]
+    if repeated:
+        raise PlanError(f"pin {repeated[0]} is listed twice")
+    if not isinstance(plan["rows"], list) or not plan["rows"]:
+        raise PlanError(f"floorplan {path} has no rows")
+    for number, row in enumerate(plan["rows"]):
+        if not isinstance(row, dict):
+            raise PlanError(f"row {number} is not an object")
+        name = row.get("name", f"number {number}")
+        for key in ("name", "w", "l", "segments"):
+            if key not in row:
+                raise PlanError(f"row {name} has no '{key}'")
+        width = length(row["w"], f"row {name}: w", W_RANGE)
+        if width < NARROW_FINGER and width % FINGER_STEP:
+            raise PlanError(f"row {name}: w = {row['w']} is under 0.3u and no multiple of 10 nm; "
+                            "the kit's PCell draws such a finger without contacts")
+        length(row["l"], f"row {name}: l", L_RANGE)
+        if not isinstance(row["segments"], list) or not row["segments"]:
+            raise PlanError(f"row {name} has no segments")
+        for segment in row["segments"]:
+            if not isinstance(segment, dict):
+                raise PlanError(f"row {name}: a segment is not an object")
+            gates, diffusions = segment.get("gates"), segment.get("diffusions")
+            if not isinstance(gates, list) or not isinstance(diffusions, list) or not gates:
+                raise PlanError(f"row {name}: a segment needs a list of gates and a list of diffusions")
+            if len(diffusions) != len(gates) + 1:
+                raise PlanError(f"row {name}: a segment of {len(gates)} gates needs {len(gates) + 1} diffusions, not {len(diffusions)}")
+            for net in gates + diffusions:
+                net_name(net, f"row {name}: net")
+    names = [row["name"] for row in plan["rows"]]
+    repeated = [name for name, count in Counter(names).items() if count > 1]
+    if repeated:
+        raise PlanError(f"row {repeated[0]} is named twice")
+    return plan
+
+
+# ---------------------------------------------------------------- kit unit
+@dataclass
+class Unit:
+    cell: object
+    head: int
+    pitch: int
+    height: int
+    gate: tuple
+    gate_y: tuple
+    metal: tuple
+
+    @property
+    def centre(self):
+        return snap((self.gate[0] + self.gate[1]) // 2)
+
+
+def measure_unit(layout, model, w, l):
+    params = {"model": model, "w": w, "l": l, "ng": "1"}
+    cell = layout.create_cell(MODELS[model], "SG13_dev", params)
+    if cell is None:
+        raise PlanError("the kit's SG13_dev library is not loaded; KLAYOUT_PATH must name the kit's klayout folder")
+
+    def region(name):
+        return pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+    activ, poly = region("Activ").bbox(), region("GatPoly").bbox()
+    contacts, metal = region("Cont"), region("Metal1")
+    where = f"the {MODELS[model]} PCell for w={w} l={l}"
+    if activ.empty() or poly.empty() or contacts.is_empty() or metal.is_empty():
+        raise PlanError(f"{where} draws no Activ, GatPoly, Cont or Metal1")
+    if (activ.left, activ.bottom) != (0, 0):
+        raise PlanError(f"{where} puts Activ at {activ}, where this script expects its corner at the origin")
+
+    # the head is the contact column left of the gate, centred in its Activ
+    left_contacts = (contacts & pya.Region(pya.Box(activ.left, activ.bottom, poly.left, activ.top))).bbox()
+    head = left_contacts.left + left_contacts.right
+    spacing = poly.left - head
+    pitch = activ.width() - head
+    left_metal = (metal & pya.Region(pya.Box(activ.left, -activ.height(), poly.left, 2 * activ.height()))).bbox()
+    wanted_l = length(l, "l", L_RANGE)
+    checks = [
+        (poly.width() == wanted_l, f"a gate {poly.width()} nm long"),
+        (spacing > 0 and activ.right - poly.right == spacing + head, f"gate {poly.left}..{poly.right} off the middle of Activ 0..{activ.right}"),
+        (pitch == wanted_l + head + 2 * spacing, f"a unit pitch of {pitch} nm"),
+        (poly.bottom < 0 and poly.top > activ.top, f"GatPoly {poly.bottom}..{poly.top} that ends inside Activ 0..{activ.top}"),
+        (not left_metal.empty() and HEAD_M1[0] <= left_metal.left and left_metal.right <= HEAD_M1[1],
+         f"head Metal1 {left_metal} outside {HEAD_M1[0]}..{HEAD_M1[1]}"),
+        (activ.height() == max(length(w, "w", W_RANGE), head), f"Activ {activ.height()} nm high"),
+    ]
+    for good, found in checks:
+        if not good:
+            raise PlanError(f"{where} draws {found}; the row geometry of this script does not fit it")
+    return Unit(cell, head, pitch, activ.height(), (poly.left, poly.right), (poly.bottom, poly.top),
+                (left_metal.bottom, left_metal.top))
+
+
+# ---------------------------------------------------------------- floorplan
+@dataclass
+class Segment:
+    diffusions: list
+    gates: list
+    x: int = 0
+
+
+@dataclass
+class Row:
+    name: str
+    unit: Unit
+    segments: list
+    x: int = 0
+    y: int = 0
+    gate_nets: list = field(default_factory=list)
+    head_nets: list = field(default_factory=list)
+
+    @property
+    def width(self):
+        last = self.segments[-1]
+        return last.x + self.unit.pitch * len(last.gates) + self.unit.head
+
+    def heads(self):
+        for segment in self.segments:
+            for k, net in enumerate(segment.diffusions):
+                yield net, self.x + segment.x + self.unit.pitch * k
+
+    def gates(self):
+        for segment in self.segments:
+            for k, net in enumerate(segment.gates):
+                yield net, self.x + segment.x + self.unit.pitch * k
+
+    # row-local levels, y 0 at the bottom of Activ
+    @property
+    def contact_y(self):
+        unit = self.unit
+        above_gate = unit.gate_y[1] + POLY_CONT + CONT // 2
+        above_heads = unit.metal[1] + M1_SPACE + ENDCAP + CONT // 2
+        return up(max(above_gate, above_heads))
+
+    def lower_track(self, level):
+        return self.contact_y + LOWER_FIRST + level * STEP
+
+    @property
+    def free_head_bottom(self):
+        return min(self.unit.metal[0], self.unit.metal[1] - HEAD_M1_LENGTH)
+
+    def upper_track(self, level):
+        return snap(min(self.unit.gate_y[0], self.free_head_bottom) - UPPER_FIRST) - level * STEP
+
+
+def build_rows(plan, units):
+    rows = []
+    for entry in plan["rows"]:
+        unit = units[(entry["w"], entry["l"])]
+        segments = [Segment(list(s["diffusions"]), list(s["gates"])) for s in entry["segments"]]
+        x = 0
+        for segment in segments:
+            segment.x = x
+            x += unit.pitch * len(segment.gates) + unit.head + SEGMENT_GAP
+        rows.append(Row(entry["name"], unit, segments))
+    widest = max(row.width for row in rows)
+    for row in rows:
+        row.x = 10 * ((widest - row.width) // 20)
+    return rows
+
+
+def stacking_step(lower, upper):
+    """Least step from the lower row's origin to the upper one's, over the channel between them."""
+    top_m1 = lower.lower_track(len(lower.gate_nets) - 1) + VIA_M1 if lower.gate_nets else lower.contact_y - CONT // 2 - ENDCAP + PAD_M1_HEIGHT
+    bottom_m1 = upper.free_head_bottom
+    if upper.head_nets:
+        bottom_m1 = min(bottom_m1, upper.upper_track(len(upper.head_nets) - 1) - VIA_M1)
+    needed = [
+        top_m1 + M1_SPACE - bottom_m1,
+        lower.contact_y + PAD // 2 + POLY_SPACE - upper.unit.gate_y[0],
+        lower.unit.height + ACTIV_SPACE,
+    ]
+    if lower.gate_nets and upper.head_nets:
+        needed.append(lower.lower_track(len(lower.gate_nets) - 1) + WIRE // 2 + M2_SPACE
+                      - upper.upper_track(len(upper.head_nets) - 1) + WIRE // 2)
+    return up(max(needed))
+
+
+# ---------------------------------------------------------------- drawing
+class Drawer:
+    def __init__(self, plan, layout):
+        self.plan = plan
+        self.layout = layout
+        self.pmos = plan["model"] == "sg13_lv_pmos"
+        self.bulk, self.substrate = plan["bulk"], plan["substrate"]
+        self.pins = list(plan["pins"])
+        self.sheet = Sheet()
+        self.instances = []
+        self.labels = []
+        self.tracks = defaultdict(list)
+
+    def prepare(self):
+        units = {}
+        for entry in self.plan["rows"]:
+            key = (entry["w"], entry["l"])
+            if key not in units:
+                units[key] = measure_unit(self.layout, self.plan["model"], *key)
+        self.rows = build_rows(self.plan, units)
+
+        counts = Counter()
+        for row in self.rows:
+            counts.update(net for net, _ in row.heads())
+            counts.update(net for net, _ in row.gates())
+        self.ring_nets = {self.bulk, self.substrate}
+        self.routed = {net for net, count in counts.items() if count > 1 or net in self.pins}
+        for row in self.rows:
+            row.gate_nets = list(dict.fromkeys(net for net, _ in row.gates() if net in self.routed))
+            row.head_nets = list(dict.fromkeys(net for net, _ in row.heads() if net in self.routed))
+
+        for lower, upper in zip(self.rows, self.rows[1:]):
+            upper.y = lower.y + stacking_step(lower, upper)
+            print(f"  {lower.name} to {upper.name}: {upper.y - lower.y} nm")
+
+    # ------------------------------------------------ devices and their metal
+    def draw_row(self, row):
+        unit, sheet = row.unit, self.sheet
+        for segment in row.segments:
+            for k in range(len(segment.gates)):
+                self.instances.append((unit.cell, row.x + segment.x + unit.pitch * k, row.y))
+
+        for net, x in row.heads():
+            left, right = x + HEAD_M1[0], x + HEAD_M1[1]
+            top = row.y + unit.metal[1]
+            if net in self.routed:
+                level = row.head_nets.index(net)
+                y = row.y + row.upper_track(level)
+                sheet.add("Via1", *square(x + unit.head // 2, y, VIA))
+                sheet.add("Metal1", left, y - VIA_M1, right, top)
+                self.tracks[net].append((y, x + unit.head // 2))
+            else:
+                sheet.add("Metal1", left, row.y + row.free_head_bottom, right, top)
+
+        contact = row.y + row.contact_y
+        for net, x in row.gates():
+            gate = (x + unit.gate[0], x + unit.gate[1])
+            centre = x + unit.centre
+            if gate[1] - gate[0] >= PAD:
+                pad = gate
+            else:
+                pad = (centre - PAD // 2, centre + PAD // 2)
+            sheet.add("GatPoly", gate[0], row.y + unit.gate_y[1] - 10, gate[1], max(contact - PAD // 2, row.y + unit.gate_y[1]))
+            sheet.add("GatPoly", pad[0], contact - PAD // 2, pad[1], contact + PAD // 2)
+            sheet.add("Cont", *square(centre, contact, CONT))
+            bottom = contact - CONT // 2 - ENDCAP
+            half = PAD_M1_WIDTH // 2
+            if net in self.routed:
+                level = row.gate_nets.index(net)
+                y = row.y + row.lower_track(level)
+                sheet.add("Via1", *square(centre, y, VIA))
+                sheet.add("Metal1", centre - half, bottom, centre + half, max(y + VIA_M1, bottom + PAD_M1_HEIGHT))
+                self.tracks[net].append((y, centre))
+            else:
+                sheet.add("Metal1", centre - half, bottom, centre + half, bottom + PAD_M1_HEIGHT)
+
+    # ------------------------------------------------ Metal2 tracks and Metal3 columns
+    def plan_columns(self):
+        levels = {net: sorted({y for y, _ in places}) for net, places in self.tracks.items()}
+        self.columns = [net for net in levels if net not in self.ring_nets
+                        and (len(levels[net]) > 1 or net in self.pins)]
+        right = max(row.x + row.width for row in self.rows)
+        self.column_x = {net: right + COLUMN_OFFSET + k * STEP for k, net in enumerate(self.columns)}
+
+    def track_spans(self):
+        """(net, y, left, right) of every track; ring nets still end at their last via."""
+        spans = []
+        for net, places in self.tracks.items():
+            for y in sorted({y for y, _ in places}):
+                xs = [x for level, x in places if level == y]
+                left, right = min(xs) - VIA_M2, max(xs) + VIA_M2
+                if net in self.column_x:
+                    right = self.column_x[net] + VIA_M2
+                if (right - left) * WIRE < M2_AREA:
+                    right = left + up(M2_AREA // WIRE)
+                spans.append((net, y, left, right))
+        return spans
+
+    def draw_tracks(self, spans, rings, top):
+        sheet = self.sheet
+        for net, y, left, right in spans:
+            if net in self.ring_nets:
+                ring_x = rings[net].left + TAP_WIDTH // 2
+                sheet.add("Via1", *square(ring_x, y, VIA))
+                left = ring_x - VIA_M2
+            sheet.add("Metal2", left, y - WIRE // 2, right, y + WIRE // 2)
+        for net in self.columns:
+            x = self.column_x[net]
+            levels = sorted({y for y, _ in self.tracks[net]})
+            for y in levels:
+                sheet.add("Via2", *square(x, y, VIA))
+            high = top if net in self.pins else levels[-1] + VIA_M2
+            sheet.add("Metal3", x - WIRE // 2, levels[0] - VIA_M2, x + WIRE // 2, high)
+            if net in self.pins:
+                self.labels.append(("Metal3", net, pya.Box(x - WIRE // 2, top - PIN_LENGTH, x + WIRE // 2, top)))
+
+    # ------------------------------------------------ whole cell
+    def draw(self):
+        self.prepare()
+        for row in self.rows:
+            self.draw_row(row)
+        self.plan_columns()
+        spans = self.track_spans()
+
+        core = Sheet()
+        for layer in ("Activ", "GatPoly", "Metal1", "Metal3"):
+            core.boxes[layer] = list(self.sheet.boxes.get(layer, []))
+        for net, y, left, right in spans:
+            core.add("Metal2", left, y - WIRE // 2, right, y + WIRE // 2)
+        for net in self.columns:
+            x = self.column_x[net]
+            levels = sorted({y for y, _ in self.tracks[net]})
+            core.add("Metal3", x - WIRE // 2, levels[0] - VIA_M2, x + WIRE // 2, levels[-1] + VIA_M2)
+        for cell, x, y in self.instances:
+            for layer in ("Activ", "GatPoly"):
+                core.boxes[layer].append(cell.bbox_per_layer(self.layout.layer(*LAYERS[layer])).moved(x, y))
+        inside = core.bbox(("Activ", "GatPoly", "Metal1", "Metal2", "Metal3"))
+
+        # guard rings
+        sheet = self.sheet
+        rings = {}
+        if self.pmos:
+            implant = inside.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE)
+            sheet.add("pSD", implant.left, implant.bottom, implant.right, implant.top)
+            ntap = implant.enlarged(PSD_TAP, PSD_TAP)
+            ring(sheet, ntap, with_implant=False)
+            well = ntap.enlarged(TAP_WIDTH + NWELL_TAP, TAP_WIDTH + NWELL_TAP)
+            sheet.add("NWell", well.left, well.bottom, well.right, well.top)
+            ptap = well.enlarged(NWELL_PTAP, NWELL_PTAP)
+            ring(sheet, ptap, with_implant=True)
+            rings[self.bulk] = ntap.enlarged(TAP_WIDTH, TAP_WIDTH)
+            rings[self.substrate] = ptap.enlarged(TAP_WIDTH, TAP_WIDTH)
+        else:
+            ptap = inside.enlarged(RING_MARGIN, RING_MARGIN)
+            ring(sheet, ptap, with_implant=True)
+            rings[self.substrate] = ptap.enlarged(TAP_WIDTH, TAP_WIDTH)
+        outline = rings[self.substrate]
+        self.draw_tracks(spans, rings, outline.top)
+        self.check_latchup(core, ptap if not self.pmos else ntap)
+
+        # pins
+        middle = snap((outline.bottom + outline.top) // 2)
+        for net in dict.fromkeys((self.bulk, self.substrate)):
+            if net in self.pins:
+                edge = rings[net].left
+                self.labels.append(("Metal1", net, pya.Box(edge, middle - PIN_LENGTH, edge + TAP_WIDTH, middle + PIN_LENGTH)))
+        named = {net for _, net, _ in self.labels}
+        lone = [pin for pin in self.pins if pin not in named]
+        if lone and outline.left + LONE_PIN_STEP * (len(lone) - 1) + LONE_PIN[0] > outline.right:
+            raise PlanError(f"{len(lone)} pins reach no device ({', '.join(lone)}), more than the bottom ring holds")
+        for number, pin in enumerate(lone):
+            left = outline.left + LONE_PIN_STEP * number
+            box = pya.Box(left, outline.bottom, left + LONE_PIN[0], outline.bottom + LONE_PIN[1])
+            sheet.add("Metal2", box.left, box.bottom, box.right, box.top)
+            self.labels.append(("Metal2", pin, box))
+            print(f"note: pin {pin} reaches no device; drawn as a lone pin")
+        return outline
+
+    def check_latchup(self, core, tie):
+        """Warn where a device lies farther from the tie ring than LU.a and LU.b allow."""
+        centre = tie.center()
+        for box in core.boxes["Activ"]:
+            x = min(max(centre.x, box.left), box.right)
+            y = min(max(centre.y, box.bottom), box.top)
+            reach = min(x - tie.left, tie.right - x, y - tie.bottom, tie.top - y)
+            if reach > LATCHUP:
+                print(f"warning: Activ at ({x / 1000:g}, {y / 1000:g}) um lies {reach / 1000:g} um inside the tie ring, "
+                      f"over the {LATCHUP / 1000:g} um of LU.a and LU.b")
+                return
+
+    def write(self, gds_path):
+        layout = self.layout
+        top = layout.create_cell(self.plan["cell"])
+        outline = self.draw()
+        for name, boxes in self.sheet.boxes.items():
+            region = pya.Region()
+            for box in boxes:
+                region.insert(box)
+            top.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
+        for cell, x, y in sorted(self.instances, key=lambda item: (item[2], item[1])):
+            top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
+        for layer, net, box in self.labels:
+            number = LAYERS[layer][0]
+            top.shapes(layout.layer(number, PIN_PURPOSE)).insert(box)
+            top.shapes(layout.layer(number, LABEL_PURPOSE)).insert(pya.Text(net, pya.Trans(box.center().x, box.center().y)))
+        top.transform(pya.Trans(-outline.left, -outline.bottom))
+
+        options = pya.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.gds2_write_timestamps = False
+        options.gds2_libname = self.plan["cell"]
+        partial = gds_path + ".part"
+        layout.write(partial, options)
+        os.replace(partial, gds_path)
+        box = top.dbbox()
+        print(f"{self.plan['cell']}: {box.width():.3f} x {box.height():.3f} um, "
+              f"{len(self.instances)} units, {len(self.rows)} rows, {len(self.columns)} columns")
+
+
+def ring(sheet, inner, with_implant):
+    outer = inner.enlarged(TAP_WIDTH, TAP_WIDTH)
+    sides = [
+        (outer.left, outer.bottom, outer.right, inner.bottom),
+        (outer.left, inner.top, outer.right, outer.top),
+        (outer.left, inner.bottom, inner.left, inner.top),
+        (inner.right, inner.bottom, outer.right, inner.top),
+    ]
+    for side in sides:
+        sheet.add("Activ", *side)
+        sheet.add("Metal1", *side)
+        if with_implant:
+            sheet.add("pSD", side[0] - PSD_TAP, side[1] - PSD_TAP, side[2] + PSD_TAP, side[3] + PSD_TAP)
+    half = TAP_WIDTH // 2
+    low, high = outer.bottom + half, outer.top - half
+    left, right = outer.left + half, outer.right - half
+    for x in even_points(left, right, TAP_PITCH):
+        for y in (low, high):
+            sheet.add("Cont", *square(x, y, CONT))
+    for y in even_points(low + TAP_PITCH, high - TAP_PITCH, TAP_PITCH):
+        for x in (left, right):
+            sheet.add("Cont", *square(x, y, CONT))
+
+
+def main(plan_path, gds_path):
+    plan = read_plan(plan_path)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    Drawer(plan, layout).write(gds_path)
+
+
+# ---------------------------------------------------------------- entry
+try:
+    main(plan, gds)
+except PlanError as error:
+    sys.stderr.write(f"draw_rows: {error}\n")
+    sys.exit(2)
+except NameError as error:
+    sys.stderr.write(f"draw_rows: run as klayout -zz -r draw_rows.py -rd plan=PLAN -rd gds=GDS ({error})\n")
+    sys.exit(2)
