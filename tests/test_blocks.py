@@ -46,10 +46,10 @@ EXPECTED = {
     "spmirror":              12 + 1 + 75,
     "tail_bias":             2 * (25 + 3 + 3),
     "split_pair":            2 * 61,
-    "dump_diodes":           2 * 4,
+    "dump_diodes":           2 * 8,
     "degeneration_resistor": 19,
     "degeneration_triode":   2,
-    "output_mirror":         20 + 20 + 1 + 2 + 1,
+    "output_mirror":         240 + 240 + 1 + 4 + 1,
 }
 
 
@@ -92,14 +92,17 @@ def test_committed_netlist_matches_the_design(cell):
 # ---------------------------------------------------------------- floorplan against netlist
 def plan_devices(plan):
     """(gate, drain and source) of every unit in the floorplan that is not a shorted dummy."""
+    # the mirror's array form names one unit and the well for the whole cell
+    bulk = plan.get("bulk", plan.get("well"))
     found = Counter()
     for row in plan["rows"]:
+        size = plan["unit"] if "unit" in plan else row
         for segment in row["segments"]:
             for k, gate in enumerate(segment["gates"]):
                 ends = (segment["diffusions"][k], segment["diffusions"][k + 1])
-                if {gate, *ends} == {plan["bulk"]} or {gate, *ends} == {plan["substrate"]}:
+                if {gate, *ends} == {bulk} or {gate, *ends} == {plan["substrate"]}:
                     continue
-                found[(gate, frozenset(ends), row["w"], row["l"])] += 1
+                found[(gate, frozenset(ends), size["w"], size["l"])] += 1
     return found
 
 
@@ -116,7 +119,11 @@ def test_floorplan_draws_the_netlist(cell):
     assert plan_devices(cell.floorplan()) == netlist_devices(cell.spice())
 
 
-@pytest.mark.parametrize("cell", POINT.drawn(), ids=lambda c: c.name)
+ROW_DRAWN = [cell for cell in POINT.drawn() if cell.name != "spmirror"]
+
+
+# the mirror's own dummies are held by tests/test_spmirror.py
+@pytest.mark.parametrize("cell", ROW_DRAWN, ids=lambda c: c.name)
 def test_every_row_ends_in_dummies(cell):
     plan = cell.floorplan()
     tie = plan["bulk"]
@@ -202,7 +209,7 @@ def test_pair_of_too_few_units_is_refused():
     (lambda: TailBias(PMOS, 25, 3), "unit.model = 'sg13_lv_pmos' is not allowed"),
     (lambda: DumpDiodes(LONG), "unit.model = 'sg13_lv_nmos' is not allowed"),
     (lambda: Degeneration("resistor", PMOS, 19), "unit.model = 'sg13_lv_pmos' is not allowed"),
-    (lambda: OutputMirror(LONG, 20, PMOS, 1, LONG, 2, LONG, 1), "follower.model = 'sg13_lv_pmos' is not allowed"),
+    (lambda: OutputMirror(LONG, 20, PMOS, 1, LONG, 1, 2, LONG, 1), "follower.model = 'sg13_lv_pmos' is not allowed"),
 ])
 def test_block_of_the_wrong_device_is_refused(block, field):
     with pytest.raises(DesignError, match=field):
@@ -214,9 +221,10 @@ def test_unknown_degeneration_is_refused():
         Degeneration("bump", LONG, 4)
 
 
-@pytest.mark.parametrize("field", ["length", "follower_length", "sink_length", "lift_length"])
+@pytest.mark.parametrize("field", ["length", "follower_length", "sink_stacks", "sink_length", "lift_length"])
 def test_output_mirror_stack_of_no_units_is_refused(field):
-    values = dict(unit=LONG, length=20, follower=NMOS, follower_length=1, sink=LONG, sink_length=2, lift=LONG, lift_length=1)
+    values = dict(unit=LONG, length=20, follower=NMOS, follower_length=1, sink=LONG, sink_stacks=4, sink_length=1,
+                  lift=LONG, lift_length=1)
     values[field] = 0
     with pytest.raises(DesignError, match=f"{field} = 0 is below 1"):
         OutputMirror(**values)

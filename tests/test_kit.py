@@ -20,7 +20,7 @@ def test_command_refuses_unknown_kit(capsys, tmp_path):
 
 def test_command_refuses_unknown_cell(capsys, tmp_path):
     assert cli.main(["views", "--cell", "nocell", "--build", str(tmp_path)]) == 2
-    assert "cell nocell is not drawn" in capsys.readouterr().err
+    assert "cell nocell is not in designs/lowgm_ota.toml" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("process, section", [("tt", "mos_tt"), ("ff", "mos_ff")])

@@ -12,7 +12,7 @@ import klayout.db as db
 import pytest
 
 from arlen_sizer import kit
-from arlen_sizer.layout import SCRIPT, LayoutError, draw, write_lef
+from arlen_sizer.layout import SCRIPTS, LayoutError, draw, write_lef
 
 CASES = Path(__file__).resolve().parent / "cases" / "layout"
 METAL1, VIA1, METAL2 = (8, 0), (19, 0), (10, 0)
@@ -38,7 +38,7 @@ def small_plan(pins):
 def run_drawer(plan_path, gds, home):
     home.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), KLAYOUT_HOME=str(home))
-    command = ["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"plan={plan_path}", "-rd", f"gds={gds}"]
+    command = ["klayout", "-zz", "-r", str(SCRIPTS["rows"]), "-rd", f"plan={plan_path}", "-rd", f"gds={gds}"]
     return subprocess.run(command, env=env, capture_output=True, text=True, timeout=120)
 
 

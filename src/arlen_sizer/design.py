@@ -34,7 +34,7 @@ SECTIONS = {
     "mirror":                 {"unit": PMOS, "parallel": "count", "series": "count", "scale": "count",
                                "stack_rows": "count"},
     "output":                 {"unit": NMOS, "length": "count", "follower": NMOS, "follower_length": "count",
-                               "sink": NMOS, "sink_length": "count", "lift": NMOS, "lift_length": "count",
+                               "sink": NMOS, "sink_stacks": "count", "sink_length": "count", "lift": NMOS, "lift_length": "count",
                                "per_row": "count"},
     "gmc":                    {"capacitor_w": "m", "capacitor_l": "m"},
 }

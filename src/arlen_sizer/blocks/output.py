@@ -27,6 +27,7 @@ class OutputMirror(Cell):
     follower: Device
     follower_length: int
     sink: Device
+    sink_stacks: int
     sink_length: int
     lift: Device
     lift_length: int
@@ -39,7 +40,7 @@ class OutputMirror(Cell):
     def __post_init__(self):
         for field in ("unit", "follower", "sink", "lift"):
             require_model(field, getattr(self, field), NMOS)
-        for field in ("length", "follower_length", "sink_length", "lift_length", "per_row"):
+        for field in ("length", "follower_length", "sink_stacks", "sink_length", "lift_length", "per_row"):
             check_count(field, getattr(self, field))
         self.floorplan()
 
@@ -48,7 +49,7 @@ class OutputMirror(Cell):
             StackArray("M16", self.unit, 1, self.length, "IN", "G", "LIFT", "VSS"),
             StackArray("M17", self.unit, 1, self.length, "OUT", "G", "LIFT", "VSS"),
             StackArray("MF", self.follower, 1, self.follower_length, "VDD", "IN", "G", "VSS"),
-            StackArray("MB", self.sink, 1, self.sink_length, "G", "NBIAS", "LIFT", "VSS"),
+            StackArray("MB", self.sink, self.sink_stacks, self.sink_length, "G", "NBIAS", "LIFT", "VSS"),
             StackArray("ML", self.lift, 1, self.lift_length, "LIFT", "LIFT", "VSS", "VSS"),
         ]
 
@@ -66,6 +67,7 @@ class OutputMirror(Cell):
         # level shift and lift, one row each for their own unit
         bias = []
         for array, gate in ((follower, "IN"), (sink, "NBIAS"), (lift, "LIFT")):
-            for k, piece in enumerate(fp.fold(array.chain(1), gate, self.per_row)):
+            pieces = [piece for stack in range(1, array.stacks + 1) for piece in fp.fold(array.chain(stack), gate, self.per_row)]
+            for k, piece in enumerate(pieces):
                 bias.append(fp.signal_row(f"{array.name.lower()}{k + 1}", array.unit, [piece], "VSS"))
         return fp.plan(self.name, NMOS, "VSS", self.ports, mirror[:-1] + bias + mirror[-1:])

@@ -5,9 +5,8 @@
 
 from dataclasses import dataclass, field
 
-from ..devices import Device, DesignError, UnitArray, check_count
+from ..devices import Device, DesignError, UnitArray, check_count, micron
 from ..netlist import subcircuit
-from . import floorplan as fp
 from .cell import Cell
 
 PORTS = ("IN", "OUT", "SEL300", "VDD", "VSS")
@@ -90,10 +89,29 @@ class SeriesParallelMirror(Cell):
         for drain in self.pair_drains():
             diffusions += [drain, "VDD"]
         diffusions.append("VDD")
-        diode = fp.segment(diffusions, ["VDD"] + ["IN"] * self.parallel + ["VDD"])
-        switch = fp.segment(["SWITCHED", "IN"], ["SEL300"])
+        diode = {"diffusions": diffusions, "gates": ["VDD"] + ["IN"] * self.parallel + ["VDD"]}
+        switch = {"diffusions": ["SWITCHED", "IN"], "gates": ["SEL300"]}
+        island = {"diffusions": ["VDD", "VDD"], "gates": ["VDD"]}
 
-        rows = [fp.signal_row(f"stack{k + 1}", self.unit, [piece], "VDD")
-                for k, piece in enumerate(fp.fold(chain, "IN", per_row))]
-        rows.append(fp.row("diode", self.unit, [fp.island("VDD"), diode, switch, fp.island("VDD")]))
-        return fp.plan(self.name, self.unit.model, "VDD", PORTS, fp.framed(rows, self.unit, "VDD"))
+        stack_rows = []
+        for row in range(self.stack_rows):
+            nets = chain[row * per_row:(row + 1) * per_row + 1]
+            if row % 2:
+                nets = nets[::-1]
+            series = {"diffusions": nets, "gates": ["IN"] * per_row}
+            stack_rows.append({"name": f"stack{row + 1}", "segments": [island, series, island]})
+
+        width = max(len(diode["gates"]) + 1, per_row + 2)
+        dummy = {"diffusions": ["VDD"] * (width + 1), "gates": ["VDD"] * width}
+        rows = [{"name": "dummy_bottom", "segments": [dummy]}]
+        rows += stack_rows
+        rows.append({"name": "diode", "segments": [diode, switch]})
+        rows.append({"name": "dummy_top", "segments": [dummy]})
+        return {
+            "cell": self.name,
+            "unit": {"model": self.unit.model, "w": micron(self.unit.w), "l": micron(self.unit.l)},
+            "well": "VDD",
+            "substrate": "VSS",
+            "pins": list(PORTS),
+            "rows": rows,
+        }

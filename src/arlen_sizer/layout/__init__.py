@@ -18,7 +18,9 @@ class LayoutError(RuntimeError):
 
 from .lef import write_lef  # noqa: E402  (lef.py raises LayoutError)
 
-SCRIPT = Path(__file__).with_name("draw_rows.py")
+# The mirror keeps its compact drawing with one gate spine; every other
+# block is drawn by the general row drawer.
+SCRIPTS = {"array": Path(__file__).with_name("draw_array.py"), "rows": Path(__file__).with_name("draw_rows.py")}
 LIMIT = 300
 TAIL = 15
 
@@ -32,13 +34,17 @@ def draw(plan_path: Path, gds: Path, workdir: Path) -> None:
     if shutil.which("klayout") is None:
         raise LayoutError("klayout is not on PATH; the layout is drawn by klayout -zz")
     try:
-        json.loads(plan_path.read_text())
+        plan = json.loads(plan_path.read_text())
     except FileNotFoundError:
         raise LayoutError(f"floorplan {plan_path} is missing") from None
     except (OSError, UnicodeDecodeError) as error:
         raise LayoutError(f"floorplan {plan_path} can't be read: {error}") from None
     except json.JSONDecodeError as error:
         raise LayoutError(f"floorplan {plan_path} is not JSON: {error}") from None
+
+    if not isinstance(plan, dict):
+        raise LayoutError(f"floorplan {plan_path} is not a JSON object")
+    script = SCRIPTS["array"] if "well" in plan else SCRIPTS["rows"]
 
     # stale output would hide a failed run
     workdir.mkdir(parents=True, exist_ok=True)
@@ -49,7 +55,7 @@ def draw(plan_path: Path, gds: Path, workdir: Path) -> None:
     home = workdir / "klayout_home"
     home.mkdir(exist_ok=True)
     env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), KLAYOUT_HOME=str(home))
-    command = ["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"plan={plan_path.resolve()}", "-rd", f"gds={gds.resolve()}"]
+    command = ["klayout", "-zz", "-r", str(script), "-rd", f"plan={plan_path.resolve()}", "-rd", f"gds={gds.resolve()}"]
     log = workdir / "draw.log"
     try:
         result = subprocess.run(command, cwd=workdir, env=env, capture_output=True, text=True, timeout=LIMIT)
