@@ -24,8 +24,11 @@ two halves at OUT. The architecture, section 1.2, lists every device.
 capacitor. Its output follows a step at INP with the time constant C/gm, and a
 decoupling buffer reads the node (the architecture, section 2).
 
-Of these blocks only ``spmirror`` is built. It is one side of the mirror chain
-(M10 with M15), and its parts are given in the next table.
+Every block of the OTA except the pair-drain cascode is built as a cell that
+passes DRC, LVS, extraction and LEF (the blocks datasheet, section 1), while
+``lowgm_ota`` and ``gmc_cell`` exist as netlists only. The
+mirror cell ``spmirror`` is one side of the mirror chain (M10 with M15), and
+its parts are given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -149,9 +152,18 @@ The next table gives each with its fix and its cover.
      - Long or cascoded tails keep g_tail at most a tenth of the pair's gm.
        The dump diodes give M1a and M1b the same Vds, and the model carries
        the tail conductance and Vds-dependent ratios.
-     - Not built yet. The ``gm`` row stands as ``lowgm_ota:spec:gm``. The
-       ``compare`` case on tail conductance stands as
-       ``unbuilt:model_check``.
+     - Built for the blocks. The row ``tail_conductance`` holds M6 at 13.6 to
+       15.5 nS against 30 nS at every corner, and ``tail_headroom`` keeps
+       96.2 % of the tail current at 0.25 V (blocks datasheet, section 5.2).
+       The rows ``split_ratio_m1`` and ``split_ratio_m2`` measure the split
+       with the dump diodes and a mirror diode as loads, and they miss at
+       39.6 to 44.9 against 54 to 66, because M1a's drain sits 0.23 to 0.34 V
+       above M1b's. They stand as ``lowgm_ota:spec:split_ratio_m1`` and
+       ``lowgm_ota:spec:split_ratio_m2`` until the pair-drain cascode of the
+       architecture, section 1.9, is built. Both figures come from the
+       sign-off run on commit 24325a9. The ``gm`` row stands as
+       ``lowgm_ota:spec:gm``, and the ``compare`` case on tail conductance
+       as ``unbuilt:model_check``.
    * - 1.4
      - Flicker noise of the single split unit reaches the output undivided
        and, with the output path, gives 2.88 mV at 500 fF against the 1.5 mV
@@ -204,9 +216,13 @@ The next table gives each with its fix and its cover.
        architecture, section 1.1. Nine of the ten cases pass, and the PMOS
        at ss, -20 °C is a listed miss at 1.097 of the plan's one-digit
        0.03 pA.
-       The output mirror M16/M17 is not built
-       (``unbuilt:block_dataclasses``). The whole chain is judged by
-       ``gmc_offset`` (``lowgm_ota:spec:gmc_offset``).
+       The output mirror M16/M17 is built with a lifted source and a
+       level-shifted diode. The row ``output_mirror_ratio`` holds its ratio
+       at 18.2 pA within 0.9 to 1.1 at every corner, at 0.988 at ff_hot and
+       fs_hot, in the sign-off run on commit 24325a9 (blocks datasheet,
+       section 5.2). The first sizes of that cell gave 5.07 at ff_hot. The
+       whole chain is judged by ``gmc_offset``
+       (``lowgm_ota:spec:gmc_offset``).
    * - 1.7
      - With abstol 1e-18 the pair sweep aborted at -20 °C, and sign-off voids
        any run with an ngspice error.

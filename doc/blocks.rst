@@ -1,0 +1,518 @@
+..
+   ----------------------------------------------------------------------------
+   blocks.rst
+   Datasheet of the low-gm OTA's blocks
+   ----------------------------------------------------------------------------
+
+=====================================
+Low-gm OTA: blocks and design point
+=====================================
+
+1 Design
+========
+
+The low-gm OTA of the architecture, section 1.2, is built from seven block
+cells. Each is a typed dataclass in ``src/arlen_sizer/blocks/`` that writes
+its SPICE netlist with one instance per unit, a floorplan that the layout
+drawer turns into GDS, and a LEF abstract read back from that GDS. The cells
+are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 12 50
+
+   * - Cell
+     - Devices
+     - Units
+     - Function
+   * - ``tail_bias``
+     - M5, M6, M7
+     - 62
+     - bias diode on IBIAS and the two tail sources, k · Ibias each
+   * - ``split_pair``
+     - M1a/b, M2a/b
+     - 122
+     - input pair of 61 units a side, one unit a side to the mirrors
+   * - ``dump_diodes``
+     - MD1, MD2
+     - 16
+     - PMOS diodes that take the current of the 60 dumped units a side
+   * - ``degeneration_resistor``
+     - M3/M4
+     - 19
+     - fixed-gate MOS resistor between the pair's sources, gate on VDD
+   * - ``degeneration_triode``
+     - M3, M4
+     - 2
+     - the reference's gate-driven triode devices, kept as a recorded attempt
+   * - ``spmirror``
+     - M10 to M15
+     - 88
+     - series-parallel PMOS mirror, 1/900 or 1/300 (its own datasheet)
+   * - ``output_mirror``
+     - M16, M17
+     - 486
+     - NMOS output mirror with a lifted source and a level-shifted diode
+
+``lowgm_ota`` joins the blocks in a hierarchical netlist, and ``gmc_cell``
+closes its loop onto a ``cap_cmim``. Both are written as SPICE only, since
+the whole OTA is laid out in a later step. The instances of ``lowgm_ota``
+are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 54
+
+   * - Instance
+     - Cell
+     - Nets, in port order
+   * - Xtail
+     - ``tail_bias``
+     - IBIAS S1 S2 VSS
+   * - Xpair
+     - ``split_pair``
+     - INP INN S1 S2 DA1 DA2 DB1 DB2 VSS
+   * - Xdegeneration
+     - the chosen candidate
+     - S1 S2 VDD VSS, or S1 S2 INP INN VSS
+   * - Xdump
+     - ``dump_diodes``
+     - DB1 DB2 VDD VSS
+   * - Xmirror1
+     - ``spmirror``
+     - DA1 OUT SEL300 VDD VSS
+   * - Xmirror2
+     - ``spmirror``
+     - DA2 MO2 SEL300 VDD VSS
+   * - Xoutput
+     - ``output_mirror``
+     - MO2 OUT IBIAS VDD VSS
+
+A rise of INP raises the M1 side's current, which the first mirror sources
+into OUT, while the second mirror's current is sunk from OUT through the
+output mirror. OUT therefore rises with INP, and ``gmc_cell`` ties OUT to INN
+for negative feedback.
+
+1.1 Ports
+---------
+
+The ports of the block cells are given in the next table. VSS is the
+substrate tie of every cell. In the PMOS cells VDD is also the NWell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Cell
+     - Ports
+   * - ``tail_bias``
+     - IBIAS (M5 gate and drain), S1 (M6 drain), S2 (M7 drain), VSS
+   * - ``split_pair``
+     - INP, INN, S1, S2, DA1, DA2 (M1a, M2a drains), DB1, DB2 (M1b, M2b drains), VSS
+   * - ``dump_diodes``
+     - DB1, DB2, VDD, VSS
+   * - ``degeneration_resistor``
+     - S1, S2, VDD (the resistor's gate), VSS
+   * - ``degeneration_triode``
+     - S1, S2, INP (M3 gate), INN (M4 gate), VSS
+   * - ``output_mirror``
+     - IN (M16 drain), OUT (M17 drain), NBIAS (the sink's gate, on IBIAS in the OTA), VDD, VSS
+
+2 Design point
+==============
+
+The design point is ``designs/lowgm_ota.toml``. It is hand-sized from the
+probes of section 3 and says so in its ``generator`` entry, because the tool's
+own sizing does not exist yet. Every length, current and capacitance in it is
+written with its unit, for example ``"0.5 um"`` or ``"1 uA"``, and ``pint``
+turns it into an SI float as it is read. ``arlen-sizer show`` prints the
+point with units again.
+
+The tail ratio k is 3/25 = 0.12, the 120 nA per side at which the design
+review (section 3.1) found the fixed-gate pair's slope within 20 % over
+±0.5 V at five corners and the split pair's offset σ at 0.14 V. The currents
+that follow from it are given in the next table, as ``arlen-sizer show``
+printed them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Hand value
+   * - Ibias
+     - 1 µA
+     - 
+   * - Current per side, k · Ibias
+     - 120 nA
+     - 3/25 · 1 µA
+   * - Split unit current
+     - 1.967 nA
+     - 120 nA / 61
+   * - Output branch current
+     - 2.186 pA
+     - 120 nA / 61 / 900
+   * - gm-C capacitor
+     - 1.998 pF
+     - 36.5 µm · 36.5 µm · 1.5 fF/µm²
+
+The tail bench of section 5 gives 120.11 nA per side at typical on the
+extracted netlist, 0.09 % above k · Ibias, and 118.65 to 122.46 nA over the
+corners. ``tests/test_design.py`` holds the printed currents to the hand
+values.
+
+2.1 Validation
+--------------
+
+Each dataclass checks its fields when it is built, and the reader checks the
+file. A bad entry stops the command with exit code 2 and a message that names
+the field, the value and what is allowed, such as
+``[pair] units = 7 is below 8; allowed 8 or more``. The checks are listed in
+the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Entry
+     - Allowed
+   * - unit w, l
+     - the model's range, W 0.15 to 10 µm and L 0.13 to 10 µm, on the 5 nm grid
+   * - unit model
+     - the block's own device, NMOS or PMOS
+   * - counts of units, stacks and rows
+     - whole numbers of 1 or more
+   * - ota.ibias
+     - 1 to 10 µA, the specification's range
+   * - tail.tail_stacks
+     - at most tail.bias_stacks, so that k is at most 1
+   * - pair.units, pair.split
+     - at least 8 units, and at most units / 4 split units
+   * - design.degeneration
+     - ``resistor`` or ``triode``
+   * - gmc.capacitor_w, capacitor_l
+     - at least 1.14 µm each and at most 8 pF in all, one ``cap_cmim`` PCell
+   * - mirror
+     - parallel a multiple of 12, parallel × series equal to scale
+   * - any quantity
+     - a number with a unit of the right dimension, finite
+
+An unknown section or key, a missing key, a bare number where a quantity is
+due and a file that is not TOML are refused as well.
+
+3 Sizing
+========
+
+3.1 Tail
+--------
+
+M5, M6 and M7 are stacks of two NMOS units of 0.15/4 µm, 25 stacks in the
+diode and 3 in each tail. Finding 1.3 of the design review asks for a tail
+conductance of at most a tenth of the pair's gm, which is 30 nS against the
+302 nS of the architecture, section 1.5. At 120 nA that needs an Early
+voltage of 4 V. The stacks give 13.6 to 15.5 nS over the corners after
+extraction, an Early voltage near 8 V. M6 keeps 96.2 % of its current at
+0.25 V against 0.6 V, the room that VDD 1.0 V leaves the tail (the
+architecture, section 1.7). The M5 gate sits at 183 mV (ff_hot) to 393 mV
+(ss_cold), in weak inversion. The probe ``tests/cases/probe_tail_units.sp``
+compared other units at the same k. Twelve series units of 0.5/0.5 µm gave
+11.1 to 12.0 nS for 93 µm² of gate, against 37.2 µm² here.
+
+3.2 Split pair and dump diodes
+------------------------------
+
+The pair keeps the reference's 0.5/0.5 µm unit, 61 a side. The gate area on
+INN is 15.25 µm², which the design review's probes measured near 0.57 pA
+with the drains at 0.7 V. A larger unit would raise that current in
+proportion.
+
+MD1 and MD2 are stacks of eight PMOS units of 0.5/0.5 µm. The probe
+``tests/cases/probe_dump_diode.sp`` gave the diode voltages in the next table
+at 118 nA, 60/61 of the current per side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt 27
+     - ss -20
+     - ss 85
+     - ff -20
+     - ff 85
+     - fs -20
+     - sf 85
+   * - Vsd, V
+     - 0.496
+     - 0.563
+     - 0.521
+     - 0.457
+     - 0.409
+     - 0.538
+     - 0.438
+   * - M1b drain at VDD 1.2 V, V
+     - 0.704
+     - 0.637
+     - 0.679
+     - 0.744
+     - 0.791
+     - 0.662
+     - 0.762
+
+The M1a drain sits one mirror-diode voltage below VDD, 0.87 to 1.14 V in the
+split bench of section 5, while the M1b drains sit at 0.64 to 0.79 V. M1a
+therefore sees 0.23 to 0.34 V more Vds than M1b, and the split ratio falls
+from 60 by unit count to 39.6 to 44.9. At typical the ratio of 42.4 with a
+gap of 0.28 V puts the Early voltage of a unit near 0.7 V. This is the Vds effect of
+finding 1.3. The weak-inversion cascode of the architecture, section 1.9,
+holds both drains at one voltage, and until it is built the two split rows
+stand in the pending list with their best figure.
+
+3.3 Degeneration
+----------------
+
+The fixed-gate resistor is one stack of 19 NMOS units of 0.15/10 µm with the
+gate on VDD, the 0.15 × 190 µm device of the architecture, section 1.4,
+drawn in units. The triode candidate is one 0.5/0.5 µm unit each for M3 and
+M4. The probe ``tests/cases/probe_triode_degeneration.sp`` (tt, 27 °C, ideal
+120 nA tails) gave the figures in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M3, M4 series units
+     - Pair gm, nS
+     - Span within 20 %, V
+   * - 1
+     - 164.6
+     - 0.040
+   * - 2
+     - 84.1
+     - 0.040
+   * - 4
+     - 42.5
+     - 0.038
+
+The slope rises towards the edges, because M3's conductance grows with its
+own gate drive. More units lower gm but leave the span near 0.04 V against
+the 0.6 V row, which confirms finding 1.1 at k = 0.12. The candidate stays
+drawn and signed off as a cell for the sizing study.
+
+3.4 Output mirror
+-----------------
+
+M16 and M17 are stacks of 240 NMOS units of 0.3/0.13 µm with their sources
+on the node LIFT. The follower MF (one 0.15/2.25 µm unit, drain VDD, gate on
+IN) holds the gate line G one Vgs below the M16 drain, so M16's Vds is its
+own Vgs plus the follower's. The sink MB (four 0.5/0.5 µm units, gate on
+NBIAS) draws the follower's current from G into LIFT, and the diode ML (one
+0.5/0.5 µm unit) lifts LIFT above VSS with that current.
+
+The probe ``tests/cases/probe_output_mirror.sp`` chose these sizes. Its
+findings are given below.
+
+- Stacks of minimum-length units leak least for their gate area at ff,
+  85 °C. Going from 0.5/0.5 to 0.3/0.13 µm units moved the Vgs that carries
+  18.2 pA from -0.04 V to +0.17 V. Long or 0.15 µm wide units lose the halo
+  threshold boost or show the narrow-width effect.
+- G cannot fall below LIFT in this form, so the stack's own current at
+  Vgs = 0 must stay below the input current. The first sizes (stacks of 20
+  units of 0.15/10 µm) gave a ratio of 5.07 at ff_hot in the sign-off run.
+- MF's gate current reaches IN and sets the remaining error at 2.2 pA. At
+  0.15/1 µm it was 0.32 pA at ff, 85 °C, and at 0.15/2.25 µm it lies between
+  -17 and 144 fA over the hot corners.
+- The M16 drain reaches 0.95 V at ss_cold in the sign-off run. That leaves
+  the M14 stack 0.25 V at VDD 1.2 V and little at 1.0 V, which the OTA's
+  benches must show.
+
+In the probe the ratio at 2.2 pA, the branch current at k = 0.12, stayed
+between 0.947 and 1.071 at every corner, and the drawn cell's ratio at
+18.2 pA is given in section 5.
+
+3.5 gm-C capacitor
+------------------
+
+``gmc_cell`` carries one ``cap_cmim`` of 36.5 × 36.5 µm, 2.0 pF, the value at
+which the architecture, section 1.5, integrates both noise terms to 0.99 mV.
+
+4 Layout
+========
+
+``arlen-sizer views`` writes each block's floorplan to
+``build/floorplan/CELL.json`` and draws it with ``layout/draw_rows.py`` under
+``klayout -zz`` from the kit's ``nmos`` and ``pmos`` PCells. The mirror keeps
+its own drawing (its datasheet, section 4). A floorplan is a list of rows,
+and a row is a list of segments, each one continuous diffusion in which
+neighbouring units share their contacted heads. The drawer measures each
+PCell at run time and stops if it differs from what the rows assume.
+
+Every gate rises to a poly pad above its row and every head drops a Metal1
+stub below it. The channel between two rows holds one Metal2 track per net,
+and each routed net has one Metal3 column at the right-hand side, where its
+pin label sits on the column's top. NMOS cells have a ptap ring on VSS. PMOS
+cells have an ntap ring on VDD inside their NWell and a ptap ring on VSS
+outside it. Each signal row ends in a shorted dummy island at both ends, and
+a full row of shorted dummies lies below and above the array. The islands
+keep every dummy off signal diffusion, so no dummy leaks into a signal net.
+
+The pair is a cross-coupled quad. Its four rows hold M1 and M2 in opposite
+halves in turn, so that both groups have their centroid at the middle, and
+M1a and M2a face each other at the centre of the second row, each at the
+inner end of its segment, where it owns its drain head. The tail stacks are
+placed so that each of M5, M6 and M7 lies symmetrically about the centre of
+the array, and pairs of stacks share their VSS head. MD1 and MD2 swap sides
+from row to row.
+
+The size of each cell, from the GDS of ``make views``, is given in the next
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size, µm
+     - Area, µm²
+     - Gate area, µm²
+   * - ``tail_bias``
+     - 105.53 × 16.54
+     - 1744.9
+     - 37.2
+   * - ``split_pair``
+     - 38.22 × 24.58
+     - 939.3
+     - 30.5
+   * - ``dump_diodes``
+     - 21.78 × 10.08
+     - 219.5
+     - 4.0
+   * - ``degeneration_resistor``
+     - 98.72 × 16.54
+     - 1632.3
+     - 28.5
+   * - ``degeneration_triode``
+     - 9.13 × 8.86
+     - 80.9
+     - 0.5
+   * - ``output_mirror``
+     - 40.16 × 63.17
+     - 2536.6
+     - 20.3
+   * - ``spmirror``
+     - 28.62 × 10.99
+     - 314.5
+     - 13.2
+
+With the resistor and two mirrors the blocks cover 7702 µm², 3.9 times the
+2000 µm² area row. The regular routing costs about 2.9 µm of height a row,
+while a unit is 0.15 to 0.5 µm wide, so the long-L tail and resistor rows
+and the 480 units of the output stacks are mostly channel. A denser drawing
+belongs to the step that lays the OTA out whole, and the unit sizes to the
+sizing study.
+
+``make pictures`` writes each cell's layout beside this datasheet as
+``CELL_layout.png``, generated files. The split pair is shown below.
+
+.. image:: split_pair_layout.png
+
+5 Sign-off
+==========
+
+The figures of this section come from ``signoff run signoff/lowgm_ota.toml``
+on commit 24325a9 (2026-12-24), which simulates the netlists extracted from
+the layouts. Every block cell passed the checks in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - no violation of the kit's rules in 7 cells (antenna and density rules are not run)
+   * - lvs
+     - every device and port of the 7 cells matches its schematic
+   * - pex
+     - the 7 extracted netlists that the benches simulate
+   * - lef
+     - every pin on its own net's metal, and no metal outside a PIN or OBS
+   * - rebuilt
+     - the committed SPICE and LEF views equal the built ones
+
+5.1 Benches
+-----------
+
+The benches that judge the blocks are listed in the next table. Each
+instantiates the cell under test with the other cells it needs as loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Bench
+     - Set-up and figures
+   * - ``benches/tail.sp``
+     - 1 µA into IBIAS, S1 and S2 held at 0.3 V. ``g_ns`` from I6 at 0.25 and
+       0.35 V, ``headroom`` as I6 at 0.25 V over I6 at 0.6 V
+   * - ``benches/split.sp``
+     - ``split_pair`` with ``degeneration_resistor``, ideal 120 nA tails,
+       inputs at VDD/2, ``dump_diodes`` on DB1/DB2 and an ``spmirror`` diode
+       on each of DA1/DA2. ``ratio_m1`` and ``ratio_m2`` as dumped over split
+       current
+   * - ``benches/output_mirror.sp``
+     - 18.2 pA into IN, OUT at VDD/2, NBIAS from a ``tail_bias`` fed 1 µA.
+       ``ratio`` as OUT over IN current
+
+5.2 Rows
+--------
+
+The project's rows of the blocks hold at every corner. Their figures are
+given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 18 22 16
+
+   * - Row
+     - Limit
+     - Least
+     - Greatest
+     - Status
+   * - tail_conductance
+     - at most 30 nS
+     - 13.63, fs_hot
+     - 15.50, ss_cold
+     - met
+   * - tail_headroom
+     - at least 0.95
+     - 0.962, ss_cold
+     - 0.968, ff_hot
+     - met
+   * - split_ratio_m1
+     - 54 to 66
+     - 39.60, fs_hot
+     - 44.94, ss_cold
+     - missed, pending
+   * - split_ratio_m2
+     - 54 to 66
+     - 39.60, fs_hot
+     - 44.94, ss_cold
+     - missed, pending
+   * - output_mirror_ratio
+     - 0.9 to 1.1
+     - 0.988, fs_hot
+     - 0.9996, ff_cold
+     - met
+
+The output mirror's ratio at ff_hot is 0.988. The same bench on the first
+sizes of section 3.4 gave 5.07 there.
+
+6 Open items
+============
+
+The items below stand in ``signoff/pending`` or in this datasheet.
+
+- ``split_ratio_m1`` and ``split_ratio_m2`` wait for the pair-drain cascode
+  of the architecture, section 1.9.
+- ``lowgm_ota`` and ``gmc_cell`` have no layout and no benches yet, and their
+  rows stand under ``lowgm_ota:spec`` in the pending list.
+- The degeneration candidates are judged only through the pair in the split
+  bench. Their gm and linear range against k are the sizing study's.
+- The block areas are 3.9 times the area row (section 4).

@@ -9,8 +9,15 @@ The cells drawn so far are listed below, with their datasheets.
 | Cell | Function | Datasheet |
 |---|---|---|
 | `spmirror` | series-parallel PMOS mirror, 1/900 or 1/300 by SEL300 | `doc/spmirror.rst` |
-| `lowgm_ota` | the low-gm OTA | not drawn yet |
-| `gmc_cell` | the gm-C decay cell | not drawn yet |
+| `tail_bias` | bias diode M5 and tail sources M6, M7 | `doc/blocks.rst` |
+| `split_pair` | input pair M1, M2 with one unit in 61 split off | `doc/blocks.rst` |
+| `dump_diodes` | dump diodes MD1, MD2 | `doc/blocks.rst` |
+| `degeneration_resistor`, `degeneration_triode` | the two degeneration candidates for M3, M4 | `doc/blocks.rst` |
+| `output_mirror` | output mirror M16, M17 with lifted source | `doc/blocks.rst` |
+| `lowgm_ota` | the low-gm OTA, netlist of the blocks | layout not drawn yet |
+| `gmc_cell` | the gm-C decay cell, netlist | layout not drawn yet |
+
+Every cell is built from the design point `designs/lowgm_ota.toml`, whose lengths, currents and capacitances carry their units. `arlen-sizer show` prints the point.
 
 The device tables that the sizing reads are described in `doc/tables.rst`, and the review of the plan and the cover of each finding are kept in `doc/design_review.rst`.
 
@@ -36,6 +43,7 @@ make check
 | Folder | Contents |
 |---|---|
 | `src/arlen_sizer/` | the tool and its layout generator |
+| `designs/` | design points that the views are built from |
 | `views/spice/`, `views/lef/` | committed schematic netlists and LEF abstracts |
 | `benches/` | ngspice decks of the sign-off benches |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
