@@ -11,20 +11,9 @@ from dataclasses import dataclass, field
 
 import pya
 
-# ---------------------------------------------------------------- layers
-LAYERS = {
-    "Activ":   (1, 0),
-    "GatPoly": (5, 0),
-    "Cont":    (6, 0),
-    "pSD":     (14, 0),
-    "NWell":   (31, 0),
-    "Metal1":  (8, 0),
-    "Via1":    (19, 0),
-    "Metal2":  (10, 0),
-    "Via2":    (29, 0),
-    "Metal3":  (30, 0),
-}
-PIN_PURPOSE, LABEL_PURPOSE = 2, 25
+# the shared module lies beside this script, which klayout runs by path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from shapes import CONT, LABEL_PURPOSE, LAYERS, PIN_PURPOSE, PSD_TAP, TAP_WIDTH, ring  # noqa: E402
 
 # ---------------------------------------------------------------- unit geometry
 # Measured on the kit's pmos PCell with w=0.15u l=1u ng=1; checked at run time.
@@ -39,17 +28,13 @@ CENTRE  = 870
 ACTIV_SPACE    = 210
 POLY_SPACE     = 180
 POLY_ACTIV     = 70
-CONT           = 160
 CONT_SPACE     = 180
 M1_SPACE       = 180
 VIA            = 190
 M2_SPACE       = 210
 PSD_ENCLOSURE  = 180
-PSD_TAP        = 30
 NWELL_TAP      = 240
 NWELL_PTAP     = 240
-TAP_WIDTH      = 300
-TAP_PITCH      = 360
 SEGMENT_GAP    = 300
 PIN_LENGTH     = 500
 LONE_PIN       = (800, 300)
@@ -112,13 +97,6 @@ class Sheet:
 def via_box(x, y):
     half = VIA // 2
     return x - half, y - half, x + half, y + half
-
-
-def even_points(start, stop, pitch):
-    count = max(1, (stop - start) // pitch + 1)
-    first = start + ((stop - start) - (count - 1) * pitch) // 2
-    first -= first % 5
-    return [first + k * pitch for k in range(count)]
 
 
 # ---------------------------------------------------------------- floorplan
@@ -587,30 +565,6 @@ def draw(plan_path, gds_path):
     os.replace(partial, gds_path)
     box = top.dbbox()
     print(f"{plan['cell']}: {box.width():.3f} x {box.height():.3f} um, {len(array.units)} units, {len(rows)} rows")
-
-
-def ring(sheet, inner, with_implant):
-    outer = inner.enlarged(TAP_WIDTH, TAP_WIDTH)
-    sides = [
-        (outer.left, outer.bottom, outer.right, inner.bottom),
-        (outer.left, inner.top, outer.right, outer.top),
-        (outer.left, inner.bottom, inner.left, inner.top),
-        (inner.right, inner.bottom, outer.right, inner.top),
-    ]
-    for side in sides:
-        sheet.add("Activ", *side)
-        sheet.add("Metal1", *side)
-        if with_implant:
-            sheet.add("pSD", side[0] - PSD_TAP, side[1] - PSD_TAP, side[2] + PSD_TAP, side[3] + PSD_TAP)
-    half = TAP_WIDTH // 2
-    low, high = outer.bottom + half, outer.top - half
-    left, right = outer.left + half, outer.right - half
-    for x in even_points(left, right, TAP_PITCH):
-        for y in (low, high):
-            sheet.add("Cont", x - CONT // 2, y - CONT // 2, x + CONT // 2, y + CONT // 2)
-    for y in even_points(low + TAP_PITCH, high - TAP_PITCH, TAP_PITCH):
-        for x in (left, right):
-            sheet.add("Cont", x - CONT // 2, y - CONT // 2, x + CONT // 2, y + CONT // 2)
 
 
 # ---------------------------------------------------------------- entry

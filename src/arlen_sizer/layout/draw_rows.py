@@ -12,20 +12,10 @@ from dataclasses import dataclass, field
 
 import pya
 
-# ---------------------------------------------------------------- layers
-LAYERS = {
-    "Activ":   (1, 0),
-    "GatPoly": (5, 0),
-    "Cont":    (6, 0),
-    "pSD":     (14, 0),
-    "NWell":   (31, 0),
-    "Metal1":  (8, 0),
-    "Via1":    (19, 0),
-    "Metal2":  (10, 0),
-    "Via2":    (29, 0),
-    "Metal3":  (30, 0),
-}
-PIN_PURPOSE, LABEL_PURPOSE = 2, 25
+# the shared module lies beside this script, which klayout runs by path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from shapes import CONT, GRID, LABEL_PURPOSE, LAYERS, PIN_PURPOSE, PSD_TAP, TAP_WIDTH, ring, square  # noqa: E402
+
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
@@ -39,7 +29,6 @@ def snap(value):
 
 
 # ---------------------------------------------------------------- rules in nm
-GRID           = 5
 W_RANGE        = (150, 10000)
 L_RANGE        = (130, 10000)
 NARROW_FINGER  = 300
@@ -47,18 +36,14 @@ FINGER_STEP    = 10
 ACTIV_SPACE    = 210
 POLY_SPACE     = 180
 POLY_CONT      = 70
-CONT           = 160
 M1_SPACE       = 220
 ENDCAP         = 50
 M1_AREA        = 90000
 VIA            = 190
 M2_SPACE       = 210
 M2_AREA        = 144000
-PSD_TAP        = 30
 NWELL_TAP      = 240
 NWELL_PTAP     = 240
-TAP_WIDTH      = 300
-TAP_PITCH      = 360
 LATCHUP        = 20000
 
 # ---------------------------------------------------------------- drawing choices
@@ -100,18 +85,6 @@ class Sheet:
             for box in self.boxes.get(layer, []):
                 region.insert(box)
         return region.bbox()
-
-
-def square(x, y, size):
-    half = size // 2
-    return x - half, y - half, x + half, y + half
-
-
-def even_points(start, stop, pitch):
-    count = max(1, (stop - start) // pitch + 1)
-    first = start + ((stop - start) - (count - 1) * pitch) // 2
-    first -= first % GRID
-    return [first + k * pitch for k in range(count)]
 
 
 # ---------------------------------------------------------------- reading the plan
@@ -561,30 +534,6 @@ class Drawer:
         box = top.dbbox()
         print(f"{self.plan['cell']}: {box.width():.3f} x {box.height():.3f} um, "
               f"{len(self.instances)} units, {len(self.rows)} rows, {len(self.columns)} columns")
-
-
-def ring(sheet, inner, with_implant):
-    outer = inner.enlarged(TAP_WIDTH, TAP_WIDTH)
-    sides = [
-        (outer.left, outer.bottom, outer.right, inner.bottom),
-        (outer.left, inner.top, outer.right, outer.top),
-        (outer.left, inner.bottom, inner.left, inner.top),
-        (inner.right, inner.bottom, outer.right, inner.top),
-    ]
-    for side in sides:
-        sheet.add("Activ", *side)
-        sheet.add("Metal1", *side)
-        if with_implant:
-            sheet.add("pSD", side[0] - PSD_TAP, side[1] - PSD_TAP, side[2] + PSD_TAP, side[3] + PSD_TAP)
-    half = TAP_WIDTH // 2
-    low, high = outer.bottom + half, outer.top - half
-    left, right = outer.left + half, outer.right - half
-    for x in even_points(left, right, TAP_PITCH):
-        for y in (low, high):
-            sheet.add("Cont", *square(x, y, CONT))
-    for y in even_points(low + TAP_PITCH, high - TAP_PITCH, TAP_PITCH):
-        for x in (left, right):
-            sheet.add("Cont", *square(x, y, CONT))
 
 
 def main(plan_path, gds_path):
