@@ -13,7 +13,7 @@ import pya
 
 # the shared module lies beside this script, which klayout runs by path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from shapes import CONT, LABEL_PURPOSE, LAYERS, PIN_PURPOSE, PSD_TAP, TAP_WIDTH, ring  # noqa: E402
+from shapes import CONT, LAYERS, PSD_TAP, TAP_WIDTH, ring, write_gds, write_labels  # noqa: E402
 
 # ---------------------------------------------------------------- unit geometry
 # Measured on the kit's pmos PCell with w=0.15u l=1u ng=1; checked at run time.
@@ -550,19 +550,9 @@ def draw(plan_path, gds_path):
     for x, y, flip in sorted(array.units):
         move = pya.Trans(pya.Trans.M0, x, y + HEAD) if flip else pya.Trans(x, y)
         top.insert(pya.CellInstArray(unit.cell_index(), move))
-    for layer, net, box in labels:
-        number = LAYERS[layer][0]
-        top.shapes(layout.layer(number, PIN_PURPOSE)).insert(box)
-        top.shapes(layout.layer(number, LABEL_PURPOSE)).insert(pya.Text(net, pya.Trans(box.center().x, box.center().y)))
+    write_labels(layout, top, labels)
     top.transform(pya.Trans(-outline.left, -outline.bottom))
-
-    options = pya.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.gds2_write_timestamps = False
-    options.gds2_libname = plan["cell"]
-    partial = gds_path + ".part"
-    layout.write(partial, options)
-    os.replace(partial, gds_path)
+    write_gds(layout, gds_path, plan["cell"])
     box = top.dbbox()
     print(f"{plan['cell']}: {box.width():.3f} x {box.height():.3f} um, {len(array.units)} units, {len(rows)} rows")
 

@@ -14,7 +14,7 @@ import pya
 
 # the shared module lies beside this script, which klayout runs by path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from shapes import CONT, GRID, LABEL_PURPOSE, LAYERS, PIN_PURPOSE, PSD_TAP, TAP_WIDTH, ring, square  # noqa: E402
+from shapes import CONT, GRID, LAYERS, PSD_TAP, TAP_WIDTH, ring, square, write_gds, write_labels  # noqa: E402
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
@@ -518,19 +518,9 @@ class Drawer:
             top.shapes(layout.layer(*LAYERS[name])).insert(region.merged())
         for cell, x, y in sorted(self.instances, key=lambda item: (item[2], item[1])):
             top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
-        for layer, net, box in self.labels:
-            number = LAYERS[layer][0]
-            top.shapes(layout.layer(number, PIN_PURPOSE)).insert(box)
-            top.shapes(layout.layer(number, LABEL_PURPOSE)).insert(pya.Text(net, pya.Trans(box.center().x, box.center().y)))
+        write_labels(layout, top, self.labels)
         top.transform(pya.Trans(-outline.left, -outline.bottom))
-
-        options = pya.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.gds2_write_timestamps = False
-        options.gds2_libname = self.plan["cell"]
-        partial = gds_path + ".part"
-        layout.write(partial, options)
-        os.replace(partial, gds_path)
+        write_gds(layout, gds_path, self.plan["cell"])
         box = top.dbbox()
         print(f"{self.plan['cell']}: {box.width():.3f} x {box.height():.3f} um, "
               f"{len(self.instances)} units, {len(self.rows)} rows, {len(self.columns)} columns")

@@ -3,6 +3,10 @@
 # Layers, contact rows and tap rings of both drawers
 # ----------------------------------------------------------------------------
 
+import os
+
+import pya
+
 # ---------------------------------------------------------------- layers
 LAYERS = {
     "Activ":   (1, 0),
@@ -61,3 +65,23 @@ def ring(sheet, inner, with_implant):
     for y in even_points(low + TAP_PITCH, high - TAP_PITCH, TAP_PITCH):
         for x in (left, right):
             sheet.add("Cont", *square(x, y, CONT))
+
+
+# ---------------------------------------------------------------- output
+def write_labels(layout, top, labels):
+    """Pin boxes and label texts of (metal, net, box) on the pin and label purposes."""
+    for layer, net, box in labels:
+        number = LAYERS[layer][0]
+        top.shapes(layout.layer(number, PIN_PURPOSE)).insert(box)
+        top.shapes(layout.layer(number, LABEL_PURPOSE)).insert(pya.Text(net, pya.Trans(box.center().x, box.center().y)))
+
+
+def write_gds(layout, path, name):
+    """GDS without timestamps, written aside and moved in place, so a failed run leaves none."""
+    options = pya.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    options.gds2_libname = name
+    partial = path + ".part"
+    layout.write(partial, options)
+    os.replace(partial, path)
