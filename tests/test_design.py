@@ -65,6 +65,11 @@ def test_capacitor_side_below_the_pcell_minimum_is_refused(tmp_path):
         design.load(path)
 
 
+def test_capacitor_just_inside_one_pcell_is_accepted(tmp_path):
+    point = design.load(edited(tmp_path, 'capacitor_l = "36.5 um"', 'capacitor_l = "146.1 um"'))
+    assert point.gmc.capacitance == pytest.approx(7.9990e-12, rel=1e-4, abs=0)
+
+
 def test_capacitor_above_one_pcell_is_refused(tmp_path):
     path = edited(tmp_path, 'capacitor_l = "36.5 um"', 'capacitor_l = "146.2 um"')
     with pytest.raises(DesignError, match=re.escape("is above 8 pF, the most that one cap_cmim PCell draws")):

@@ -50,8 +50,7 @@ class Design:
 
     def drawn(self):
         """Every sub-block cell with a layout, both degeneration candidates included."""
-        cells = [self.ota.mirror, self.ota.tail, self.ota.pair, self.ota.dump, *self.candidates, self.ota.output]
-        return cells
+        return [self.ota.mirror, self.ota.tail, self.ota.pair, self.ota.dump, *self.candidates, self.ota.output]
 
     def schematic_only(self):
         return [self.ota, self.gmc]
