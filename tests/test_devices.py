@@ -5,7 +5,7 @@
 
 import pytest
 
-from arlen_sizer.devices import Device, DesignError, UnitArray
+from arlen_sizer.devices import Device, DesignError, StackArray, UnitArray
 
 PMOS = "sg13_lv_pmos"
 
@@ -66,3 +66,23 @@ def test_parallel_array_has_one_instance_per_unit():
 def test_series_array_chains_source_to_drain():
     terminals = UnitArray("ST", UNIT, 3, "OUT", "G", "VDD", "VDD", series=True).terminals()
     assert [(d, s) for _, d, _, s, _ in terminals] == [("st1", "VDD"), ("st2", "st1"), ("OUT", "st2")]
+
+
+# ---------------------------------------------------------------- stacks
+def test_stacks_chain_their_units_from_source_to_drain():
+    rows = StackArray("M6", UNIT, 2, 3, "D", "G", "S", "B").terminals()
+    assert [r[0] for r in rows] == ["M6_1_1", "M6_1_2", "M6_1_3", "M6_2_1", "M6_2_2", "M6_2_3"]
+    assert [(r[1], r[3]) for r in rows[:3]] == [("m6_1_1", "S"), ("m6_1_2", "m6_1_1"), ("D", "m6_1_2")]
+    assert StackArray("M6", UNIT, 2, 3, "D", "G", "S", "B").gate_area == pytest.approx(6 * 0.15e-12, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("stacks, length, message", [(0, 2, "stacks = 0 is below 1"), (2, 0, "length = 0 is below 1"),
+                                                    (2.0, 2, "stacks = 2.0 is not a whole number")])
+def test_stacks_of_no_units_are_refused(stacks, length, message):
+    with pytest.raises(DesignError, match=message):
+        StackArray("M6", UNIT, stacks, length, "D", "G", "S", "B")
+
+
+def test_stack_net_name_is_checked():
+    with pytest.raises(DesignError, match="gate = 'G G' is not a net name"):
+        StackArray("M6", UNIT, 1, 2, "D", "G G", "S", "B")

@@ -84,6 +84,13 @@ def test_draw_refuses_a_garbled_plan(tmp_path):
         draw(plan, tmp_path / "out.gds", tmp_path / "run")
 
 
+def test_draw_refuses_a_plan_that_is_no_object(tmp_path):
+    path = tmp_path / "plan.json"
+    path.write_text("[1, 2]")
+    with pytest.raises(LayoutError, match="is not a JSON object"):
+        draw(path, tmp_path / "out.gds", tmp_path / "run")
+
+
 def test_draw_without_klayout_fails(tmp_path, monkeypatch):
     path = tmp_path / "plan.json"
     path.write_text(json.dumps(small_plan(["IN", "VDD", "VSS"])))

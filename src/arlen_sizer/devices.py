@@ -79,9 +79,27 @@ class Device:
         return f"X{name} {drain} {gate} {source} {bulk} {self.model} w={micron(self.w)} l={micron(self.l)} ng=1"
 
 
-# ---------------------------------------------------------------- unit array
+# ---------------------------------------------------------------- unit arrays
+class Units:
+    """Terminals, netlist lines and gate area shared by the array kinds."""
+
+    def check_terminals(self):
+        check_net("name", self.name)
+        if not isinstance(self.unit, Device):
+            raise DesignError(f"unit = {self.unit!r} is not a Device")
+        for field in ("drain", "gate", "source", "bulk"):
+            check_net(field, getattr(self, field))
+
+    def spice_lines(self):
+        return [self.unit.spice(*t) for t in self.terminals()]
+
+    @property
+    def gate_area(self):
+        return self.count * self.unit.area
+
+
 @dataclass(frozen=True)
-class UnitArray:
+class UnitArray(Units):
     name: str
     unit: Device
     count: int
@@ -92,12 +110,8 @@ class UnitArray:
     series: bool = False
 
     def __post_init__(self):
-        check_net("name", self.name)
-        if not isinstance(self.unit, Device):
-            raise DesignError(f"unit = {self.unit!r} is not a Device")
+        self.check_terminals()
         check_count("count", self.count)
-        for field in ("drain", "gate", "source", "bulk"):
-            check_net(field, getattr(self, field))
 
     def inner_nets(self):
         if not self.series:
@@ -111,17 +125,10 @@ class UnitArray:
             return [(f"{self.name}{k + 1}", chain[k + 1], self.gate, chain[k], self.bulk) for k in range(self.count)]
         return [(f"{self.name}{k + 1}", self.drain, self.gate, self.source, self.bulk) for k in range(self.count)]
 
-    def spice_lines(self):
-        return [self.unit.spice(*t) for t in self.terminals()]
-
-    @property
-    def gate_area(self):
-        return self.count * self.unit.area
-
 
 # ---------------------------------------------------------------- parallel stacks
 @dataclass(frozen=True)
-class StackArray:
+class StackArray(Units):
     """Parallel stacks, each a series chain of identical units with common gates."""
 
     name: str
@@ -134,13 +141,9 @@ class StackArray:
     bulk: str
 
     def __post_init__(self):
-        check_net("name", self.name)
-        if not isinstance(self.unit, Device):
-            raise DesignError(f"unit = {self.unit!r} is not a Device")
+        self.check_terminals()
         check_count("stacks", self.stacks)
         check_count("length", self.length)
-        for field in ("drain", "gate", "source", "bulk"):
-            check_net(field, getattr(self, field))
 
     def chain(self, stack):
         """Nets of one stack from source to drain."""
@@ -155,13 +158,6 @@ class StackArray:
                 rows.append((f"{self.name}_{stack}_{k + 1}", nets[k + 1], self.gate, nets[k], self.bulk))
         return rows
 
-    def spice_lines(self):
-        return [self.unit.spice(*t) for t in self.terminals()]
-
     @property
     def count(self):
         return self.stacks * self.length
-
-    @property
-    def gate_area(self):
-        return self.count * self.unit.area
