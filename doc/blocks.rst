@@ -357,10 +357,12 @@ keep every dummy off signal diffusion, so no dummy leaks into a signal net.
 The pair is a cross-coupled quad. Its four rows hold M1 and M2 in opposite
 halves in turn, so that both groups have their centroid at the middle, and
 M1a and M2a face each other at the centre of the second row, each at the
-inner end of its segment, where it owns its drain head. The tail stacks are
-placed so that each of M5, M6 and M7 lies symmetrically about the centre of
-the array, and pairs of stacks share their VSS head. MD1 and MD2 swap sides
-from row to row.
+inner end of its segment, where it owns its drain head. The tail stacks
+follow an order in which each of M5, M6 and M7 sits symmetrically about the
+middle, and that order is cut into rows of eight stacks, so that the three
+centroids lie near the centre of the array. Pairs of stacks share their VSS
+head. The drawn point has one dump stack a side, and MD1 and MD2 stand back
+to back on their VDD head. With more stacks they swap sides from row to row.
 
 The size of each cell, from the GDS of ``make views``, is given in the next
 table.
