@@ -222,8 +222,8 @@ compared other units at the same k. Twelve series units of 0.5/0.5 µm gave
 ------------------------------
 
 The pair keeps the reference's 0.5/0.5 µm unit, 61 a side. The gate area on
-INN is 15.25 µm², which the design review's probes measured near 0.57 pA
-with the drains at 0.7 V. A larger unit would raise that current in
+INN is 15.25 µm², for which the design review's probe gave at most 0.57 pA
+with the drains near 0.7 V. A larger unit would raise that current in
 proportion.
 
 MD1 and MD2 are stacks of eight PMOS units of 0.5/0.5 µm. The probe
@@ -307,8 +307,10 @@ own Vgs plus the follower's. The sink MB (four 0.5/0.5 µm units, gate on
 NBIAS) draws the follower's current from G into LIFT, and the diode ML (one
 0.5/0.5 µm unit) lifts LIFT above VSS with that current.
 
-The probe ``tests/cases/probe_output_mirror.sp`` chose these sizes. Its
-findings are given below.
+The probe ``tests/cases/probe_output_mirror.sp`` chose these sizes. It takes
+NBIAS from a diode of its own, 25 stacks of twelve 0.5/0.5 µm units fed
+1 µA, where the cell's bench uses ``tail_bias``. Its findings are given
+below.
 
 - Stacks of minimum-length units leak least for their gate area at ff,
   85 °C. Going from 0.5/0.5 to 0.3/0.13 µm units moved the Vgs that carries
