@@ -132,7 +132,7 @@ def load(path=DEFAULT):
         raise DesignError(f"design {path} can't be read: {error}") from None
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"design {path} is not TOML: {error}") from None
-    top = set(data) - {"design", "ota", "tail", "pair", "degeneration", "dump", "mirror", "output", "gmc"}
+    top = set(data) - {name.split(".")[0] for name in SECTIONS}
     if top:
         raise DesignError(f"design {path} has unknown section [{sorted(top)[0]}]")
     extra = set(data.get("degeneration", {})) - set(KINDS)

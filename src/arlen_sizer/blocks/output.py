@@ -19,7 +19,8 @@ class OutputMirror(Cell):
     The follower MF holds the gate line G one Vgs below the M16 drain, so M16
     keeps Vds above Vgs even where its Vgs is near zero.  MB sinks the
     follower's current from G into LIFT, and the diode ML lifts LIFT above
-    VSS with that current, so the stacks can run at negative Vgs.
+    VSS with that current.  G can't fall below LIFT, so at hot corners the
+    stacks' own current at Vgs = 0 must stay below the input current.
     """
 
     unit: Device

@@ -105,8 +105,7 @@ class DumpDiodes(Cell):
         rows = []
         for stack in range(1, self.stacks + 1):
             # MD1 left in odd rows and right in even rows, for a common centroid
-            pair = (first, second) if stack % 2 else (second, first)
-            a, b = pair
+            a, b = (first, second) if stack % 2 else (second, first)
             segment = fp.back_to_back(a.chain(stack), a.drain, b.chain(stack), b.drain)
             rows.append(fp.signal_row(f"dump{stack}", self.unit, [segment], "VDD"))
         return fp.plan(self.name, PMOS, "VDD", self.ports, fp.framed(rows, self.unit, "VDD"))

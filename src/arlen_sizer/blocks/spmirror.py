@@ -6,7 +6,6 @@
 from dataclasses import dataclass, field
 
 from ..devices import Device, DesignError, UnitArray, check_count, micron
-from ..netlist import subcircuit
 from .cell import Cell
 
 PORTS = ("IN", "OUT", "SEL300", "VDD", "VSS")
@@ -40,6 +39,9 @@ class SeriesParallelMirror(Cell):
     scale: int = 900
     stack_rows: int = 5
 
+    ports = PORTS
+    title = "Series-parallel PMOS mirror, 1/900 or 1/300"
+
     def __post_init__(self):
         if not self.unit.is_pmos:
             raise DesignError(f"unit.model = {self.unit.model!r} is not allowed; the mirror is drawn from sg13_lv_pmos units")
@@ -69,9 +71,6 @@ class SeriesParallelMirror(Cell):
 
     def arrays(self):
         return mirror_arrays(self.unit, self.parallel, self.series)
-
-    def spice(self):
-        return subcircuit(self.name, PORTS, self.arrays(), title="Series-parallel PMOS mirror, 1/900 or 1/300")
 
     # ---------------------------------------------------------------- floorplan
     def pair_drains(self):
