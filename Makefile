@@ -10,7 +10,7 @@ CONFIG   := signoff/lowgm_ota.toml
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: views update-views pictures characterise tables table-slice table-report signoff check clean
+.PHONY: views update-views pictures characterise tables compare-tables table-slice table-report signoff check clean
 
 # ---------------------------------------------------------------- environment
 $(BIN)/arlen-sizer: pyproject.toml
@@ -37,6 +37,9 @@ characterise: $(BIN)/arlen-sizer
 # ---------------------------------------------------------------- device tables
 tables: $(BIN)/arlen-sizer
 	$(BIN)/arlen-sizer tables --build build
+
+compare-tables: $(BIN)/arlen-sizer
+	$(BIN)/arlen-sizer tables --design designs/lowgm_ota.toml --build build
 
 table-slice: $(BIN)/arlen-sizer
 	$(BIN)/arlen-sizer tables --slice --build build --out tests/cases/tables

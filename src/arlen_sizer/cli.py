@@ -107,7 +107,15 @@ def tables(args):
     check_kit(args.kit)
     from . import tables as device_tables
 
-    if args.slice:
+    if args.slice and args.design:
+        raise TableError("--slice and --design name two different grids; give one")
+    if args.design:
+        point = design.load(args.design)
+        grid, out = device_tables.design_grid(point), Path(args.out or Path(args.build) / "compare-tables")
+        processes = args.process or kit.PROCESSES
+        temperatures = args.temperature or device_tables.TEMPERATURES
+        generator = f"arlen-sizer tables --design {args.design} (make compare-tables)"
+    elif args.slice:
         grid, out = device_tables.SLICE, Path(args.out or "tests/cases/tables")
         processes = args.process or device_tables.SLICE_PROCESSES
         temperatures = args.temperature or device_tables.SLICE_TEMPERATURES
@@ -178,8 +186,10 @@ def main(argv=None):
 
     p = commands.add_parser("tables", help="build the device tables over cornerMOSlv")
     p.add_argument("--build", default="build", help="tables and run folders (default build)")
-    p.add_argument("--out", help="where the tables go (default build/tables, or tests/cases/tables with --slice)")
+    p.add_argument("--out", help="where the tables go (default build/tables, build/compare-tables with --design, "
+                                 "tests/cases/tables with --slice)")
     p.add_argument("--slice", action="store_true", help="the small slice that the tests read")
+    p.add_argument("--design", help="the compare table set at the unit sizes of this design point")
     p.add_argument("--device", action="append", help="only this device (repeatable)")
     p.add_argument("--process", action="append", help="only this process, tt, ss, ff, sf or fs (repeatable)")
     p.add_argument("--temperature", action="append", type=int, help="only this temperature in C (repeatable)")

@@ -97,3 +97,63 @@ def prepare_run_folder(folder):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit(), folder / ".spiceinit")
     return folder
+
+
+# ---------------------------------------------------------------- model parameters
+PARAMETER = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*([0-9.eE+\-*]+)\s*$", re.IGNORECASE)
+
+
+def model_file(name):
+    path = kit_path("libs.tech", "ngspice", "models", name)
+    if not path.is_file():
+        raise KitError(f"the kit's model file {name} is missing at {path}")
+    return path
+
+
+def parameters(text, where):
+    """Numeric .param lines; a product such as 0.9*1.5E-15 is multiplied out."""
+    found = {}
+    for line in text.splitlines():
+        match = PARAMETER.match(line)
+        if not match:
+            continue
+        try:
+            value = 1.0
+            for factor in match.group(2).split("*"):
+                value *= float(factor)
+        except ValueError:
+            raise KitError(f"{where}: .param {match.group(1)} = {match.group(2)} is not a number") from None
+        found[match.group(1).lower()] = value
+    return found
+
+
+def mismatch(device):
+    """One-sigma threshold shift in V um and relative mobility factor in um of one device."""
+    path = model_file("sg13g2_moslv_mismatch.lib")
+    found = parameters(path.read_text(), path.name)
+    stem = device.replace("sg13_lv_", "sg13g2_lv_")
+    try:
+        return found[f"{stem}_delvto_mm"], found[f"{stem}_factuo_mm"]
+    except KeyError as error:
+        raise KitError(f"{path.name} gives no mismatch parameter {error}") from None
+
+
+def capacitor_section(cap):
+    if cap not in ("typ", "bcs", "wcs"):
+        raise KitError(f"capacitor corner {cap!r} is not one of typ, bcs, wcs")
+    return f"cap_{cap}"
+
+
+def cmim(cap):
+    """Area capacitance in F/um2 and edge capacitance in F/um of cap_cmim at a cornerCAP section."""
+    section = capacitor_section(cap)
+    text = corner_library("cornerCAP.lib").read_text()
+    block = re.search(rf"^\.LIB {section}\s*$(.*?)^\.ENDL {section}\s*$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not block:
+        raise KitError(f"cornerCAP.lib holds no section {section}")
+    area = parameters(block.group(1), f"cornerCAP.lib {section}").get("cap_carea")
+    core = re.search(r"^\.model cmim_core C \(.*?CJSW=([0-9.eE+\-]+)", model_file("capacitors_mod.lib").read_text(),
+                     re.MULTILINE)
+    if area is None or not core:
+        raise KitError(f"the kit gives no area or edge capacitance of cap_cmim at {section}")
+    return area, float(core.group(1))

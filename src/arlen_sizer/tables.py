@@ -41,13 +41,14 @@ class TableRangeError(TableError):
 
 # ---------------------------------------------------------------- quantities
 # PSP operating-point values read at every point
-OPERATING_POINT = ("ids", "ide", "ige", "igs", "igd", "igcs", "igcd", "igb",
+OPERATING_POINT = ("ids", "ide", "ige", "ibe", "igs", "igd", "igcs", "igcd", "igb",
                    "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth")
 
 QUANTITIES = {
     "id":          ("A", "drain terminal current with junction, GIDL and tunnelling parts (PSP ide)"),
     "id_channel":  ("A", "channel current (PSP ids)"),
     "ig":          ("A", "gate terminal current (PSP ige)"),
+    "ib":          ("A", "bulk terminal current, the junctions of both diffusions and GIDL (PSP ibe)"),
     "igc":         ("A", "gate-to-channel tunnelling (PSP igcs + igcd)"),
     "igs_overlap": ("A", "gate-to-source overlap tunnelling (PSP igs - igcs)"),
     "igd_overlap": ("A", "gate-to-drain overlap tunnelling (PSP igd - igcd)"),
@@ -67,6 +68,7 @@ SOURCES = {
     "id":          (("ide", 1),),
     "id_channel":  (("ids", 1),),
     "ig":          (("ige", 1),),
+    "ib":          (("ibe", 1),),
     "igc":         (("igcs", 1), ("igcd", 1)),
     "igs_overlap": (("igs", 1), ("igcs", -1)),
     "igd_overlap": (("igd", 1), ("igcd", -1)),
@@ -147,6 +149,30 @@ SLICE = Grid(
     gm_id     = NOISE_TARGETS,
     noise_vds = (0.6, 1.2),
 )
+
+# The design grid carries the design's own unit sizes, so the model interpolates only in voltage.
+# Its low VDS and wide VSB and VGS reach the inner units of long stacks and their reverse ends.
+DESIGN_VSB       = (0.0, 0.15, 0.3, 0.45, 0.6, 0.8)
+DESIGN_VDS       = (0.01, 0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2)
+DESIGN_NOISE_VDS = (0.1, 0.3, 0.6, 1.0)
+
+
+def design_grid(point):
+    """The grid of the compare table set: every unit size of the design point."""
+    units = {array.unit for cell in point.drawn() for array in cell.arrays()}
+    return Grid(
+        name      = "design",
+        widths    = tuple(sorted({unit.w for unit in units})),
+        lengths   = tuple(sorted({unit.l for unit in units})),
+        vsb       = DESIGN_VSB,
+        vds       = DESIGN_VDS,
+        vgs_start = -0.6,
+        vgs_stop  = 1.2,
+        vgs_step  = 0.025,
+        gm_id     = NOISE_TARGETS,
+        noise_vds = DESIGN_NOISE_VDS,
+    )
+
 
 SLICE_PROCESSES    = ("tt", "ff")
 SLICE_TEMPERATURES = (27,)
