@@ -74,7 +74,7 @@ def root(function, low, high, what):
         raise ModelError(f"{what}: no solution between {low:.6g} and {high:.6g} "
                          f"(residuals {f_low:.3g} and {f_high:.3g})")
     side = 0
-    small = 1e-10 * max(abs(f_low), abs(f_high))
+    small = 1e-9 * min(abs(f_low), abs(f_high))
     for _ in range(200):
         middle = (low * f_high - high * f_low) / (f_high - f_low)
         if not low < middle < high:
@@ -759,22 +759,19 @@ class Circuit:
     def linear_range(self):
         """Full differential span where the slope stays within RANGE_CHANGE of its value at zero."""
         steps = int(round(RANGE_SPAN / RANGE_STEP))
-        inputs = [k * RANGE_STEP for k in range(-steps, steps + 1)]
-        outputs, guess = {}, None
-        for vd in sorted(inputs, key=abs):
-            state, outputs[vd] = self.currents(vd)
-        values = np.array([outputs[v] for v in inputs])
-        slopes = np.gradient(values, RANGE_STEP)
-        centre = steps
-        reference = slopes[centre]
-        inside = np.abs(slopes / reference - 1) <= RANGE_CHANGE
-        high = centre
-        while high + 1 < len(inputs) and inside[high + 1]:
-            high += 1
-        low = centre
-        while low - 1 >= 0 and inside[low - 1]:
-            low -= 1
-        return inputs[high] - inputs[low], np.array(inputs), values
+        inputs = np.array([k * RANGE_STEP for k in range(-steps, steps + 1)])
+        common = 0.5 * self.vdd
+        outputs = {}
+        # outward from zero, each point starting from its neighbour's sources
+        for direction in (1, -1):
+            guess = None
+            for k in range(steps + 1):
+                vd = direction * k * RANGE_STEP
+                state = self.pair(common + 0.5 * vd, common - 0.5 * vd, guess)
+                guess = (state["s1"], state["s2"])
+                outputs[k * direction] = self.output_current(state["i1a"], state["i2a"])
+        values = np.array([outputs[k] for k in range(-steps, steps + 1)])
+        return span(inputs, values), inputs, values
 
     def supply_current(self):
         """Current from VDD plus the bias input."""
@@ -821,6 +818,38 @@ class Circuit:
             points.append({"group": name, "current": current, "gm_id": gm_id, "vgs": vg - vs, "vds": vd - vs,
                            "inversion": level})
         return points, state
+
+
+def span(inputs, outputs, change=RANGE_CHANGE):
+    """Full input span about zero over which the slope stays within change of its value at zero.
+
+    The slope is the central difference of the samples, and the span ends at
+    the last sample on each side that still holds; it is the whole sweep when
+    every sample holds.
+    """
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != outputs.shape or len(inputs) < 3:
+        raise ModelError(f"a range sweep needs at least three inputs with one output each, not "
+                         f"{inputs.shape} and {outputs.shape}")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise ModelError("a range sweep holds a value that is not a number")
+    if np.any(np.diff(inputs) <= 0):
+        raise ModelError("a range sweep's inputs do not rise")
+    zero = np.flatnonzero(np.abs(inputs) < 1e-12)
+    if len(zero) != 1 or zero[0] in (0, len(inputs) - 1):
+        raise ModelError("a range sweep must hold zero input inside it")
+    slopes = np.gradient(outputs, inputs)
+    centre = int(zero[0])
+    if slopes[centre] == 0:
+        raise ModelError("the slope at zero input is zero, so no range can be taken against it")
+    holds = np.abs(slopes / slopes[centre] - 1) <= change
+    high = centre
+    while high + 1 < len(inputs) and holds[high + 1]:
+        high += 1
+    low = centre
+    while low > 0 and holds[low - 1]:
+        low -= 1
+    return float(inputs[high] - inputs[low])
 
 
 def inversion(gm_id, ut, slope=1.3):

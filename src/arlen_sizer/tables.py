@@ -20,7 +20,7 @@ import numpy as np
 from . import kit, ngspice
 from .devices import Device
 
-FORMAT       = "arlen-sizer device table 1"
+FORMAT       = "arlen-sizer device table 2"
 DEVICES      = ("sg13_lv_nmos", "sg13_lv_pmos")
 TEMPERATURES = (-20, 27, 85)
 # Every device terminal is held by a source, so abstol only sets the convergence test of the

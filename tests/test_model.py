@@ -1,0 +1,238 @@
+# ----------------------------------------------------------------------------
+# test_model.py
+# Equation model: solvers, stacks, figures and hand checks
+# ----------------------------------------------------------------------------
+
+import math
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from arlen_sizer import design, kit, model, tables
+from arlen_sizer.devices import Device
+from arlen_sizer.model import Corner, ModelError, Stack, Unit
+from arlen_sizer.tables import CHARGE, DeviceTable, TableError, TableRangeError, TableSet
+
+ROOT   = Path(__file__).resolve().parents[1]
+SLICE  = ROOT / "tests" / "cases" / "tables"
+NMOS   = "sg13_lv_nmos"
+UNIT   = Device(NMOS, 0.5e-6, 0.5e-6)
+KELVIN = 1.380649e-23
+
+
+def within(actual, expected, rel):
+    return math.isfinite(actual) and abs(actual / expected - 1) <= rel
+
+
+# ---------------------------------------------------------------- synthetic unit
+# a weak-inversion device with n UT = 40 mV whose drain saturates over a few UT
+GRID = tables.Grid(name="synthetic", widths=(0.5e-6,), lengths=(0.5e-6,), vsb=(0.0, 0.2, 0.4, 0.8),
+                   vds=(0.01, 0.02, 0.05, 0.1, 0.2, 0.4, 0.6, 1.2), vgs_start=-0.6, vgs_stop=1.2,
+                   vgs_step=0.05, gm_id=())
+SLOPE, UT, SPECIFIC = 0.040, 0.0259, 1e-9
+
+
+def synthetic_unit(gate=1e-15):
+    head = {"device": NMOS, "section": "mos_tt", "process": "tt", "temperature": 27, "grid": asdict(GRID)}
+    w, l, b, d, g = np.meshgrid(GRID.widths, GRID.lengths, GRID.vsb, GRID.vds, GRID.vgs, indexing="ij")
+    # the body factor that makes the unit's current the difference of its forward parts
+    forward = SPECIFIC * np.exp((g - (SLOPE / UT - 1) * b) / SLOPE)
+    channel = forward * (1 - np.exp(-d / UT))
+    data = {name: np.full(GRID.shape(), 1e-30) for name in tables.QUANTITIES}
+    data.update({"id": channel, "id_channel": channel, "ib": np.full(GRID.shape(), -1e-18),
+                 "igc": np.full(GRID.shape(), gate)})
+    return Unit(DeviceTable(head, data, None), UNIT)
+
+
+def test_a_unit_reads_the_table_at_a_grid_point():
+    unit = synthetic_unit()
+    expected = SPECIFIC * math.exp(0.2 / SLOPE) * (1 - math.exp(-0.6 / UT))
+    assert within(unit.current(0.2, 0.6, 0.0), expected, 1e-9)
+
+
+def test_a_threshold_shift_moves_the_current_by_its_slope():
+    unit = synthetic_unit()
+    shifted = unit.shifted(vt_shift=0.01)
+    assert within(shifted.current(0.2, 0.6, 0.0) / unit.current(0.2, 0.6, 0.0), math.exp(-0.01 / SLOPE), 1e-6)
+
+
+def test_a_current_factor_scales_the_drain_current_but_not_the_gate_current():
+    unit = synthetic_unit()
+    scaled = unit.shifted(current_factor=1.1)
+    assert within(scaled.current(0.2, 0.6, 0.0), 1.1 * unit.current(0.2, 0.6, 0.0), 1e-12)
+    assert scaled.gate(0.2, 0.6, 0.0) == unit.gate(0.2, 0.6, 0.0)
+
+
+def test_below_the_lowest_vds_the_current_falls_straight_to_zero():
+    unit = synthetic_unit()
+    assert within(unit.current(0.2, 0.005, 0.0), 0.5 * unit.current(0.2, 0.01, 0.0), 1e-12)
+
+
+def test_a_negative_vds_is_refused():
+    with pytest.raises(ModelError, match="negative"):
+        synthetic_unit().current(0.2, -0.01, 0.0)
+
+
+def test_a_gate_voltage_past_the_grid_is_refused():
+    with pytest.raises(TableRangeError, match="VGS = 1.25 V is outside"):
+        synthetic_unit().current(1.25, 0.6, 0.0)
+
+
+def test_a_source_voltage_past_the_grid_is_refused():
+    with pytest.raises(TableRangeError, match="VSB = 0.85 V is outside"):
+        synthetic_unit().current(0.2, 0.6, 0.85)
+
+
+def test_the_channel_current_below_the_grid_follows_the_subthreshold_slope():
+    unit = synthetic_unit()
+    expected = SPECIFIC * math.exp(-0.7 / SLOPE) * (1 - math.exp(-0.2 / UT))
+    assert within(unit.channel(-0.7, 0.2, 0.0), expected, 1e-6)
+
+
+# ---------------------------------------------------------------- stacks
+def test_a_stack_of_one_is_the_unit():
+    unit = synthetic_unit()
+    assert Stack(unit, 1, 3).current(0.2, 0.0, 0.6) == pytest.approx(3 * unit.current(0.2, 0.6, 0.0), rel=1e-12)
+
+
+def test_a_saturated_weak_inversion_stack_carries_the_unit_current_over_its_length():
+    # EKV in weak inversion: n series units carry the forward current of one unit over n
+    unit = synthetic_unit()
+    stack = Stack(unit, 4)
+    assert within(stack.current(0.2, 0.0, 0.6), SPECIFIC * math.exp(0.2 / SLOPE) / 4, 0.02)
+
+
+def test_a_chain_in_triode_follows_its_conductance():
+    unit = synthetic_unit()
+    chain = Stack(unit, 10, direct_top=False)
+    small = 1e-3
+    middle = 0.1 + 0.5 * small
+    conductance = unit.channel(0.3 - middle, 0.01, middle) / 0.01 / 10
+    assert within(chain.current(0.3, 0.1, 0.1 + small), conductance * small, 1e-3)
+
+
+def test_a_stack_current_changes_sign_with_its_ends():
+    unit = synthetic_unit()
+    stack = Stack(unit, 3)
+    assert stack.current(0.2, 0.6, 0.0) == pytest.approx(-stack.current(0.2, 0.0, 0.6))
+    assert stack.current(0.2, 0.3, 0.3) == 0.0
+
+
+def test_the_drain_end_loses_its_share_of_an_even_gate_current():
+    # a current spread evenly along a uniform channel leaves half through each end
+    unit = synthetic_unit(gate=1e-14)
+    chain = Stack(unit, 20, direct_top=False)
+    gate, _, loss = chain.leakage(0.3, 0.1, 0.1 + 1e-3)
+    assert within(gate, 20 * 1e-14, 1e-6)
+    assert within(loss, 0.5 * gate, 0.02)
+
+
+def test_a_diode_stack_carries_the_current_asked_for():
+    stack = Stack(synthetic_unit(), 2, 5)
+    voltage = stack.diode(1e-8, "test diode")
+    assert within(stack.current(voltage, 0.0, voltage), 1e-8, 1e-6)
+
+
+# ---------------------------------------------------------------- solvers
+def test_the_root_finder_needs_a_sign_change():
+    with pytest.raises(ModelError, match="no solution between 0 and 1"):
+        model.root(lambda x: x + 1, 0.0, 1.0, "test")
+
+
+def test_the_root_finder_finds_an_exponential_root():
+    assert model.root(lambda x: math.exp(x / 0.03) - 10, 0.0, 1.0, "test") == pytest.approx(0.03 * math.log(10), abs=1e-7)
+
+
+# ---------------------------------------------------------------- range measurement
+def sweep(slope_change_low, slope_change_high):
+    """Outputs whose slope is 1 inside +-0.3 V and steps to the given changes beyond it."""
+    inputs = np.round(np.arange(-0.5, 0.5001, 0.01), 10)
+    slopes = np.where(inputs > 0.3, 1 + slope_change_high, np.where(inputs < -0.3, 1 + slope_change_low, 1.0))
+    outputs = np.concatenate(([0.0], np.cumsum(0.5 * (slopes[1:] + slopes[:-1]) * 0.01)))
+    return inputs, outputs
+
+
+def test_a_slope_change_just_inside_the_limit_keeps_the_whole_sweep():
+    assert model.span(*sweep(0.19, -0.19)) == pytest.approx(1.0)
+
+
+def test_a_slope_change_just_past_the_limit_ends_the_span():
+    assert model.span(*sweep(0.21, 0.0)) < 1.0
+    assert model.span(*sweep(0.0, -0.21)) < 1.0
+
+
+def test_the_span_does_not_depend_on_which_side_fails():
+    assert model.span(*sweep(0.5, 0.0)) == pytest.approx(model.span(*sweep(0.0, 0.5)))
+
+
+def test_a_garbled_sweep_fails():
+    inputs, outputs = sweep(0.0, 0.0)
+    outputs[10] = float("nan")
+    with pytest.raises(ModelError, match="not a number"):
+        model.span(inputs, outputs)
+    with pytest.raises(ModelError, match="zero input"):
+        model.span(inputs[60:], outputs[60:])
+    with pytest.raises(ModelError, match="three inputs"):
+        model.span([0.0], [0.0])
+
+
+# ---------------------------------------------------------------- kit figures
+def test_mismatch_of_a_group_follows_its_gate_area():
+    vt, factor = kit.mismatch(NMOS)
+    group = model.Group("M1a", UNIT, 4)
+    sigma_vt, sigma_factor = group.sigmas()
+    assert sigma_vt == pytest.approx(vt / math.sqrt(4 * 0.25))
+    assert sigma_factor == pytest.approx(factor / math.sqrt(4 * 0.25))
+
+
+def test_the_gmc_capacitor_is_its_area_and_edge_at_each_corner():
+    point = design.load(ROOT / "designs" / "lowgm_ota.toml")
+    side = point.gmc.capacitor_w * 1e6
+    for cap, scale in (("typ", 1.0), ("bcs", 0.9), ("wcs", 1.1)):
+        hand = scale * 1.5e-15 * side * side + 40e-18 * 4 * side
+        assert within(model.capacitance(point, Corner("c", "tt", 27, 1.2, cap)), hand, 1e-9)
+
+
+def test_a_capacitor_corner_that_does_not_exist_is_refused():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.cmim("nokit")
+
+
+def test_a_corner_between_table_temperatures_is_refused():
+    with pytest.raises(ModelError, match="not a whole degree"):
+        Corner("warm", "tt", 26.5, 1.2).table_temperature
+
+
+def test_the_inversion_level_follows_the_ekv_interpolation():
+    ut = 0.0259
+    # gm/ID = (1 - exp(-sqrt(IC))) / sqrt(IC) / (n UT) at IC = 1
+    gm_id = (1 - math.exp(-1)) / (1.3 * ut)
+    assert model.inversion(gm_id, ut) == pytest.approx(1.0, rel=1e-6)
+    assert model.inversion(1 / (1.3 * ut), ut) == 0.0
+
+
+# ---------------------------------------------------------------- missing tables
+def test_a_missing_table_folder_fails(tmp_path):
+    with pytest.raises(TableError, match="no table manifest"):
+        TableSet(tmp_path / "none")
+
+
+def test_a_table_that_the_folder_lacks_fails(tmp_path):
+    point = design.load(ROOT / "designs" / "lowgm_ota.toml")
+    with pytest.raises(TableError, match="is missing; run make tables"):
+        model.predict(point, TableSet(SLICE), Corner("ss_cold", "ss", -20, 1.2))
+
+
+# ---------------------------------------------------------------- noise
+def test_white_noise_of_a_slice_unit_is_its_ratio_to_2qi():
+    table = TableSet(SLICE).table(NMOS, "tt", 27)
+    unit = Unit(table, UNIT)
+    stack = Stack(unit, 1)
+    current, gm_id = 16.6e-9, 25.0
+    ratio = table.noise_ratio(UNIT.w, UNIT.l, gm_id, "white", 0.6)
+    level = model.spectrum(stack, current, gm_id, 0.6, np.array([1e6]))[0]
+    # far above the flicker corner only the white part is left
+    assert within(level, ratio * 2 * CHARGE * current, 0.02)
+    assert 0.5 < ratio < 1.5
