@@ -6,6 +6,7 @@
 import bisect
 import math
 from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -35,6 +36,7 @@ TRANSFER_POINTS = 13
 STACK_SAMPLES  = 24        # forward part and gate current along a long stack
 TRIODE_POINTS  = 6         # Gauss points along a chain in triode
 SETTLE_STEPS   = 4
+CONTINUATION_STEP = 0.05
 SUPPLY_VOLTAGE = 1.2
 YIELD_VOLTAGE  = 1.08
 
@@ -93,11 +95,6 @@ def root(function, low, high, what):
                 f_high /= 2
             side = 1
     return 0.5 * (low + high)
-
-
-def log_interp(x, xs, ys):
-    """Interpolation of positive ys on log x."""
-    return float(np.exp(np.interp(math.log(x), xs, np.log(ys))))
 
 
 # ---------------------------------------------------------------- units
@@ -614,6 +611,13 @@ class Circuit:
                          f"({self.corner.name})")
 
     def pair(self, inp, inn, guess=None):
+        if guess is None and abs(inp - inn) > CONTINUATION_STEP:
+            # a wide input is reached in steps from equal inputs, each starting from the last
+            common, difference = 0.5 * (inp + inn), inp - inn
+            steps = int(math.ceil(abs(difference) / CONTINUATION_STEP))
+            for k in range(1, steps):
+                vd = difference * k / steps
+                guess = self.sources(common + 0.5 * vd, common - 0.5 * vd, guess)
         s1, s2 = self.sources(inp, inn, guess)
         a1, b1, da1, db1 = self.side(1, inp, s1)
         a2, b2, da2, db2 = self.side(2, inn, s2)
@@ -1059,6 +1063,43 @@ def gm_spread(point, tables, corner=TYPICAL):
     _, reference, rows = sensitivities(point, tables, low, lambda circuit: math.log(direct_gm(circuit)))
     nominal = math.log(direct_gm(Circuit(point, tables, replace(corner, vdd=SUPPLY_VOLTAGE))))
     return math.sqrt(sum(a * a + b * b for _, a, b in rows)), reference - nominal, rows
+
+
+# ---------------------------------------------------------------- node budget and full scale
+def node_budget(circuit, gm):
+    """The currents into the gm-C node, each in volts over gm, and the OTA's full-scale current.
+
+    The buffer's input current is zero until the decoupling buffer is built.
+    """
+    common = 0.5 * circuit.vdd
+    state = circuit.pair(common, common)
+    leakage = circuit.output_current(state["i1a"], state["i2a"], common)
+    inn = circuit.inn_current()
+    top = circuit.pair(common + 0.5 * RANGE_SPAN, common - 0.5 * RANGE_SPAN)
+    bottom = circuit.pair(common - 0.5 * RANGE_SPAN, common + 0.5 * RANGE_SPAN)
+    full_scale = min(abs(circuit.output_current(top["i1a"], top["i2a"], common) - leakage),
+                     abs(circuit.output_current(bottom["i1a"], bottom["i2a"], common) - leakage))
+    node = abs(inn) + abs(leakage)
+    return {"inn_v": inn / gm, "buffer_v": 0.0, "leakage_v": leakage / gm, "node_v": node / gm,
+            "full_scale": full_scale, "full_scale_over_node": full_scale / node if node > 0 else math.inf}
+
+
+# ---------------------------------------------------------------- area
+def area(point, folder):
+    """Bounding-box area of the drawn cells that the OTA uses, with the area per unit of each."""
+    import klayout.db as db
+
+    ota = point.ota
+    rows = []
+    for cell in (ota.tail, ota.pair, ota.degeneration, ota.dump, ota.mirror, ota.mirror, ota.output):
+        path = Path(folder) / f"{cell.name}.gds"
+        if not path.is_file():
+            raise ModelError(f"the area needs the drawn cell {path}; run make views")
+        layout = db.Layout()
+        layout.read(str(path))
+        box = layout.top_cell().dbbox()
+        rows.append((cell.name, cell.unit_count, box.width() * box.height() * 1e-12))
+    return sum(r[2] for r in rows), [(name, count, a, a / count) for name, count, a in rows]
 
 
 # ---------------------------------------------------------------- single units
