@@ -11,6 +11,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+CAPACITOR_CORNERS = ("typ", "bcs", "wcs")
 
 
 class KitError(RuntimeError):
@@ -80,6 +81,12 @@ def mos_section(process, mismatch=False):
     if process not in PROCESSES:
         raise KitError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
     return f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
+
+
+def cap_section(corner):
+    if corner not in CAPACITOR_CORNERS:
+        raise KitError(f"capacitor corner {corner!r} is not one of {', '.join(CAPACITOR_CORNERS)}")
+    return f"cap_{corner}"
 
 
 def simulation_env():

@@ -18,24 +18,27 @@ class SimulationError(RuntimeError):
     pass
 
 
-def header(process, temp, vdd, options, mismatch=False):
-    models = kit.corner_library()
+def header(process, temp, vdd, options, mismatch=False, cap=None):
+    lines = [f".lib {kit.corner_library()} {kit.mos_section(process, mismatch)}"]
+    if cap is not None:
+        lines.append(f".lib {kit.corner_library('cornerCAP.lib')} {kit.cap_section(cap)}")
     return "\n".join([
-        f".lib {models} {kit.mos_section(process, mismatch)}",
+        *lines,
         f".temp {temp}",
         f".option {options}",
         f".param vdd={vdd}",
     ])
 
 
-def deck(bench, cells, process="tt", temp=27, vdd=1.2, options="gmin=1e-18 abstol=1e-15 reltol=1e-4"):
-    """A runnable deck: the bench's title, the corner header, the cells, then the bench body."""
+def deck(bench, cells, process="tt", temp=27, vdd=1.2, options="gmin=1e-18 abstol=1e-15 reltol=1e-4",
+         mismatch=False, cap=None, extra=()):
+    """A runnable deck: the bench's title, the corner header, the cells, any extra text, then the bench body."""
     lines = Path(bench).read_text().splitlines()
     if not lines:
         raise SimulationError(f"bench {bench} is empty")
     body = "\n".join(lines[1:])
     netlists = "\n".join(Path(c).read_text() for c in cells)
-    return "\n".join([lines[0], header(process, temp, vdd, options), netlists, body, ""])
+    return "\n".join([lines[0], header(process, temp, vdd, options, mismatch, cap), netlists, *extra, body, ""])
 
 
 def check_output(text):
