@@ -10,9 +10,11 @@ from pathlib import Path
 
 from . import __version__, design, kit, units
 from .blocks.spmirror import SeriesParallelMirror
+from .compare import CompareError
 from .devices import DesignError
 from .kit import KitError, check_kit
 from .layout import LayoutError
+from .model import ModelError
 from .ngspice import SimulationError
 from .tables import TableError
 
@@ -148,6 +150,43 @@ def table_report(args):
     return 0
 
 
+def compare(args):
+    check_kit(args.kit)
+    from . import compare as held
+    from .tables import TableSet
+
+    out = Path(args.build) / "compare"
+    found = held.corners()
+    point = design.load(args.design)
+    files = held.sources(point)
+    predicted = held.predictions(point, TableSet(args.tables), found)
+
+    if args.simulated:
+        record = held.load(args.simulated, found, files)
+        print(f"simulated figures from {args.simulated}, digests and kit identity checked")
+    else:
+        jobs = args.jobs or held.default_jobs()
+        print(f"{3 * len(found) + len(held.seed_ranges(jobs))} ngspice runs at {len(found)} corners on {jobs} workers, "
+              f"one ngspice thread each", flush=True)
+        record = held.simulate(found, files, out, jobs, progress=lambda line: print(line, flush=True))
+        held.save(record, out / "simulated.json")
+        print(f"wrote {out / 'simulated.json'} after {record['seconds']:.1f} s")
+
+    table = held.rows(found, predicted, held.simulated_values(record, found))
+    mean, sigma = held.offset_statistics(record)
+    print(held.noise_note(record, found))
+    print(f"offset: {len(held.SEEDS)} mismatch samples at {held.TYPICAL}, mean {mean * 1e3:.2f} mV, "
+          f"sigma {sigma * 1e3:.2f} mV")
+    print()
+    print(held.table_text(table))
+    print()
+    held.write_csv(table, out / "compare.csv")
+    print(f"wrote {out / 'compare.csv'}")
+    line = held.verdict(table, len(found))
+    print(line)
+    return 0 if line.startswith("compare PASS") else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arlen-sizer", description="Size picosiemens OTAs on IHP SG13G2.")
     parser.add_argument("--version", action="version", version=f"arlen-sizer {__version__}")
@@ -193,10 +232,19 @@ def main(argv=None):
     p.add_argument("--out", default="doc", help="where the PNG and CSV files go (default doc)")
     p.set_defaults(run=table_report)
 
+    p = commands.add_parser("compare", help="hold the equation model against ngspice at every corner")
+    p.add_argument("--design", default=str(design.DEFAULT), help=f"design point (default {design.DEFAULT})")
+    p.add_argument("--tables", default="build/compare-tables", help="the device tables (default build/compare-tables)")
+    p.add_argument("--build", default="build", help="run folders and results under BUILD/compare (default build)")
+    p.add_argument("--jobs", type=int, help="parallel ngspice runs, one thread each (default every core)")
+    p.add_argument("--simulated", help="read the simulated figures from this file instead of running ngspice")
+    p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
+    p.set_defaults(run=compare)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (DesignError, KitError, LayoutError, SimulationError, TableError) as error:
+    except (CompareError, DesignError, KitError, LayoutError, ModelError, SimulationError, TableError) as error:
         print(f"arlen-sizer: {error}", file=sys.stderr)
         return 2
 
