@@ -1,0 +1,248 @@
+# ----------------------------------------------------------------------------
+# test_compare.py
+# Tolerances, verdict and failures of the compare
+# ----------------------------------------------------------------------------
+
+import json
+import math
+import re
+import statistics
+from pathlib import Path
+
+import pytest
+
+from arlen_sizer import cli, compare, model, ngspice
+from arlen_sizer.compare import CHECKS, CompareError
+
+ROOT   = Path(__file__).resolve().parents[1]
+SLICE  = ROOT / "tests" / "cases" / "tables"
+DESIGN = ROOT / "designs" / "lowgm_ota.toml"
+CHECK  = {check.figure: check for check in CHECKS}
+
+# ---------------------------------------------------------------- fake ngspice and model
+# bench figures as the fake ngspice prints them, and the model values that match them
+PRINTED = {"hold_pa": 0.017, "offset_mv": 1.5, "path_fa": -1.3, "tau_ms": 215.0, "own_noise_mv": 0.2386, "noise_mv": 0.2377, "gm_ps": 8.2,
+           "inn_pa": 0.026, "idd_ua": 1.25, "nmos_na": 524.0, "pmos_na": 19.4, "go_ps": 0.084}
+OFFSETS = {seed: 0.5 * seed - 10 for seed in compare.SEEDS}
+
+
+def printed(names, garble=None):
+    return "\n".join(f"{name} = {'8.2x' if name == garble else PRINTED[name]}" for name in names) + "\n"
+
+
+def fake_batch(garble=None):
+    def batch(text, folder, name="run", limit=600):
+        title = text.splitlines()[0]
+        if "from scratch" in title:
+            Path(folder).mkdir(parents=True, exist_ok=True)
+            lines = [".ic v(xdut.xota.da1) = 0.31", ".ic v(ibias) = 0.29", ".ic v(out) = 0.6015"]
+            (Path(folder) / compare.NODE_FILE).write_text("* Circuit: fake\n" + "\n".join(lines) + "\n")
+            return printed(compare.OP_FIGURES, garble)
+        if "mismatch" in title:
+            first, last = (int(re.search(rf"{key} = (\d+)", text).group(1)) for key in ("first_seed", "last_seed"))
+            return "".join(f"offset_seed_{seed} = {OFFSETS[seed]}\n" for seed in range(first, last + 1))
+        if "OTA" in title:
+            return printed(compare.OTA_FIGURES, garble)
+        return printed(compare.GMC_FIGURES, garble)
+    return batch
+
+
+@pytest.fixture
+def fakes(monkeypatch):
+    def predict(point, tables, corner):
+        return model.Prediction(corner, gm=8.2e-12, tau=0.215, noise=0.2377e-3, inn_current=0.026e-12, offset=1.5e-3)
+
+    def unit_current(tables, corner, device, vgs, vds):
+        return 524e-9 if device == "sg13_lv_nmos" else 19.4e-9
+
+    monkeypatch.setattr(model, "predict", predict)
+    monkeypatch.setattr(model, "unit_current", unit_current)
+    monkeypatch.setattr(model, "offset_sigma", lambda point, tables, corner: statistics.stdev(OFFSETS.values()) * 1e-3)
+    monkeypatch.setattr(ngspice, "require", lambda: None)
+    monkeypatch.setattr(ngspice, "version", lambda: "ngspice-45")
+    monkeypatch.setattr(ngspice, "batch", fake_batch())
+    return monkeypatch
+
+
+def run(tmp_path, *extra):
+    return cli.main(["compare", "--design", str(DESIGN), "--tables", str(SLICE), "--build", str(tmp_path),
+                     "--jobs", "2", *extra])
+
+
+# ---------------------------------------------------------------- tolerances
+def edge(check, side, share):
+    """A prediction at share of the limit, above (side 1) or below (side -1) a simulated value of one unit."""
+    simulated = check.scale
+    if check.rule == "relative":
+        return simulated * (1 + side * share * check.limit), simulated
+    return simulated * (share * check.limit) ** side, simulated
+
+
+@pytest.mark.parametrize("share", [0.99, 1.01])
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("check", CHECKS, ids=[c.figure for c in CHECKS])
+def test_tolerance_edges(check, side, share):
+    error, passed, _ = compare.judge(check, *edge(check, side, share))
+    assert passed == (share < 1)
+    assert (error <= 1) == (share < 1)
+
+
+@pytest.mark.parametrize("predicted, simulated, passed", [
+    (9.9e-15, -2e-15, True),
+    (-9.9e-15, 9.9e-15, True),
+    (10.1e-15, 2e-15, False),
+    (2e-15, 10.1e-15, False),
+    (20e-15, -20e-15, False),
+])
+def test_inn_floor(predicted, simulated, passed):
+    assert compare.judge(CHECK["INN current"], predicted, simulated)[1] == passed
+
+
+# ---------------------------------------------------------------- worst figure
+CORNERS = [model.Corner("typical", "tt", 27, 1.2), model.Corner("ff_hot", "ff", 85, 1.2, "bcs")]
+
+
+def table_with(failures):
+    simulated = {c.name: {check.figure: check.scale for check in CHECKS} for c in CORNERS}
+    predicted = {c.name: dict(values) for c, values in zip(CORNERS, simulated.values())}
+    for figure, corner, factor in failures:
+        predicted[corner][figure] *= factor
+    return compare.rows(CORNERS, predicted, simulated)
+
+
+@pytest.mark.parametrize("failures, named", [
+    ([("gm", "typical", 1.4), ("noise", "ff_hot", 1.6)], "compare FAIL: noise at ff_hot, predicted 1.6 mV"),
+    ([("gm", "typical", 1.6), ("noise", "ff_hot", 1.4)], "compare FAIL: gm at typical, predicted 1.6 pS"),
+    ([("PMOS unit", "ff_hot", 0.9), ("INN current", "typical", 3.0)], "compare FAIL: INN current at typical"),
+    ([("INN current", "typical", 2.0), ("PMOS unit", "ff_hot", 0.9)], "compare FAIL: PMOS unit at ff_hot"),
+    # equal errors: the first in the order of CHECKS, then of the corners
+    ([("PMOS unit", "typical", 1.5), ("NMOS unit", "ff_hot", 1.5)], "compare FAIL: NMOS unit at ff_hot"),
+    ([("gm", "ff_hot", 1.5), ("gm", "typical", 1.5)], "compare FAIL: gm at typical"),
+])
+def test_worst_figure_and_corner(failures, named):
+    line = compare.verdict(table_with(failures), len(CORNERS))
+    assert line.startswith(named)
+
+
+def test_all_within_tolerance_pass():
+    assert compare.verdict(table_with([]), 2) == "compare PASS: 13 figures at 2 corners within tolerance"
+
+
+# ---------------------------------------------------------------- whole command on the fakes
+def test_command_passes_and_rereads_its_simulated_figures(fakes, tmp_path, capsys):
+    assert run(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "[35/35]" in out
+    assert out.rstrip().endswith("compare PASS: 67 figures at 11 corners within tolerance")
+    assert (tmp_path / "compare" / "compare.csv").read_text().count("\n") == 68
+    assert run(tmp_path, "--simulated", str(tmp_path / "compare" / "simulated.json")) == 0
+
+
+def test_changed_bench_refuses_simulated_figures(fakes, tmp_path, capsys):
+    assert run(tmp_path) == 0
+    path = tmp_path / "compare" / "simulated.json"
+    record = json.loads(path.read_text())
+    record["files"]["benches/compare_gmc.sp"] = "0" * 64
+    path.write_text(json.dumps(record))
+    assert run(tmp_path, "--simulated", str(path)) == 2
+    assert "was simulated from another benches/compare_gmc.sp" in capsys.readouterr().err
+
+
+def test_model_fault_fails_naming_it(fakes, tmp_path, capsys):
+    fakes.setattr(model, "unit_current", lambda tables, corner, device, vgs, vds: 524e-9 if device == "sg13_lv_nmos" else 38e-9)
+    assert run(tmp_path) == 1
+    assert "compare FAIL: PMOS unit at typical, predicted 38 nA, simulated 19.4 nA, outside 5 %" in capsys.readouterr().out
+
+
+def test_garbled_figure_fails(fakes, tmp_path, capsys):
+    fakes.setattr(ngspice, "batch", fake_batch(garble="gm_ps"))
+    assert run(tmp_path) == 2
+    assert "figure gm_ps has no number: 'gm_ps = 8.2x'" in capsys.readouterr().err
+
+
+def test_model_error_fails(fakes, tmp_path, capsys):
+    fakes.setattr(model, "offset_sigma", lambda point, tables, corner: math.nan)
+    assert run(tmp_path) == 2
+    assert "offset sigma at typical gave nan" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- refusals
+def test_missing_table_folder(fakes, tmp_path, capsys):
+    assert cli.main(["compare", "--design", str(DESIGN), "--tables", str(tmp_path / "none"),
+                     "--build", str(tmp_path)]) == 2
+    assert "no table manifest" in capsys.readouterr().err
+
+
+def test_ngspice_not_on_path(fakes, tmp_path, capsys):
+    fakes.undo()
+    fakes.setattr(model, "predict", lambda point, tables, corner: model.Prediction(corner, 1, 1, 1, 1, 1))
+    fakes.setattr(model, "unit_current", lambda *args: 1.0)
+    fakes.setattr(model, "offset_sigma", lambda *args: 1.0)
+    fakes.setenv("PATH", str(tmp_path))
+    assert run(tmp_path) == 2
+    assert "ngspice is not on PATH" in capsys.readouterr().err
+
+
+def test_unknown_kit(capsys):
+    assert cli.main(["compare", "--kit", "nokit"]) == 2
+    assert "kit 'nokit' is not supported" in capsys.readouterr().err
+
+
+def test_corner_without_temperature(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "typical"\nprocess = "tt"\nvdd = 1.2\n')
+    with pytest.raises(CompareError, match=r"\[\[corner\]\] 1 \(typical\) has no temp"):
+        compare.corners(path)
+
+
+def test_corners_of_the_specification():
+    found = compare.corners()
+    assert len(found) == 11 and found[0] == model.Corner("typical", "tt", 27, 1.2, "typ")
+    assert {c.name: c.cap for c in found}["ff_hot"] == "bcs"
+
+
+# ---------------------------------------------------------------- benches on stand-in cells
+RC_CELL = """.subckt gmc_cell VDD VSS INP OUT IBIAS SEL300
+R1 INP OUT 100G
+C1 OUT VSS 2p
+R2 IBIAS VSS 100k
+.ends gmc_cell
+"""
+
+# a transconductance of 10 uS against the drain current of one PSP unit with mismatch
+SINK_CELL = """.subckt gmc_cell VDD VSS INP OUT IBIAS SEL300
+G1 VSS OUT INP OUT 10u
+XM OUT IBIAS VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+R2 IBIAS VSS 300k
+.ends gmc_cell
+"""
+
+
+def stand_in(tmp_path, monkeypatch, text):
+    cell = tmp_path / "gmc_cell.spice"
+    cell.write_text(text)
+    monkeypatch.setattr(compare, "WORKER_FOLDER", tmp_path / "run")
+    files = {name: compare.BENCHES / f"{name}.sp" for name in ("compare_gmc", "compare_offset")}
+    return {**files, "gmc_cell": cell}
+
+
+@pytest.mark.ngspice
+def test_gmc_bench_reads_tau_and_noise_of_an_rc(tmp_path, monkeypatch):
+    """tau = RC, and onoise_total in V rms is kT/C times (2/pi)(atan(w1 tau) - atan(w0 tau)) for 1 Hz to 1 kHz."""
+    files = stand_in(tmp_path, monkeypatch, RC_CELL)
+    found, _ = compare.gmc_cell(compare.corners()[0], files, {})
+    tau, kelvin = 100e9 * 2e-12, 300.15
+    power = 1.380649e-23 * kelvin / 2e-12 * 2 / math.pi * (math.atan(2 * math.pi * 1000 * tau) - math.atan(2 * math.pi * tau))
+    assert found["tau_ms"] == pytest.approx(1e3 * tau, rel=0.01)
+    assert found["noise_mv"] == pytest.approx(1e3 * math.sqrt(power), rel=0.01)
+    assert compare.noise_disagreement(found) < compare.NOISE_AGREEMENT
+
+
+@pytest.mark.ngspice
+def test_offset_bench_prints_one_figure_a_seed(tmp_path, monkeypatch):
+    """OUT - INP = -ID / 10 uS, about -52 mV at the 524 nA of a unit at VGS 0.3 V."""
+    files = stand_in(tmp_path, monkeypatch, SINK_CELL)
+    samples, _ = compare.offset_samples(compare.corners()[0], files, {}, 3, 5)
+    assert sorted(samples) == [3, 4, 5]
+    assert len(set(samples.values())) == 3
+    assert all(-80 < value < -30 for value in samples.values())
