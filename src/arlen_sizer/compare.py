@@ -69,23 +69,23 @@ class Check:
 # 1/f <= predicted / simulated <= f. Two values below the floor agree whatever their sign.
 # The bench prints its figure in the unit shown.
 CHECKS = (
-    #     figure          unit  SI per unit  bench       rule        limit  floor  typical only
-    Check("gm",           "pS", 1e-12,       "gm_ps",    "relative", 0.25,  0,     False,
+    #     figure          unit  SI per unit  bench       rule        limit  floor   typical only
+    Check("gm",           "pS", 1e-12,       "gm_ps",    "relative", 0.25,  0,      False,
           "a sizing aims at the middle of the 3 to 10 pS window, a factor 1.8 from either edge, "
           "and 25 % leaves most of that margin to process and mismatch"),
-    Check("tau",          "ms", 1e-3,        "tau_ms",   "relative", 0.25,  0,     False,
+    Check("tau",          "ms", 1e-3,        "tau_ms",   "relative", 0.25,  0,      False,
           "tau is C over gm with the same capacitor corner on both sides, so it takes gm's limit"),
-    Check("noise",        "mV", 1e-3,        "noise_mv", "relative", 0.30,  0,     False,
+    Check("noise",        "mV", 1e-3,        "noise_mv", "relative", 0.30,  0,      False,
           "the model integrates flicker noise that the tables hold at 1, 10 and 100 Hz only "
           "through the cell's pole"),
     Check("INN current",  "pA", 1e-12,       "inn_pa",   "factor",   1.5,   10e-15, False,
-          "catches a factor of 2 while the gate current moves exponentially with the node voltages; "
-          "the floor is there because abstol 1e-15 A limits the bench's branch current"),
-    Check("NMOS unit",    "nA", 1e-9,        "nmos_na",  "relative", 0.05,  0,     False,
+          "catches a factor of 2 while the gate current moves exponentially with the node voltages. "
+          "Below the floor, abstol 1e-15 A limits the bench's branch current"),
+    Check("NMOS unit",    "nA", 1e-9,        "nmos_na",  "relative", 0.05,  0,      False,
           "the bias lies on the table grid, so only the tables' looser abstol parts the two"),
-    Check("PMOS unit",    "nA", 1e-9,        "pmos_na",  "relative", 0.05,  0,     False,
+    Check("PMOS unit",    "nA", 1e-9,        "pmos_na",  "relative", 0.05,  0,      False,
           "the bias lies on the table grid, so only the tables' looser abstol parts the two"),
-    Check("offset sigma", "mV", 1e-3,        "",         "factor",   1.5,   0,     True,
+    Check("offset sigma", "mV", 1e-3,        "",         "factor",   1.5,   0,      True,
           "the sample sigma of 40 has a relative standard error near 11 %, so 1.5 leaves room "
           "for sampling while a factor of 2 fails"),
 )
@@ -365,8 +365,9 @@ def simulate(found, files, build, jobs=None, progress=print):
     started = time.perf_counter()
     pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=claim_folder, initargs=(queue,))
     try:
-        # the 11 operating points go first, the typical one ahead, then the offset runs
-        for corner in sorted(found, key=lambda c: c.name != TYPICAL):
+        # the operating points go first, the typical one ahead for the offset runs, then the
+        # cold ones, which take up to ten times as long
+        for corner in sorted(found, key=lambda c: (c.name != TYPICAL, c.temperature)):
             pending[pool.submit(operating_point, corner, files)] = ("op", corner, "gm-C cell operating point")
         while pending:
             finished, _ = wait(pending, return_when=FIRST_COMPLETED)
