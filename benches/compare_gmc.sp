@@ -10,10 +10,9 @@ vinp  inp    0     dc {vdd/2} ac 1
 vsel  sel300 0     0
 ibias vdd    ibias 1u
 
-* DC path to OUT. With OUT free, every stepping method fails at sf_cold, so OUT is held a
-* step above INP through an inductor that is open at every frequency of the runs, 1/(wL)
-* is 1.6e-16 S at 1 mHz against the cell's 8 pS. The step is the offset, so the inductor
-* carries no current at the operating point and the cell is in its free state.
+* Hold OUT a step above INP through an inductor, since with OUT free every stepping method
+* fails at sf_cold. At the offset the inductor carries no current, so the operating point is
+* that of the free cell. Its 1/(wL) of 1.6e-16 S at 1 mHz leaves the cell's 8 pS alone.
 vstep step   inp   0
 lpath out    step  1e18
 

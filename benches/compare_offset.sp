@@ -19,6 +19,7 @@ set num_threads=1
 * a transient op is no DC solution, and here it could only hide a failed op
 optran 1 1 1 0 10u 0
 setplot const
+* first_seed and last_seed come as .csparam lines from the compare
 let seed = first_seed
 
 * ---------------------------------------------------------------- samples

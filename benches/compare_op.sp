@@ -10,8 +10,8 @@ vinp  inp    0     {vdd/2}
 vsel  sel300 0     0
 ibias vdd    ibias 1u
 
-* Hold OUT at INP. With OUT free, every stepping method fails at tt_cold, ss_cold and
-* sf_cold; the held state lies within the offset of the free one, which the later decks find.
+* Hold OUT at INP, since with OUT free every stepping method fails at tt_cold, ss_cold and
+* sf_cold. The held state lies within the offset of the free one.
 vhold out    inp   0
 
 .control
