@@ -21,8 +21,9 @@ CHECK  = {check.figure: check for check in CHECKS}
 
 # ---------------------------------------------------------------- fake ngspice and model
 # bench figures as the fake ngspice prints them, and the model values that match them
-PRINTED = {"hold_pa": 0.017, "offset_mv": 1.5, "path_fa": -1.3, "tau_ms": 215.0, "own_noise_mv": 0.2386, "noise_mv": 0.2377, "gm_ps": 8.2,
-           "inn_pa": 0.026, "idd_ua": 1.25, "nmos_na": 524.0, "pmos_na": 19.4, "go_ps": 0.084}
+PRINTED = {"hold_pa": 0.017, "offset_mv": 1.5, "path_fa": -1.3, "tau_ms": 215.0, "noise_mv": 0.2377,
+           "own_noise_mv": 0.2386, "gm_ps": 8.2, "inn_pa": 0.026, "idd_ua": 1.25, "nmos_na": 524.0,
+           "pmos_na": 19.4, "go_ps": 0.084}
 OFFSETS = {seed: 0.5 * seed - 10 for seed in compare.SEEDS}
 
 
@@ -48,7 +49,7 @@ def fake_batch(garble=None):
 
 
 @pytest.fixture
-def fakes(monkeypatch):
+def fake_model(monkeypatch):
     def predict(point, tables, corner):
         return model.Prediction(corner, gm=8.2e-12, tau=0.215, noise=0.2377e-3, inn_current=0.026e-12, offset=1.5e-3)
 
@@ -58,10 +59,15 @@ def fakes(monkeypatch):
     monkeypatch.setattr(model, "predict", predict)
     monkeypatch.setattr(model, "unit_current", unit_current)
     monkeypatch.setattr(model, "offset_sigma", lambda point, tables, corner: statistics.stdev(OFFSETS.values()) * 1e-3)
-    monkeypatch.setattr(ngspice, "require", lambda: None)
-    monkeypatch.setattr(ngspice, "version", lambda: "ngspice-45")
-    monkeypatch.setattr(ngspice, "batch", fake_batch())
     return monkeypatch
+
+
+@pytest.fixture
+def fakes(fake_model):
+    fake_model.setattr(ngspice, "require", lambda: None)
+    fake_model.setattr(ngspice, "version", lambda: "ngspice-45")
+    fake_model.setattr(ngspice, "batch", fake_batch())
+    return fake_model
 
 
 def run(tmp_path, *extra):
@@ -149,7 +155,8 @@ def test_changed_bench_refuses_simulated_figures(fakes, tmp_path, capsys):
 
 
 def test_model_fault_fails_naming_it(fakes, tmp_path, capsys):
-    fakes.setattr(model, "unit_current", lambda tables, corner, device, vgs, vds: 524e-9 if device == "sg13_lv_nmos" else 38e-9)
+    fakes.setattr(model, "unit_current",
+                  lambda tables, corner, device, vgs, vds: 524e-9 if device == "sg13_lv_nmos" else 38e-9)
     assert run(tmp_path) == 1
     assert "compare FAIL: PMOS unit at typical, predicted 38 nA, simulated 19.4 nA, outside 5 %" in capsys.readouterr().out
 
@@ -173,12 +180,8 @@ def test_missing_table_folder(fakes, tmp_path, capsys):
     assert "no table manifest" in capsys.readouterr().err
 
 
-def test_ngspice_not_on_path(fakes, tmp_path, capsys):
-    fakes.undo()
-    fakes.setattr(model, "predict", lambda point, tables, corner: model.Prediction(corner, 1, 1, 1, 1, 1))
-    fakes.setattr(model, "unit_current", lambda *args: 1.0)
-    fakes.setattr(model, "offset_sigma", lambda *args: 1.0)
-    fakes.setenv("PATH", str(tmp_path))
+def test_ngspice_not_on_path(fake_model, tmp_path, capsys):
+    fake_model.setenv("PATH", str(tmp_path))
     assert run(tmp_path) == 2
     assert "ngspice is not on PATH" in capsys.readouterr().err
 
