@@ -10,7 +10,7 @@ CONFIG   := signoff/lowgm_ota.toml
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: views update-views pictures characterise tables table-slice table-report signoff check clean
+.PHONY: views update-views pictures characterise tables table-slice table-report compare signoff check clean
 
 # ---------------------------------------------------------------- environment
 $(BIN)/arlen-sizer: pyproject.toml
@@ -46,6 +46,10 @@ build/tables/manifest.json: | $(BIN)/arlen-sizer
 
 table-report: build/tables/manifest.json
 	$(BIN)/arlen-sizer table-report --tables build/tables --build build --out doc
+
+# ---------------------------------------------------------------- model compare
+compare: $(BIN)/arlen-sizer
+	$(BIN)/arlen-sizer compare --build build
 
 # ---------------------------------------------------------------- sign-off
 signoff: views

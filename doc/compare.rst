@@ -1,0 +1,311 @@
+..
+   ----------------------------------------------------------------------------
+   compare.rst
+   Datasheet of the model compare
+   ----------------------------------------------------------------------------
+
+==================================================
+Model compare of the low-gm OTA and the gm-C cell
+==================================================
+
+1 Design
+========
+
+``arlen-sizer compare`` holds the equation model of ``model.py`` against
+fresh ngspice runs of the committed netlists ``views/spice/lowgm_ota.spice``
+and ``views/spice/gmc_cell.spice``, at every ``[[corner]]`` of
+``signoff/lowgm_ota.limits.toml``. The model reads the design point and the
+device tables. The runs read only the netlists, the benches and the kit, so
+no code of the model lies on the simulated side. The compare refuses netlists
+that differ from the ones the design point writes.
+
+1.1 Figures
+-----------
+
+The compared figures are listed in the next table. Every figure is compared
+at all 11 corners, the offset sigma at ``typical`` only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 56 10
+
+   * - Figure
+     - Bench
+     - Measurement
+     - Unit
+   * - gm
+     - ``compare_ota.sp``
+     - slope of the current out of OUT over INP at VDD/2 ± 10 mV, with INN
+       and OUT held at VDD/2
+     - pS
+   * - tau
+     - ``compare_gmc.sp``
+     - -tan(phase) / (2 π f) of v(out) over v(inp), interpolated where the
+       phase crosses -45°, from an AC run of 1 mHz to 1 kHz at 20 points a
+       decade
+     - ms
+   * - noise
+     - ``compare_gmc.sp``
+     - ``onoise_total`` of ``.noise v(out) vinp dec 20 1 1000``
+     - mV rms
+   * - INN current
+     - ``compare_ota.sp``
+     - current into INN at INP = INN = OUT = VDD/2
+     - pA
+   * - NMOS unit, PMOS unit
+     - ``compare_ota.sp``
+     - drain current of one 0.5/0.5 µm device at \|VGS\| 0.3 V, \|VDS\| 0.6 V,
+       source and bulk at 0
+     - nA
+   * - offset sigma
+     - ``compare_offset.sp``
+     - sample standard deviation of OUT - INP of the gm-C cell over the
+       mismatch seeds 1 to 40 of ``mos_tt_mismatch``
+     - mV
+
+The runs also record figures that the model does not predict. These are the
+nominal offset of the gm-C cell, the supply current with the 1 µA bias
+(``idd_ua``), the output conductance from OUT at VDD/2 ± 50 mV (``go_ps``)
+and the current that the OTA drives into OUT held at INP (``hold_pa``).
+
+1.2 Runs
+--------
+
+The four benches and their starting points are given in the next table.
+Every bench runs at the corner's process, temperature, supply and capacitor
+section, with ``gmin=1e-18 abstol=1e-15 reltol=1e-4`` and one ngspice
+thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 40 28
+
+   * - Bench
+     - Runs
+     - Content
+     - Start
+   * - ``compare_op.sp``
+     - 11
+     - operating point of the gm-C cell with OUT held at INP, written with
+       ``wrnodev``
+     - from scratch, 10 to 200 s
+   * - ``compare_gmc.sp``
+     - 11
+     - offset, tau and noise of the gm-C cell
+     - node set of its corner
+   * - ``compare_ota.sp``
+     - 11
+     - two DC sweeps of the OTA, with one unit of each device beside it
+     - node set of its corner, ``xdut.xota.*`` read as ``xdut.*``
+   * - ``compare_offset.sp``
+     - one a worker
+     - offset of the gm-C cell at a range of mismatch seeds
+     - node set of ``typical``
+
+Every analysis of an ngspice session finds its operating point from scratch.
+A node set of the corner brings that from about 3100 Newton iterations to
+four. The compare therefore starts the 11 operating points first, the
+typical one ahead and then the cold ones, and each finished operating point
+releases the other two benches of its corner. The finished typical one also
+releases the offset runs, whose 40 seeds are split into one range a worker.
+Each worker runs in its own folder ``build/compare/run/workerN`` with the
+kit's ``.spiceinit``, and a progress line is printed as each run ends.
+
+2 Verdict
+=========
+
+The tolerances and the reason for each are the table ``CHECKS`` in
+``src/arlen_sizer/compare.py``. A relative limit t holds when
+\|predicted - simulated\| ≤ t \|simulated\|. A factor f holds when the
+ratio of predicted to simulated lies from 1/f to f, so opposite signs fail.
+Where a figure has a floor, two values whose magnitudes both lie below it
+agree.
+
+The compare prints one aligned table of every row and writes it to
+``build/compare/compare.csv``. The rows follow the order of ``CHECKS`` and
+then the order of the corners in the limits file. The last line is one of
+the two verdicts below.
+
+.. code-block:: text
+
+   compare PASS: 67 figures at 11 corners within tolerance
+   compare FAIL: <figure> at <corner>, predicted X, simulated Y, outside <limit>
+
+A FAIL names the row with the largest error over its tolerance. On a tie it
+names the first such row in table order. The exit codes are given in the
+next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Code
+     - Meaning
+   * - 0
+     - every row within its tolerance
+   * - 1
+     - at least one row outside
+   * - 2
+     - the compare could not run, for a missing table, netlist, bench or
+       figure, a garbled ngspice line, ngspice not on PATH, a failed
+       operating point, a model error or a wrong kit
+
+3 Simulated figures
+===================
+
+The figures of the first full run are given in the next table. It ran the
+benches of this revision on 4 workers in 198 s, of which the operating point
+at ``ss_cold`` took 192 s. Over the 40 mismatch samples at ``typical`` the
+offset of the gm-C cell has a mean of 7.2 mV and a sigma of 92.6 mV, from
+-168.7 to 231.9 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - gm (pS)
+     - tau (ms)
+     - noise (mV)
+     - INN (pA)
+     - NMOS (nA)
+     - PMOS (nA)
+     - offset (mV)
+   * - ``typical``
+     - 8.22
+     - 215.0
+     - 0.238
+     - 0.026
+     - 524.3
+     - 19.44
+     - 1.6
+   * - ``tt_cold``
+     - 9.94
+     - 189.9
+     - 0.235
+     - 0.061
+     - 220.8
+     - 4.977
+     - -4.5
+   * - ``tt_hot``
+     - 7.51
+     - 196.7
+     - 0.272
+     - -0.086
+     - 1062
+     - 70.41
+     - 16.4
+   * - ``ss_cold``
+     - 9.55
+     - 230.1
+     - 0.230
+     - 0.034
+     - 28.5
+     - 0.7442
+     - -2.7
+   * - ``ss_hot``
+     - 7.38
+     - 269.9
+     - 0.267
+     - 0.016
+     - 373.1
+     - 20.72
+     - 16.6
+   * - ``ff_cold``
+     - 9.62
+     - 127.0
+     - 0.216
+     - -0.085
+     - 931
+     - 34.52
+     - 2.3
+   * - ``ff_hot``
+     - 6.81
+     - 92.8
+     - 0.247
+     - -1.388
+     - 2304
+     - 217.4
+     - 50.8
+   * - ``sf_cold``
+     - 9.28
+     - 208.4
+     - 0.228
+     - 0.034
+     - 84.28
+     - 13.48
+     - -1.6
+   * - ``sf_hot``
+     - 6.79
+     - 231.1
+     - 0.271
+     - -0.060
+     - 652.7
+     - 127.6
+     - 21.7
+   * - ``fs_cold``
+     - 10.49
+     - 171.5
+     - 0.239
+     - 0.109
+     - 482.9
+     - 1.947
+     - -9.0
+   * - ``fs_hot``
+     - 8.08
+     - 161.1
+     - 0.268
+     - -0.130
+     - 1599
+     - 38.97
+     - 12.4
+
+The unit currents agree with ``model.unit_current`` on the tables of
+``make tables`` to four digits at every corner.
+
+4 Stored figures
+================
+
+A run writes every simulated figure to ``build/compare/simulated.json``,
+with the SHA-256 of each netlist and bench, ``kit.identity()``, the options
+and the corners. ``--simulated FILE`` reads such a file instead of running
+ngspice, for a planted fault that touches only the model side. It refuses
+the file when any digest, the kit, the options or the corners differ from
+the present ones.
+
+5 Operating points
+==================
+
+5.1 Transient op
+----------------
+
+When gmin and source stepping fail, ngspice ends an operating point with a
+transient of 10 µs and takes its end state as the operating point. With the
+2 pF capacitor at OUT charged by picoamperes, that state is no DC solution.
+In a first run it left OUT at 12 to 40 mV at ``tt_cold``, ``ss_cold`` and
+``sf_cold``, where the OTA drives 7 to 50 pA into OUT, and it took two of
+the 40 mismatch samples, putting seed 10 at 83 mV instead of 162 mV. Every
+bench therefore deselects it with ``optran 1 1 1 0 10u 0``, and the compare
+refuses any output that reports a transient op.
+
+5.2 OUT held
+------------
+
+With OUT free, every stepping method fails at ``tt_cold``, ``ss_cold`` and
+``sf_cold``. ``compare_op.sp`` therefore holds OUT at INP, which is also the
+operating point of ``compare_ota.sp``. ``compare_gmc.sp`` and
+``compare_offset.sp`` hold OUT a step above INP, sweep the step and take the
+offset where the OTA drives no current into OUT. ``meas`` misses a crossing
+in the first interval of a sweep, so each sweep starts two steps back.
+``compare_gmc.sp`` holds OUT through an inductor of 1e18 H, which carries
+less than 10 fA at the operating point and is open at every frequency of
+the AC and noise runs. Where the free operating point converges, both
+agree to 0.2 mV in the offset and to 0.1 % in tau and noise.
+
+5.3 Noise unit
+--------------
+
+``onoise_total`` is read as V rms. Each run checks it against the root of
+the trapezoidal integral of ``onoise_spectrum`` squared, which must agree
+within 2 %, and a test on a 100 GΩ and 2 pF cell checks it against
+kT/C over the band.
