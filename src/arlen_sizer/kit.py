@@ -11,6 +11,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+CAPACITOR_CORNERS = ("typ", "bcs", "wcs")
 
 
 class KitError(RuntimeError):
@@ -82,6 +83,12 @@ def mos_section(process, mismatch=False):
     return f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
 
 
+def cap_section(corner):
+    if corner not in CAPACITOR_CORNERS:
+        raise KitError(f"capacitor corner {corner!r} is not one of {', '.join(CAPACITOR_CORNERS)}")
+    return f"cap_{corner}"
+
+
 def simulation_env():
     env = dict(os.environ)
     env["PDK"] = KIT
@@ -138,15 +145,9 @@ def mismatch(device):
         raise KitError(f"{path.name} gives no mismatch parameter {error}") from None
 
 
-def capacitor_section(cap):
-    if cap not in ("typ", "bcs", "wcs"):
-        raise KitError(f"capacitor corner {cap!r} is not one of typ, bcs, wcs")
-    return f"cap_{cap}"
-
-
 def cmim(cap):
     """Area capacitance in F/um2 and edge capacitance in F/um of cap_cmim at a cornerCAP section."""
-    section = capacitor_section(cap)
+    section = cap_section(cap)
     text = corner_library("cornerCAP.lib").read_text()
     block = re.search(rf"^\.LIB {section}\s*$(.*?)^\.ENDL {section}\s*$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not block:
