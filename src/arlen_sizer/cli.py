@@ -167,13 +167,14 @@ def compare(args):
     found = held.corners()
     point = design.load(args.design)
     files = held.sources(point)
-    predicted = held.predictions(point, TableSet(args.tables), found)
+    jobs = args.jobs or held.default_jobs()
+    print(f"model at {len(found)} corners on {jobs} workers", flush=True)
+    predicted = held.predictions(point, TableSet(args.tables), found, jobs, progress=lambda line: print(line, flush=True))
 
     if args.simulated:
         record = held.load(args.simulated, found, files)
         print(f"simulated figures from {args.simulated}, digests and kit identity checked")
     else:
-        jobs = args.jobs or held.default_jobs()
         print(f"{3 * len(found) + len(held.seed_ranges(jobs))} ngspice runs at {len(found)} corners on {jobs} workers, "
               f"one ngspice thread each", flush=True)
         record = held.simulate(found, files, out, jobs, progress=lambda line: print(line, flush=True))
@@ -193,6 +194,66 @@ def compare(args):
     line = held.verdict(table, len(found))
     print(line)
     return 0 if line.startswith("compare PASS") else 1
+
+
+def model_report(args):
+    check_kit(args.kit)
+    from . import compare as held
+    from . import model
+    from .tables import TableSet
+
+    point = design.load(args.design)
+    found = {corner.name: corner for corner in held.corners()}
+    if args.corner not in found:
+        raise DesignError(f"corner {args.corner!r} is not in the specification; its corners are {', '.join(found)}")
+    corner = found[args.corner]
+    tables = TableSet(args.tables)
+    circuit = model.Circuit(point, tables, corner)
+    print(f"{point.path} at {corner.name}: {corner.process}, {corner.temperature} C, VDD {corner.vdd} V, cap_{corner.cap}")
+
+    points, _ = circuit.operating_point()
+    print()
+    print(f"  {'group':<8} {'current':>11} {'gm/ID':>7} {'VGS':>8} {'VDS':>8} {'IC':>8}")
+    for row in points:
+        print(f"  {row['group']:<8} {units.show(row['current'], 'A'):>11} {row['gm_id']:>7.2f} "
+              f"{row['vgs']:>8.4f} {row['vds']:>8.4f} {row['inversion']:>8.3g}")
+
+    prediction = model.predict(point, tables, corner)
+    budget = model.node_budget(circuit, prediction.gm)
+    figures = [
+        ("gm", units.show(prediction.gm, "S")),
+        ("output conductance", units.show(prediction.go, "S")),
+        ("INN current", units.show(prediction.inn_current, "A")),
+        ("INN gate conductance", units.show(prediction.gate_conductance, "S")),
+        ("gm-C offset", units.show(prediction.offset, "V")),
+        ("capacitor", units.show(prediction.capacitance, "F")),
+        ("tau", units.show(prediction.tau, "s")),
+        ("noise, 1 Hz to 1 kHz", units.show(prediction.noise, "V")),
+        ("supply current", units.show(circuit.supply_current(), "A")),
+        ("INN current over gm", units.show(budget["inn_v"], "V")),
+        ("OUT leakage over gm", units.show(budget["leakage_v"], "V")),
+        ("buffer input over gm", "not built"),
+        ("full scale", units.show(budget["full_scale"], "A")),
+        ("full scale over node", f"{budget['full_scale_over_node']:.3g}"),
+    ]
+    if args.range:
+        figures.append(("linear range", units.show(circuit.linear_range()[0], "V")))
+    gds = Path(args.build) / "gds"
+    if all((gds / f"{cell.name}.gds").is_file() for cell in point.drawn()):
+        figures.append(("area of the drawn cells", f"{model.area(point, gds)[0] * 1e12:.0f} um^2"))
+    else:
+        figures.append(("area of the drawn cells", f"no GDS under {gds}; run make views"))
+    if args.mismatch:
+        sigma, rows = model.offset_contributions(point, tables, corner)
+        spread, shift, _ = model.gm_spread(point, tables, corner)
+        figures += [("offset sigma", units.show(sigma, "V")),
+                    ("largest offset share", max(rows, key=lambda r: r[1] ** 2 + r[2] ** 2)[0]),
+                    ("sigma(ln gm) at 1.08 V", f"{spread:.3f}"),
+                    ("ln gm, 1.08 V over 1.2 V", f"{shift:+.3f}")]
+    print()
+    for name, value in figures:
+        print(f"  {name:<26} {value}")
+    return 0
 
 
 def main(argv=None):
@@ -250,6 +311,16 @@ def main(argv=None):
     p.add_argument("--simulated", help="read the simulated figures from this file instead of running ngspice")
     p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
     p.set_defaults(run=compare)
+
+    p = commands.add_parser("model", help="print the equation model's figures at one corner")
+    p.add_argument("--corner", default="typical", help="a corner of the specification (default typical)")
+    p.add_argument("--design", default=str(design.DEFAULT), help=f"design point (default {design.DEFAULT})")
+    p.add_argument("--tables", default="build/compare-tables", help="the tables (default build/compare-tables)")
+    p.add_argument("--build", default="build", help="where views put the GDS (default build)")
+    p.add_argument("--range", action="store_true", help="also sweep the linear range, about 20 s")
+    p.add_argument("--mismatch", action="store_true", help="also the offset sigma and sigma(ln gm), about 2 min")
+    p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
+    p.set_defaults(run=model_report)
 
     args = parser.parse_args(argv)
     try:

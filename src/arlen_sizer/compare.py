@@ -13,7 +13,7 @@ import re
 import statistics
 import time
 import tomllib
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, as_completed, wait
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -194,21 +194,41 @@ def call(function, where, *args):
         raise CompareError(f"{where} crashed: {type(error).__name__}: {error}") from error
 
 
-def predictions(point, tables, found):
-    """{corner name: {figure: predicted value in SI}}"""
+def prediction_task(kind, point, tables, corner):
+    if kind == "sigma":
+        return call(model.offset_sigma, f"model.offset_sigma at {corner.name}", point, tables, corner)
+    where = f"model.predict at {corner.name}"
+    result = call(model.predict, where, point, tables, corner)
+    if not isinstance(result, model.Prediction):
+        raise CompareError(f"{where} returned {type(result).__name__}, not a model.Prediction")
+    return result
+
+
+def predictions(point, tables, found, jobs=1, progress=print):
+    """{corner name: {figure: predicted value in SI}}, the corners and the offset sigma on parallel workers."""
+    tasks = [("predict", corner) for corner in found]
+    tasks += [("sigma", corner) for corner in found if corner.name == TYPICAL]
+    results = {}
+    started = time.perf_counter()
+    # fork, so that every worker has the same model functions as this process
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks))),
+                             mp_context=multiprocessing.get_context("fork")) as pool:
+        futures = {pool.submit(prediction_task, kind, point, tables, corner): (kind, corner) for kind, corner in tasks}
+        for done, future in enumerate(as_completed(futures), 1):
+            results[futures[future]] = future.result()
+            kind, corner = futures[future]
+            progress(f"[{done}/{len(tasks)}] model {'offset sigma' if kind == 'sigma' else 'figures'} at {corner.name} "
+                     f"({time.perf_counter() - started:.1f} s)")
+
     predicted = {}
     for corner in found:
-        where = f"model.predict at {corner.name}"
-        result = call(model.predict, where, point, tables, corner)
-        if not isinstance(result, model.Prediction):
-            raise CompareError(f"{where} returned {type(result).__name__}, not a model.Prediction")
+        result = results[("predict", corner)]
         values = {"gm": result.gm, "tau": result.tau, "noise": result.noise, "INN current": result.inn_current}
         for figure, device in (("NMOS unit", NMOS), ("PMOS unit", PMOS)):
             values[figure] = call(model.unit_current, f"model.unit_current of {device} at {corner.name}",
                                   tables, corner, device, UNIT_VGS, UNIT_VDS)
         if corner.name == TYPICAL:
-            values["offset sigma"] = call(model.offset_sigma, f"model.offset_sigma at {corner.name}",
-                                          point, tables, corner)
+            values["offset sigma"] = results[("sigma", corner)]
         predicted[corner.name] = {f: number(v, f"the model's {f} at {corner.name}") for f, v in values.items()}
     return predicted
 

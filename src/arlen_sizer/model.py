@@ -27,7 +27,8 @@ NOISE_BAND     = (1.0, 1000.0)
 NOISE_POINTS   = 60        # per decade
 UNIT_BIAS      = (0.3, 0.6)
 LOW_VDS        = 0.01      # lowest VDS of the design grid
-FORWARD_VDS    = 0.2
+FORWARD_VDS    = 0.1
+STRONG_OFFSET  = 0.2
 TOLERANCE      = 1e-8
 CURVE_SPAN     = 8.0       # diode curves run from I/8 to 8 I
 CURVE_POINTS   = 61
@@ -118,6 +119,7 @@ class Unit:
         self.vds = [float(v) for v in grid.vds]
         self.vgs = [float(v) for v in grid.vgs]
         self.values = {q: self.slice(q) for q in self.QUANTITIES}
+        self.ut = thermal_voltage(table.manifest["temperature"])
         self.logs, self.signs = {}, {}
         for q, values in self.values.items():
             magnitude = np.abs(values)
@@ -206,7 +208,9 @@ class Unit:
         strong inversion, where saturation needs more than the threshold's excess.
         """
         vgs = vg - vx
-        return self.channel(vgs, max(FORWARD_VDS, vgs - FORWARD_VDS), vx)
+        vds = max(FORWARD_VDS, vgs - STRONG_OFFSET)
+        # the reverse part left at that drain voltage is taken out on the weak-inversion law
+        return self.channel(vgs, vds, vx) / (1 - math.exp(-vds / self.ut))
 
 
 # ---------------------------------------------------------------- stacks
@@ -1037,10 +1041,15 @@ def sensitivities(point, tables, corner, figure):
 
 
 def offset_sigma(point, tables, corner=TYPICAL):
-    """Sigma of OUT - INP of the gm-C cell from the mismatch of every group, to first order.
+    """Sigma of OUT - INP of the gm-C cell from the mismatch of every group, to first order."""
+    return offset_contributions(point, tables, corner)[0]
+
+
+def offset_contributions(point, tables, corner=TYPICAL):
+    """Sigma of the offset and each group's share in volts, by threshold and by current factor.
 
     Each group's draw moves the current left on the gm-C node, and the node's
-    conductance turns that into volts.  Returns sigma and the rows in volts.
+    conductance turns that into volts.
     """
     base, _, rows = sensitivities(point, tables, corner, node_current)
     conductance = node_conductance(base, 0.5 * base.vdd)

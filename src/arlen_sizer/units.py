@@ -20,6 +20,7 @@ DIMENSIONS = {
     "F": "farad",
     "S": "siemens",
     "Hz": "hertz",
+    "s":  "second",
 }
 
 

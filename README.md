@@ -19,7 +19,7 @@ The cells drawn so far are listed below, with their datasheets.
 
 Every cell is built from the design point `designs/lowgm_ota.toml`, whose lengths, currents and capacitances carry their units. `arlen-sizer show` prints the point.
 
-The device tables that the sizing reads are described in `doc/tables.rst`, and the review of the plan and the cover of each finding are kept in `doc/design_review.rst`. The compare of the equation model with fresh ngspice runs at every corner is described in `doc/compare.rst`.
+The device tables that the sizing reads are described in `doc/tables.rst`, and the review of the plan and the cover of each finding are kept in `doc/design_review.rst`. The equation model that the sizing searches on is described in `doc/model.rst`, and its compare with fresh ngspice runs at every corner in `doc/compare.rst`.
 
 ## 2 Set-up
 
@@ -36,7 +36,7 @@ make check
 
 `make characterise` sweeps the mirror ratio against input current over corners and compares unit sizings of the mirror, and `make pictures` draws each cell's layout. Both write generated files beside the datasheets in `doc/`.
 
-`make compare` holds the equation model against fresh ngspice runs of the OTA and the gm-C cell at the 11 corners of the specification and ends with one PASS or FAIL line.
+`make compare-tables` builds the compare table set, the tables of both devices at the unit sizes of the design point, under `build/compare-tables/`. `make compare` holds the equation model on those tables against fresh ngspice runs of the OTA and the gm-C cell at the 11 corners of the specification and ends with one PASS or FAIL line. `make check` runs both after the tests and the views and before the sign-off, whose planted fault of swapped ff and ss tables runs the compare again on the stored ngspice figures. `arlen-sizer model` prints every figure of the model at one corner.
 
 `make tables` builds the gm/ID, noise, gate-current and off-current tables of both devices at the five processes and three temperatures under `build/tables/`, with one ngspice run per core. `make table-report` plots them and compares them with the plan's figures and with direct probes, and `make table-slice` rewrites the small slice in `tests/cases/tables/` that the tests read.
 
