@@ -125,10 +125,13 @@ The next table gives each with its fix and its cover.
        the source nodes against the reference's gate-driven M3/M4, and the
        model carries the tanh law. A probe of the fixed-gate candidate held
        the slope within 20 % over ±0.5 V at five corners.
-     - Not built yet. The ``linear_range`` row at every corner stands as
-       ``lowgm_ota:spec:linear_range``. The model test against an ngspice
-       sweep of the pair stands as ``unbuilt:sizing_model`` and
-       ``unbuilt:model_check``.
+     - Built for the model. The model solves the pair through the tables in
+       all regions, and
+       ``tests/test_model_checks.py::test_the_linear_range_matches_the_probe``
+       holds its range at typical, 0.72 V, against the 0.76 V of the ngspice
+       sweep ``tests/cases/probe_linear_range.sp`` (equation model datasheet,
+       section 3). The ``linear_range`` row at every corner stands as
+       ``lowgm_ota:spec:linear_range``.
    * - 1.2
      - Overlap tunnelling from 60 M2b drains at VDD puts 2.5 to 19 pA onto
        INN, and the gm-C cell settles near 1.11 V.
@@ -142,7 +145,11 @@ The next table gives each with its fix and its cover.
        ``tests/test_tables.py::test_gate_current_matches_a_direct_probe_of_one_unit``
        holds it against a direct probe of one unit at VGD = -0.6 V, and
        ``tests/test_tables.py::test_overlap_current_at_vgd_minus_0_6_matches_the_plan``
-       against the plan's 42 fA. The cell is not built yet. ``gmc_offset``
+       against the plan's 42 fA. The model's tau is C over the gm-C node's
+       conductance, the INN current's slope included, and ``arlen-sizer
+       compare`` holds it and the INN current against fresh ngspice runs at
+       every corner (equation model datasheet, section 4). The cell is not
+       built yet. ``gmc_offset``
        stands as ``lowgm_ota:spec:gmc_offset`` and the cell as
        ``unbuilt:gmc_cell``.
    * - 1.3
@@ -161,9 +168,11 @@ The next table gives each with its fix and its cover.
        above M1b's. They stand as ``lowgm_ota:spec:split_ratio_m1`` and
        ``lowgm_ota:spec:split_ratio_m2`` until the pair-drain cascode of the
        architecture, section 1.9, is built. Both figures come from the
-       sign-off run on commit 24325a9. The ``gm`` row stands as
-       ``lowgm_ota:spec:gm``, and the ``compare`` case on tail conductance
-       as ``unbuilt:model_check``.
+       sign-off run on commit 24325a9. The model carries the tail's
+       conductance and the ratios' Vds dependence, and ``arlen-sizer
+       compare`` holds its gm within 25 % of fresh runs at every corner,
+       at 0.895 to 1.062 of them in the CI run at commit 373c0d3. The ``gm``
+       row stands as ``lowgm_ota:spec:gm``.
    * - 1.4
      - Flicker noise of the single split unit reaches the output undivided
        and, with the output path, gives 2.88 mV at 500 fF against the 1.5 mV
@@ -183,8 +192,10 @@ The next table gives each with its fix and its cover.
        and at the pair drains' 0.7 V the unit gives 3.61e-7 (tables
        datasheet, section 6.1). The ``noise`` row, at 27 °C at each corner,
        stands as ``lowgm_ota:spec:noise`` and the cell as
-       ``unbuilt:gmc_cell``. The optimiser stands as ``unbuilt:optimiser``
-       and the model's check against ``.noise`` as ``unbuilt:model_check``.
+       ``unbuilt:gmc_cell``. ``arlen-sizer compare`` holds the model's noise
+       of the gm-C cell against ``.noise`` runs at every corner, at 1.026
+       to 1.179 of them in the CI run at commit 373c0d3. The optimiser
+       stands as ``unbuilt:optimiser``.
    * - 1.5
      - At σ(ln gm) = 0.42 the design sits exactly on 90 % yield, where the
        40-sample row passes with probability 0.63 and the Wilson bound of
@@ -241,11 +252,12 @@ The next table gives each with its fix and its cover.
      - serious
      - ``make check`` builds the compare table set before ``signoff run``,
        and the architecture, section 5.1, counts its time.
-     - The tables are built by ``make tables``, in 47.2 s on 8 cores and
-       153.0 s on 2 (tables datasheet, section 4), and the tests read the
-       committed slice. The ``check`` target has no table step yet. The
-       compare table set and the command stand as ``unbuilt:model_check``,
-       and the fault as ``fault:corner_tables_swapped``.
+     - Built. ``make check`` runs ``make compare-tables`` and ``make
+       compare`` after the views and before ``signoff run``. In the CI run
+       of a clean clone at commit 373c0d3 on 2 cores the table set took
+       201 s and the compare 466 s. The ``[[fault]]``
+       ``corner_tables_swapped`` runs the compare on the patched copy and is
+       caught in every sign-off run.
 
 The design review asked for the mirror rows at every corner. The ratio rows
 bind at the typical corner and print at every corner as stretch rows, because

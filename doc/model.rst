@@ -245,16 +245,263 @@ shift of ln gm from 1.2 V to 1.08 V.
 
 Each kind of figure that the model reports is held once against a hand
 calculation or a second simulation, tightly enough to catch a factor of 2 or
-a swapped sense. The checks are given in the next table. The figures marked
-compare are held at every corner by ``arlen-sizer compare``.
+a swapped sense. The checks at the typical corner are given in the next
+table. ``tests/test_model_checks.py`` runs them on design-grid tables that it
+builds at tt, 27 °C. The probes named there are the committed decks in
+``tests/cases/``, and the bench figures come from the compare run at commit
+373c0d3. The figures marked compare are held at every corner by
+``arlen-sizer compare``, whose runs ``doc/compare.rst`` describes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 48 30
+   :widths: 24 36 14 14 12
 
    * - Figure
-     - Check
-     - Where
+     - Reference
+     - Model
+     - Reference value
+     - Limit
    * - gm, tau, noise, INN current, unit current, offset sigma
      - fresh ngspice runs at every corner
+     - section 4
+     - section 4
      - compare
+   * - S1, DA1, DB1, IBIAS nodes
+     - ``probe_ota_operating_point.sp``
+     - 0.4293, 0.9863, 0.7058, 0.2980 V
+     - 0.4292, 0.9861, 0.7046, 0.2919 V
+     - 10 mV
+   * - split unit and tail current
+     - ``probe_ota_operating_point.sp``
+     - 2.76, 121.7 nA
+     - 2.78, 121.8 nA
+     - 5 %
+   * - MO2, LIFT, G nodes
+     - ``probe_ota_operating_point.sp``
+     - 0.6213, 0.1617, 0.4105 V
+     - 0.6114, 0.1588, 0.4046 V
+     - 15 mV
+   * - supply current
+     - ``compare_ota.sp`` at typical
+     - 1.248 µA
+     - 1.250 µA
+     - 3 %
+   * - linear range
+     - ``probe_linear_range.sp`` and ``model.span``
+     - 0.72 V
+     - 0.76 V
+     - 15 %
+   * - gm-C offset
+     - ``compare_gmc.sp`` at typical
+     - 1.93 mV
+     - 1.64 mV
+     - factor 1.5
+   * - tau
+     - C / gm, which the other conductances can only shorten
+     - 0.84 C / gm
+     - C / gm
+     - 0.7 to 1
+   * - white noise
+     - 2qI times the table's ratio, far above the flicker corner
+     - slice unit at 16.6 nA
+     - 2qI
+     - 2 %
+   * - offset share of one split unit
+     - (I_side / gm_pair) · gm/ID · sigma(Vt), architecture section 1.9
+     - 65.2 mV
+     - 59.7 mV
+     - 20 %
+   * - full scale
+     - 2 k · 18.2 pA, architecture section 1.9
+     - 5.15 pA
+     - 4.37 pA
+     - factor 1.5
+   * - output conductance
+     - ``compare_ota.sp`` at typical
+     - 0.18 pS
+     - 0.084 pS
+     - factor 1.5, missed
+   * - sigma(ln gm) at 1.08 V
+     - ``probe_gm_spread.sp``, 40 seeds
+     - 0.167
+     - 0.188
+     - factor 1.5
+   * - ln gm, 1.08 V over 1.2 V
+     - ``probe_gm_spread.sp``, its mean of ln gm
+     - -0.055
+     - -0.097
+     - 0.06, two standard errors
+   * - capacitor
+     - cap_carea and CJSW of the kit at each capacitor corner
+     - 2.004 pF at cap_typ
+     - by hand
+     - 1e-9
+   * - mismatch of a group
+     - delvto and factuo of the kit over the square root of the gate area
+     - by group
+     - by hand
+     - exact
+   * - area
+     - the blocks datasheet's cell areas, both mirrors counted
+     - 7702 µm²
+     - 7702 µm²
+     - exact
+
+The output conductance is a listed miss. Its test is an expected failure, so
+CI prints it without failing. The model's drain ends of the M14 and M17
+stacks are about twice as soft as the simulator's, 0.097 against 0.050 pS and
+0.083 against 0.035 pS on the stacks alone at the probe's bias. go enters tau
+and the noise through the node's conductance, where it is 2 % of the total at
+typical.
+
+4 Predicted against simulated
+=============================
+
+The figures at the typical corner, ``ff_hot`` and ``ss_cold`` are given in
+the next table. They come from ``make compare`` in the CI run of a clean
+clone at commit 373c0d3 on 2 cores, whose fresh ngspice runs and model
+predictions ended in ``compare PASS: 67 figures at 11 corners within
+tolerance``. The ratio is predicted over simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 16 16 12 24
+
+   * - Figure
+     - Corner
+     - Predicted
+     - Simulated
+     - Ratio
+     - Limit
+   * - gm
+     - typical
+     - 8.220 pS
+     - 8.222 pS
+     - 1.000
+     - 25 %
+   * - gm
+     - ff_hot
+     - 6.920 pS
+     - 6.812 pS
+     - 1.016
+     - 25 %
+   * - gm
+     - ss_cold
+     - 9.036 pS
+     - 9.552 pS
+     - 0.946
+     - 25 %
+   * - tau
+     - typical
+     - 206.3 ms
+     - 215.0 ms
+     - 0.959
+     - 25 %
+   * - tau
+     - ff_hot
+     - 77.03 ms
+     - 92.81 ms
+     - 0.830
+     - 25 %
+   * - tau
+     - ss_cold
+     - 237.6 ms
+     - 230.1 ms
+     - 1.033
+     - 25 %
+   * - noise, 1 Hz to 1 kHz
+     - typical
+     - 0.2476 mV
+     - 0.2377 mV
+     - 1.042
+     - 30 %
+   * - noise, 1 Hz to 1 kHz
+     - ff_hot
+     - 0.2908 mV
+     - 0.2466 mV
+     - 1.179
+     - 30 %
+   * - noise, 1 Hz to 1 kHz
+     - ss_cold
+     - 0.2386 mV
+     - 0.2305 mV
+     - 1.035
+     - 30 %
+   * - INN current
+     - typical
+     - 0.0341 pA
+     - 0.0264 pA
+     - 1.295
+     - factor 1.5
+   * - INN current
+     - ff_hot
+     - -1.278 pA
+     - -1.388 pA
+     - 0.921
+     - factor 1.5
+   * - INN current
+     - ss_cold
+     - 0.0346 pA
+     - 0.0344 pA
+     - 1.007
+     - factor 1.5
+   * - NMOS unit at 0.3 V, 0.6 V
+     - typical, ff_hot, ss_cold
+     - 524.3, 2304, 28.50 nA
+     - 524.3, 2304, 28.50 nA
+     - 1.000
+     - 5 %
+   * - PMOS unit at 0.3 V, 0.6 V
+     - typical, ff_hot, ss_cold
+     - 19.44, 217.4, 0.7442 nA
+     - 19.44, 217.4, 0.7442 nA
+     - 1.000
+     - 5 %
+   * - offset sigma, 40 seeds
+     - typical
+     - 97.86 mV
+     - 92.56 mV
+     - 1.057
+     - factor 1.5
+
+Over all 11 corners of that run, the ratios lay from 0.895 (``ss_hot``) to
+1.062 (``sf_cold``) for gm, from 0.830 (``ff_hot``) to 1.129 (``ss_hot``)
+for tau, from 1.026 to 1.179 for the noise and from 0.864 to 1.295 for the
+INN current. The unit currents lie on grid points of the tables, so they
+agree to four digits. The planted fault that swaps the ff and ss tables
+fails the compare on the INN current at ``ss_cold``, whose sign it turns.
+
+The figures show what sets the design point. The split units M1a and M2a
+carry 88 % of the offset variance, 65 mV each of the 98 mV sigma, then the
+mirror diodes M10 (16 mV each) and the output mirror stacks (10 mV each), by
+``offset_contributions`` at typical. At ``ff_hot`` the INN current of -1.3 pA
+over gm is -185 mV, and the OTA's full scale of 6.2 pA is only 4.0 times the
+currents on the gm-C node (``arlen-sizer model --corner ff_hot``).
+
+5 Limits
+========
+
+The model's known limits are listed below. Each is printed by a test or by
+the compare and none is eased.
+
+- The output conductance is about twice the simulator's at the cold and
+  typical corners, a listed miss of ``tests/test_model_checks.py``.
+- The mirror stacks' absolute current at a given gate voltage is 9 % (M17)
+  to 17 % (M14) above the simulator's at typical. The mirror ratios, and so
+  gm, agree better, since the diode and the stack err alike.
+- The share of a stack's leakage that reaches its drain follows a linear
+  resistive channel. At ``ff_hot`` the simulator's M14 stack takes 4.3 pA of
+  junction current in along its length, where the model gives 2.0 pA.
+- The pair-drain cascode of the architecture, section 1.9, is not built yet,
+  so the model has no cascode and takes the drains from the mirror and dump
+  diodes. The cascode comes with its block and the sizing study.
+- The triode degeneration candidate is modelled but not held against a
+  simulation, since no bench measures it.
+
+6 Running
+=========
+
+``arlen-sizer model --corner NAME`` prints the operating point of every
+group and every figure at one corner of the specification. ``--range`` adds
+the linear range (about 20 s) and ``--mismatch`` the offset sigma and
+sigma(ln gm) (about 2 min). One corner's figures take about 10 s on one core.

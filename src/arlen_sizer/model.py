@@ -5,7 +5,7 @@
 
 import bisect
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -18,29 +18,27 @@ NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
 # ---------------------------------------------------------------- settings
-GM_STEP        = 10e-3     # the gm bench's DC slope, +-10 mV about VDD/2
-GO_STEP        = 50e-3
-RANGE_SPAN     = 0.5       # the linearity sweep, +-0.5 V differential
-RANGE_STEP     = 10e-3
-RANGE_CHANGE   = 0.2       # slope within 20 % of its value at zero input
-NOISE_BAND     = (1.0, 1000.0)
-NOISE_POINTS   = 60        # per decade
-UNIT_BIAS      = (0.3, 0.6)
-LOW_VDS        = 0.01      # lowest VDS of the design grid
-FORWARD_VDS    = 0.1
-STRONG_OFFSET  = 0.2
-TOLERANCE      = 1e-8
-CURVE_SPAN     = 8.0       # diode curves run from I/8 to 8 I
-CURVE_POINTS   = 61
-TRANSFER_SPAN  = 4.0       # mirror output against input, points 26 % apart
-TRANSFER_POINTS = 13
-STACK_SAMPLES  = 24        # forward part and gate current along a long stack
-TRIODE_POINTS  = 6         # Gauss points along a chain in triode
-SETTLE_STEPS   = 4
+GM_STEP           = 10e-3     # the gm bench's DC slope, +-10 mV about VDD/2
+GO_STEP           = 50e-3
+RANGE_SPAN        = 0.5       # the linearity sweep, +-0.5 V differential
+RANGE_STEP        = 10e-3
+RANGE_CHANGE      = 0.2       # slope within 20 % of its value at zero input
+NOISE_BAND        = (1.0, 1000.0)
+NOISE_POINTS      = 60        # per decade
+LOW_VDS           = 0.01      # lowest VDS of the design grid
+FORWARD_VDS       = 0.1
+STRONG_OFFSET     = 0.2
+TOLERANCE         = 1e-8
+CURVE_SPAN        = 8.0       # diode curves run from I/8 to 8 I
+CURVE_POINTS      = 61
+TRANSFER_SPAN     = 4.0       # mirror output against input, points 26 % apart
+TRANSFER_POINTS   = 13
+STACK_SAMPLES     = 24        # forward part and gate current along a long stack
+TRIODE_POINTS     = 6         # Gauss points along a chain in triode
+SETTLE_STEPS      = 4
 CONTINUATION_STEP = 0.05
-SUPPLY_VOLTAGE = 1.2
-YIELD_VOLTAGE  = 1.08
-
+SUPPLY_VOLTAGE    = 1.2
+YIELD_VOLTAGE     = 1.08
 
 class ModelError(TableError):
     pass
@@ -739,11 +737,6 @@ class Circuit:
         return self.curves[key]
 
     # ------------------------------------------------------------ figures
-    def currents(self, vd, guess=None):
-        common = 0.5 * self.vdd
-        state = self.pair(common + 0.5 * vd, common - 0.5 * vd, guess)
-        return state, self.output_current(state["i1a"], state["i2a"])
-
     def gm(self):
         return direct_gm(self)
 
@@ -883,7 +876,6 @@ class Prediction:
     go: float = 0.0
     gate_conductance: float = 0.0
     capacitance: float = 0.0
-    extra: dict = field(default_factory=dict, compare=False)
 
     UNITS = {"gm": "S", "tau": "s", "noise": "V", "inn_current": "A", "offset": "V", "go": "S",
              "gate_conductance": "S", "capacitance": "F"}
