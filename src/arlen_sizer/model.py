@@ -589,7 +589,7 @@ class Circuit:
         """S1 and S2 by Newton's method from the common-mode solution."""
         if guess is None:
             common = self.common_source(0.5 * (inp + inn))
-            guess = (common + 0.5 * (inp - inn) * 0.0, common)
+            guess = (common, common)
         s = np.array(guess, dtype=float)
         step = 1e-5
         for _ in range(40):
@@ -666,7 +666,7 @@ class Circuit:
             total = self.mb.current(bias, v, gate) + self.m16.current(gate, v, drain) + self.m17.current(gate, v, out)
             return self.ml.current(v, 0.0, v) - total
 
-        # the stacks' gate losses lag one pass behind the nodes
+        # the stacks' leakage losses lag one pass behind the nodes
         drain = follower_gate(gate)
         loss16 = loss17 = 0.0
         for _ in range(12):
