@@ -153,9 +153,11 @@ next table.
 3 Simulated figures
 ===================
 
-The figures of the first full run are given in the next table. It ran the
-benches of this revision on 4 workers in 198 s, of which the operating point
-at ``ss_cold`` took 192 s. Over the 40 mismatch samples at ``typical`` the
+The figures of the full run at commit 22d6e50 of the compare's branch are
+given in the next table. It ran the benches on 4 workers in 198 s, of which
+the operating point at ``ss_cold`` took 192 s. The CI run of a clean clone
+at commit 373c0d3 on 2 cores gave the same figures to the digits shown, its
+ngspice runs in 355 s. Over the 40 mismatch samples at ``typical`` the
 offset of the gm-C cell has a mean of 7.2 mV and a sigma of 92.6 mV, from
 -168.7 to 231.9 mV.
 
@@ -260,8 +262,8 @@ offset of the gm-C cell has a mean of 7.2 mV and a sigma of 92.6 mV, from
      - 38.97
      - 12.4
 
-The unit currents agree with ``model.unit_current`` on the tables of
-``make tables`` to four digits at every corner.
+The unit currents agree with ``model.unit_current`` to four digits at every
+corner, on the tables of ``make tables`` and on the compare table set.
 
 4 Stored figures
 ================
