@@ -393,6 +393,7 @@ class Circuit:
         self.nmos = tables.table(NMOS, corner.process, temperature)
         self.pmos = tables.table(PMOS, corner.process, temperature)
         self.units = {}
+        self.clamped = set()
         self.build()
         # circuits of one corner share the curves that their mismatch draws leave alone
         self.curves = {} if cache is None else cache
@@ -532,8 +533,10 @@ class Circuit:
         logs, voltages = self.load_curve(name, stack, nominal)
         lowest = max(source, self.vdd - float(voltages[-1]))
         if balance(lowest) > 0:
-            raise ModelError(f"{name} would need more than {voltages[-1]:.3g} V to carry the pair's current "
-                             f"at VGS {gate - source:.3g} V, past the table grid ({self.corner.name})")
+            # past the grid the drain is held at its edge, which a Newton step may cross on its way;
+            # a solution there is refused by pair()
+            self.clamped.add((name, round(gate - source, 4), float(voltages[-1])))
+            return device.current(gate, source, lowest), lowest
         drain = root(balance, lowest, self.vdd, f"{name} drain node")
         return device.current(gate, source, drain), drain
 
@@ -621,8 +624,13 @@ class Circuit:
                 vd = difference * k / steps
                 guess = self.sources(common + 0.5 * vd, common - 0.5 * vd, guess)
         s1, s2 = self.sources(inp, inn, guess)
+        self.clamped = set()
         a1, b1, da1, db1 = self.side(1, inp, s1)
         a2, b2, da2, db2 = self.side(2, inn, s2)
+        if self.clamped:
+            name, vgs, voltage = sorted(self.clamped)[0]
+            raise ModelError(f"{name} would need more than {voltage:.3g} V to carry the pair's current at "
+                             f"VGS {vgs:.3g} V, past the table grid ({self.corner.name})")
         return {"s1": s1, "s2": s2, "i1a": a1, "i1b": b1, "i2a": a2, "i2b": b2,
                 "da1": da1, "db1": db1, "da2": da2, "db2": db2}
 
