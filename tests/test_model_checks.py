@@ -91,8 +91,6 @@ def test_tau_lies_below_c_over_gm_by_the_other_conductances(prediction):
     assert 0.7 < ratio <= 1.0
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the model gives 0.18 pS at typical, 2.1 times the bench's "
-                                        "0.084 pS; both stacks' drain ends are too soft in the model")
 def test_the_output_conductance_matches_the_bench(prediction):
     ratio = prediction.go / BENCH_GO
     assert 1 / 1.5 <= ratio <= 1.5

@@ -118,11 +118,19 @@ class Unit:
         self.vgs = [float(v) for v in grid.vgs]
         self.values = {q: self.slice(q) for q in self.QUANTITIES}
         self.ut = thermal_voltage(table.manifest["temperature"])
+        # the junctions' current rises over a few UT of reverse bias and then barely moves, so the
+        # bulk current is interpolated over that rise and multiplied back
+        rise = np.array([[self.junction_rise(b, d) for d in self.vds] for b in self.vsb])
+        self.values["ib"] = self.values["ib"] / rise[:, :, None]
         self.logs, self.signs = {}, {}
         for q, values in self.values.items():
             magnitude = np.abs(values)
             self.logs[q] = np.log(np.where(magnitude > 0, magnitude, 1.0))
             self.signs[q] = np.sign(values)
+
+    def junction_rise(self, vsb, vds):
+        """1 - exp(-V/UT) at the mean reverse bias of the source and drain junctions."""
+        return 1 - math.exp(-(vsb + 0.5 * vds) / self.ut) if vsb + vds > 0 else 1.0
 
     def shifted(self, vt_shift=0.0, current_factor=1.0):
         other = object.__new__(Unit)
@@ -151,7 +159,7 @@ class Unit:
         if vds < LOW_VDS:
             if vds < 0:
                 raise ModelError(f"{quantity}: VDS = {vds:.4g} V is negative ({label})")
-            if quantity in self.GATE_PARTS:
+            if quantity in self.GATE_PARTS or quantity == "ib":
                 return self.value(quantity, vgs + self.vt_shift, LOW_VDS, vsb)
             # below the grid the drain current falls linearly to zero at VDS = 0
             return self.value(quantity, vgs + self.vt_shift, LOW_VDS, vsb) * vds / LOW_VDS
@@ -187,6 +195,8 @@ class Unit:
                         usable = False
                     log_total += weight * logs[i, j, k]
         result = sign * math.exp(log_total) if usable else total
+        if quantity == "ib":
+            return result * self.junction_rise(vsb, vds)
         return result if quantity in self.GATE_PARTS else result * self.current_factor
 
     def current(self, vgs, vds, vsb):
@@ -301,10 +311,9 @@ class Stack:
         voltage alone and are sampled on it.
         """
         low, high = min(vs, vd), max(vs, vd)
-        nodes, forward = self.profile(vg, low, high)
+        nodes = self.nodes(vg, low, high)
         unit = self.unit
-        resistance = 1.0 / np.maximum(0.5 * (forward[:-1] + forward[1:]), 1e-300)
-        share = np.concatenate(([0.0], np.cumsum(resistance))) / resistance.sum()
+        share = np.arange(len(nodes)) / (len(nodes) - 1)
         middle = 0.5 * (share[:-1] + share[1:])
         if len(nodes) <= STACK_SAMPLES:
             gates = np.array([unit.gate(vg - a, max(b - a, 0.0), a) for a, b in zip(nodes, nodes[1:])])
@@ -314,7 +323,11 @@ class Stack:
             gates = np.interp(nodes[:-2], samples, [unit.gate(vg - v, LOW_VDS, v) for v in samples])
             gates = np.append(gates, unit.gate(vg - nodes[-2], nodes[-1] - nodes[-2], nodes[-2]))
             junctions = np.interp(nodes[1:-1], samples, [self.junction(vg, v) for v in samples])
-        loss = float(np.dot(middle, gates) - np.dot(share[1:-1], junctions))
+        # the top unit's drain current from the table already holds its own gate-to-drain part
+        weights = middle.copy()
+        if self.direct_top and self.length > 1:
+            weights[-1] = 0.0
+        loss = float(np.dot(weights, gates) - np.dot(share[1:-1], junctions))
         return self.parallel * float(gates.sum()), self.parallel * float(junctions.sum()), self.parallel * loss
 
     def loss(self, vg, vs, vd):
@@ -987,25 +1000,49 @@ def spectrum(stack, current, gm_id, vds, frequencies):
 
 
 def noise_sources(circuit):
-    """(group, stack, current, gm/ID, VDS, gain to OUT) of every source that reaches OUT."""
+    """(group, stack, channel current, gm/ID, VDS, gain to OUT, leakage) of every source that reaches OUT.
+
+    The gain of a source ahead of a mirror is the mirror's small-signal slope,
+    since at hot corners part of the branch current is leakage that no input
+    current sets.  A stack's own channel noise is taken at its channel current.
+    """
     points, state = circuit.operating_point()
     at = {p["group"]: p for p in points}
-    branch = at["M14_1"]["current"]
+    common, vdd = 0.5 * circuit.vdd, circuit.vdd
     share = circuit.ota.pair.split / circuit.ota.pair.units
+    mo2 = circuit.mirror_node(state["i2a"])
+
+    def first(current):
+        return circuit.mirror(1, current, common)[0]
+
+    def second(current):
+        return circuit.output_mirror(circuit.mirror(2, current, mo2)[0], common)[0]
+
     sources = []
-    for side, (a, b, tail, diode, stack) in (("1", ("M1a", "M1b", "M6", "M10_1", "M14_1")),
-                                             ("2", ("M2a", "M2b", "M6", "M10_1", "M14_2"))):
-        split = at[a]["current"]
+    for side, split, chain in (("1", state["i1a"], first), ("2", state["i2a"], second)):
+        slope = abs(chain(1.01 * split) - chain(0.99 * split)) / (0.02 * split)
         # the split unit's own noise reaches its drain less the share that its neighbours take
         sources += [
-            (a, getattr(circuit, f"m{side}a"), at[a], (1 - share) * branch / split),
-            (b, getattr(circuit, f"m{side}b"), at[b], share * branch / split),
-            (f"tail {side}", circuit.m6, at[tail], share * branch / split),
-            (f"M10_{side}", circuit.m10_1, at[diode], branch / split),
-            (f"M14_{side}", getattr(circuit, f"m14_{side}"), at[stack], 1.0),
+            (f"M{side}a", getattr(circuit, f"m{side}a"), at[f"M{side}a"], (1 - share) * slope),
+            (f"M{side}b", getattr(circuit, f"m{side}b"), at[f"M{side}b"], share * slope),
+            (f"tail {side}", circuit.m6, at["M6"], share * slope),
+            (f"M10_{side}", circuit.m10_1, at["M10_1"], slope),
         ]
-    sources += [("M16", circuit.m16, at["M16"], 1.0), ("M17", circuit.m17, at["M17"], 1.0)]
-    return [(name, stack, p["current"], p["gm_id"], p["vds"], gain) for name, stack, p, gain in sources]
+    rows = [(name, stack, p["current"], p["gm_id"], p["vds"], gain, 0.0) for name, stack, p, gain in sources]
+
+    # the output stacks at their channel current, with the shot noise of their leakage
+    _, lifted = circuit.output_mirror(circuit.mirror(2, state["i2a"], mo2)[0], common)
+    feed_slope = abs(second(1.01 * state["i2a"]) - second(0.99 * state["i2a"])) / \
+        abs(circuit.mirror(2, 1.01 * state["i2a"], mo2)[0] - circuit.mirror(2, 0.99 * state["i2a"], mo2)[0])
+    ends = [("M14_1", circuit.m14_1, at["M14_1"]["vgs"], 0.0, vdd - common, 1.0),
+            ("M14_2", circuit.m14_2, at["M14_2"]["vgs"], 0.0, vdd - mo2, feed_slope),
+            ("M16", circuit.m16, lifted["g"], lifted["lift"], lifted["mo2"], feed_slope),
+            ("M17", circuit.m17, lifted["g"], lifted["lift"], common, 1.0)]
+    for name, stack, vg, vs, vd, gain in ends:
+        gate, junction, _ = stack.leakage(vg, vs, vd)
+        rows.append((name, stack, stack.current(vg, vs, vd), at[name]["gm_id"], at[name]["vds"], gain,
+                     gate + junction))
+    return rows
 
 
 def band(frequencies, density):
@@ -1018,8 +1055,10 @@ def output_noise(circuit, capacitance, conductance):
     count = int(NOISE_POINTS * math.log10(high / low)) + 1
     frequencies = np.logspace(math.log10(low), math.log10(high), count)
     total = np.zeros_like(frequencies)
-    for name, stack, current, gm_id, vds, gain in noise_sources(circuit):
-        total += spectrum(stack, current, gm_id, vds, frequencies) * gain ** 2
+    for name, stack, current, gm_id, vds, gain, leakage in noise_sources(circuit):
+        # leakage enters along the stack, and the share k/n of node k reaches the drain: the mean of its square is 1/3
+        own = spectrum(stack, current, gm_id, vds, frequencies) + 2 * CHARGE * abs(leakage) / 3
+        total += own * gain ** 2
     density = total / (conductance ** 2 + (2 * math.pi * frequencies * capacitance) ** 2)
     return math.sqrt(band(frequencies, density))
 
