@@ -103,20 +103,30 @@ gate on its drain.
 
 The gate current of every unit leaves the channel, and every inner node
 takes in the junction current of one unit's two diffusions, which the tables
-hold as the bulk current ``ib``. A current that enters a channel at a node
-reaches the drain end with the share of the channel's resistance that lies
-on the source side of that node. A unit's resistance goes as the inverse of
-its forward part, which falls in equal steps from the source node to the
-drain node. The drain terminal of a stack therefore carries
+hold as the bulk current ``ib``. In the long channel each unit's current is
+the difference of the forward parts at its ends, so the units' currents sum
+to the same total whatever leaks. A current that leaves or enters at node k
+of n then reaches the drain end with the share k/n, and the drain terminal
+of a stack carries
 
 .. code-block:: text
 
-   Idrain = I - Σ share(k) · Igate(k) + Σ share(k) · Ijunction(k)
+   Idrain = I - Σ (k/n) · Igate(k) + Σ (k/n) · Ijunction(k)
 
-For an even gate current along a uniform chain the share is one half. The
-node voltages come from inverting the forward part. A stack longer than 24
-units samples the gate and junction current at 24 node voltages and
-interpolates, since its inner units see almost no VDS.
+For an even gate current the share is one half. The top unit's drain current
+from the table already holds its own gate-to-drain part, so its gate current
+counts toward the gate node but not toward this loss. The node voltages come
+from inverting the forward part. A stack longer than 24 units samples the
+gate and junction current at 24 node voltages and interpolates, since its
+inner units see almost no VDS.
+
+The junction current rises over a few UT of reverse bias and then barely
+moves, which a log-scale interpolation across the VSB grid cannot follow at
+the small reverse bias of inner nodes. The bulk current is therefore
+interpolated after division by 1 - exp(-V/UT) at the mean reverse bias of
+the two junctions and multiplied back. At ``ff_hot`` that brings the
+junction current of a 0.15/1 µm PMOS at 20 mV of reverse bias from a third of
+a direct probe's to within 6 % of it.
 
 2.3 Operating point
 -------------------
@@ -194,10 +204,11 @@ The figures follow from the operating point as listed in the next table.
 2.5 Noise
 ---------
 
-Every stage after the pair is a current mirror, so each device's relative
-noise reaches OUT unchanged. Each source is referred to OUT as a current at
-the output branch current. Its gain is listed in the next table, where
-s = 1/61 is the split share.
+Every stage after the pair is a current mirror, so each source reaches OUT
+through the small-signal slope of the mirrors after it. The slope is taken
+by a difference of ±1 % of the mirror's input, since at hot corners part of
+the branch current is leakage that no input current sets. The gains are
+listed in the next table, where s = 1/61 is the split share.
 
 .. list-table::
    :header-rows: 1
@@ -206,18 +217,23 @@ s = 1/61 is the split share.
    * - Source
      - Gain to OUT
    * - M1a, M2a
-     - (1 - s) · Ibranch / Isplit
+     - (1 - s) · the slope of their mirror chain
    * - M1b, M2b
-     - s · Ibranch / Isplit
+     - s · the slope of their mirror chain
    * - tail M6, M7
-     - s · Ibranch / Isplit
+     - s · the slope of their mirror chain
    * - mirror diodes M10
-     - Ibranch / Isplit
-   * - mirror stacks M14, M16, M17
+     - the slope of their mirror chain
+   * - M14 of the first mirror, M17
      - 1
+   * - M14 of the second mirror, M16
+     - the slope of the output mirror
 
-A stack's white noise is its unit's ratio to 2qI at the stack's current, and
-its relative flicker noise is the unit's over the stack's unit count. The
+A stack's white noise is its unit's ratio to 2qI at the stack's channel
+current, and its relative flicker noise is the unit's over the stack's unit
+count. The output stacks add the shot noise of their gate and junction
+leakage, 2q · Ileak / 3, since a current entering at node k reaches the drain
+with the share k/n. The
 tables hold the flicker part at 1, 10 and 100 Hz, and above 100 Hz it runs on
 at the slope from 10 to 100 Hz. The output noise integrates the sum over the
 cell's pole from 1 Hz to 1 kHz.
@@ -248,8 +264,8 @@ calculation or a second simulation, tightly enough to catch a factor of 2 or
 a swapped sense. The checks at the typical corner are given in the next
 table. ``tests/test_model_checks.py`` runs them on design-grid tables that it
 builds at tt, 27 °C. The probes named there are the committed decks in
-``tests/cases/``, and the bench figures come from the compare run at commit
-373c0d3. The figures marked compare are held at every corner by
+``tests/cases/``, and the bench figures come from the compare runs of this
+change, whose ngspice figures were the same to four digits in each run. The figures marked compare are held at every corner by
 ``arlen-sizer compare``, whose runs ``doc/compare.rst`` describes.
 
 .. list-table::
@@ -278,7 +294,7 @@ builds at tt, 27 °C. The probes named there are the committed decks in
      - 5 %
    * - MO2, LIFT, G nodes
      - ``probe_ota_operating_point.sp``
-     - 0.6213, 0.1617, 0.4105 V
+     - 0.6170, 0.1616, 0.4067 V
      - 0.6114, 0.1588, 0.4046 V
      - 15 mV
    * - supply current
@@ -293,12 +309,12 @@ builds at tt, 27 °C. The probes named there are the committed decks in
      - 15 %
    * - gm-C offset
      - ``compare_gmc.sp`` at typical
-     - 1.93 mV
+     - 1.73 mV
      - 1.64 mV
      - factor 1.5
    * - tau
      - C / gm, which the other conductances can only shorten
-     - 0.84 C / gm
+     - 0.85 C / gm
      - C / gm
      - 0.7 to 1
    * - white noise
@@ -308,22 +324,22 @@ builds at tt, 27 °C. The probes named there are the committed decks in
      - 2 %
    * - offset share of one split unit
      - (I_side / gm_pair) · gm/ID · sigma(Vt), architecture section 1.9
-     - 65.2 mV
+     - 65.3 mV
      - 59.7 mV
      - 20 %
    * - full scale
      - 2 k · 18.2 pA, architecture section 1.9
-     - 5.15 pA
+     - 5.01 pA
      - 4.37 pA
      - factor 1.5
    * - output conductance
      - ``compare_ota.sp`` at typical
-     - 0.18 pS
+     - 0.095 pS
      - 0.084 pS
-     - factor 1.5, missed
+     - factor 1.5
    * - sigma(ln gm) at 1.08 V
      - ``probe_gm_spread.sp``, 40 seeds
-     - 0.167
+     - 0.171
      - 0.188
      - factor 1.5
    * - ln gm, 1.08 V over 1.2 V
@@ -347,19 +363,16 @@ builds at tt, 27 °C. The probes named there are the committed decks in
      - 7702 µm²
      - exact
 
-The output conductance is a listed miss. Its test is an expected failure, so
-CI prints it without failing. The model's drain ends of the M14 and M17
-stacks are about twice as soft as the simulator's, 0.097 against 0.050 pS and
-0.083 against 0.035 pS on the stacks alone at the probe's bias. go enters tau
-and the noise through the node's conductance, where it is 2 % of the total at
-typical.
+The output conductance agrees within 2 to 19 % at every corner of the same
+runs, and the nominal offset of the gm-C cell within 0.1 to 6 mV. Neither
+is a row of the compare.
 
 4 Predicted against simulated
 =============================
 
 The figures at the typical corner, ``ff_hot`` and ``ss_cold`` are given in
 the next table. They come from ``make compare`` in the CI run of a clean
-clone at commit 373c0d3 on 2 cores, whose fresh ngspice runs and model
+clone at commit 6ec2e7d on 2 cores, whose fresh ngspice runs and model
 predictions ended in ``compare PASS: 67 figures at 11 corners within
 tolerance``. The ratio is predicted over simulated.
 
@@ -375,57 +388,57 @@ tolerance``. The ratio is predicted over simulated.
      - Limit
    * - gm
      - typical
-     - 8.220 pS
+     - 7.989 pS
      - 8.222 pS
-     - 1.000
+     - 0.972
      - 25 %
    * - gm
      - ff_hot
-     - 6.920 pS
+     - 5.528 pS
      - 6.812 pS
-     - 1.016
+     - 0.812
      - 25 %
    * - gm
      - ss_cold
-     - 9.036 pS
+     - 8.975 pS
      - 9.552 pS
-     - 0.946
+     - 0.940
      - 25 %
    * - tau
      - typical
-     - 206.3 ms
+     - 213.0 ms
      - 215.0 ms
-     - 0.959
+     - 0.991
      - 25 %
    * - tau
      - ff_hot
-     - 77.03 ms
+     - 80.30 ms
      - 92.81 ms
-     - 0.830
+     - 0.865
      - 25 %
    * - tau
      - ss_cold
-     - 237.6 ms
+     - 239.7 ms
      - 230.1 ms
-     - 1.033
+     - 1.041
      - 25 %
    * - noise, 1 Hz to 1 kHz
      - typical
-     - 0.2476 mV
+     - 0.2538 mV
      - 0.2377 mV
-     - 1.042
+     - 1.068
      - 30 %
    * - noise, 1 Hz to 1 kHz
      - ff_hot
-     - 0.2908 mV
+     - 0.2262 mV
      - 0.2466 mV
-     - 1.179
+     - 0.917
      - 30 %
    * - noise, 1 Hz to 1 kHz
      - ss_cold
-     - 0.2386 mV
+     - 0.2418 mV
      - 0.2305 mV
-     - 1.035
+     - 1.049
      - 30 %
    * - INN current
      - typical
@@ -459,24 +472,25 @@ tolerance``. The ratio is predicted over simulated.
      - 5 %
    * - offset sigma, 40 seeds
      - typical
-     - 97.86 mV
+     - 97.82 mV
      - 92.56 mV
      - 1.057
      - factor 1.5
 
-Over all 11 corners of that run, the ratios lay from 0.895 (``ss_hot``) to
-1.062 (``sf_cold``) for gm, from 0.830 (``ff_hot``) to 1.129 (``ss_hot``)
-for tau, from 1.026 to 1.179 for the noise and from 0.864 to 1.295 for the
-INN current. The unit currents lie on grid points of the tables, so they
-agree to four digits. The planted fault that swaps the ff and ss tables
-fails the compare on the INN current at ``ss_cold``, whose sign it turns.
+Over all 11 corners of that run, the ratios lay from 0.812 (``ff_hot``) to
+1.023 (``sf_cold``) for gm, from 0.865 (``ff_hot``) to 1.126 (``tt_hot``)
+for tau, from 0.917 (``ff_hot``) to 1.138 (``ff_cold``) for the noise and
+from 0.864 (``tt_hot``) to 1.295 (typical) for the INN current. The unit
+currents lie on grid points of the tables, so they agree to four digits. The
+planted fault that swaps the ff and ss tables fails the compare on the INN
+current at ``ss_cold``, whose sign it turns.
 
 The figures show what sets the design point. The split units M1a and M2a
 carry 88 % of the offset variance, 65 mV each of the 98 mV sigma, then the
 mirror diodes M10 (16 mV each) and the output mirror stacks (10 mV each), by
 ``offset_contributions`` at typical. At ``ff_hot`` the INN current of -1.3 pA
-over gm is -185 mV, and the OTA's full scale of 6.2 pA is only 4.0 times the
-currents on the gm-C node (``arlen-sizer model --corner ff_hot``).
+over gm is -231 mV, and the OTA's full scale of 5.4 pA is only 3.8 times
+the currents on the gm-C node (``arlen-sizer model --corner ff_hot``).
 
 5 Limits
 ========
@@ -484,14 +498,12 @@ currents on the gm-C node (``arlen-sizer model --corner ff_hot``).
 The model's known limits are listed below. Each is printed by a test or by
 the compare and none is eased.
 
-- The output conductance is about twice the simulator's at the cold and
-  typical corners, a listed miss of ``tests/test_model_checks.py``.
-- The mirror stacks' absolute current at a given gate voltage is 9 % (M17)
-  to 17 % (M14) above the simulator's at typical. The mirror ratios, and so
-  gm, agree better, since the diode and the stack err alike.
-- The share of a stack's leakage that reaches its drain follows a linear
-  resistive channel. At ``ff_hot`` the simulator's M14 stack takes 4.3 pA of
-  junction current in along its length, where the model gives 2.0 pA.
+- gm at the hot corners lies 6 to 19 % below the simulator's, most at
+  ``ff_hot``, where the stacks' leakage makes up half of the mirrors' output
+  current. The mirrors' small-signal slope there rests on the first-order
+  leakage share of section 2.2.
+- At a fixed gate voltage the M17 stack's current at typical is 3 % above
+  the simulator's, and the M14 stack's agrees to 0.1 %.
 - The pair-drain cascode of the architecture, section 1.9, is not built yet,
   so the model has no cascode and takes the drains from the mirror and dump
   diodes. The cascode comes with its block and the sizing study.

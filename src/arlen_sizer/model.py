@@ -37,6 +37,7 @@ STACK_SAMPLES     = 24        # forward part and gate current along a long stack
 TRIODE_POINTS     = 6         # Gauss points along a chain in triode
 SETTLE_STEPS      = 4
 CONTINUATION_STEP = 0.05
+OUTPUT_MIRROR_PASSES = 40
 SUPPLY_VOLTAGE    = 1.2
 YIELD_VOLTAGE     = 1.08
 
@@ -690,7 +691,7 @@ class Circuit:
         # the stacks' leakage losses lag one pass behind the nodes
         drain = follower_gate(gate)
         loss16 = loss17 = 0.0
-        for _ in range(12):
+        for _ in range(OUTPUT_MIRROR_PASSES):
             loss16 = self.m16.loss(gate, lift, drain)[0]
             loss17 = self.m17.loss(gate, lift, out)[0]
             previous = (lift, gate)
@@ -779,20 +780,39 @@ class Circuit:
         return -(high - low) / (2 * GO_STEP)
 
     def linear_range(self):
-        """Full differential span where the slope stays within RANGE_CHANGE of its value at zero."""
+        """Full differential span where the slope stays within RANGE_CHANGE of its value at zero.
+
+        Each side is swept outward from zero and stops one point after the
+        first slope outside, where the span ends whatever lies beyond; an OTA
+        whose pair has switched may have no operating point out there.
+        """
         steps = int(round(RANGE_SPAN / RANGE_STEP))
-        inputs = np.array([k * RANGE_STEP for k in range(-steps, steps + 1)])
         common = 0.5 * self.vdd
-        outputs = {}
-        # outward from zero, each point starting from its neighbour's sources
+        outputs, guesses = {}, {}
+
+        def output(k):
+            vd = k * RANGE_STEP
+            neighbour = k - 1 if k > 0 else k + 1
+            state = self.pair(common + 0.5 * vd, common - 0.5 * vd, guesses.get(neighbour))
+            guesses[k] = (state["s1"], state["s2"])
+            outputs[k] = self.output_current(state["i1a"], state["i2a"])
+
+        for k in (0, 1, -1):
+            output(k)
+        reference = (outputs[1] - outputs[-1]) / (2 * RANGE_STEP)
+        ends = {}
         for direction in (1, -1):
-            guess = None
-            for k in range(steps + 1):
-                vd = direction * k * RANGE_STEP
-                state = self.pair(common + 0.5 * vd, common - 0.5 * vd, guess)
-                guess = (state["s1"], state["s2"])
-                outputs[k * direction] = self.output_current(state["i1a"], state["i2a"])
-        values = np.array([outputs[k] for k in range(-steps, steps + 1)])
+            k = direction
+            while abs(k) < steps:
+                output(k + direction)
+                slope = (outputs[k + 1] - outputs[k - 1]) / (2 * RANGE_STEP)
+                if abs(slope / reference - 1) > RANGE_CHANGE:
+                    break
+                k += direction
+            ends[direction] = k + direction if abs(k) < steps else k
+        indices = range(ends[-1], ends[1] + 1)
+        inputs = np.array([k * RANGE_STEP for k in indices])
+        values = np.array([outputs[k] for k in indices])
         return span(inputs, values), inputs, values
 
     def supply_current(self):
