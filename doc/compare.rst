@@ -155,9 +155,9 @@ next table.
 
 The figures of the full run at commit 22d6e50 of the compare's branch are
 given in the next table. It ran the benches on 4 workers in 198 s, of which
-the operating point at ``ss_cold`` took 192 s. The CI run of a clean clone
-at commit 373c0d3 on 2 cores gave the same figures to the digits shown, its
-ngspice runs in 355 s. Over the 40 mismatch samples at ``typical`` the
+the operating point at ``ss_cold`` took 192 s. The CI runs of clean clones
+at commits 373c0d3 and 515ea39 on 2 cores gave the same figures to the
+digits shown. Over the 40 mismatch samples at ``typical`` the
 offset of the gm-C cell has a mean of 7.2 mV and a sigma of 92.6 mV, from
 -168.7 to 231.9 mV.
 

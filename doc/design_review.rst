@@ -171,7 +171,7 @@ The next table gives each with its fix and its cover.
        sign-off run on commit 24325a9. The model carries the tail's
        conductance and the ratios' Vds dependence, and ``arlen-sizer
        compare`` holds its gm within 25 % of fresh runs at every corner,
-       at 0.895 to 1.062 of them in the CI run at commit 373c0d3. The ``gm``
+       at 0.812 to 1.023 of them in the CI run at commit 515ea39. The ``gm``
        row stands as ``lowgm_ota:spec:gm``.
    * - 1.4
      - Flicker noise of the single split unit reaches the output undivided
@@ -193,8 +193,8 @@ The next table gives each with its fix and its cover.
        datasheet, section 6.1). The ``noise`` row, at 27 °C at each corner,
        stands as ``lowgm_ota:spec:noise`` and the cell as
        ``unbuilt:gmc_cell``. ``arlen-sizer compare`` holds the model's noise
-       of the gm-C cell against ``.noise`` runs at every corner, at 1.026
-       to 1.179 of them in the CI run at commit 373c0d3. The optimiser
+       of the gm-C cell against ``.noise`` runs at every corner, at 0.917
+       to 1.138 of them in the CI run at commit 515ea39. The optimiser
        stands as ``unbuilt:optimiser``.
    * - 1.5
      - At σ(ln gm) = 0.42 the design sits exactly on 90 % yield, where the
@@ -254,8 +254,8 @@ The next table gives each with its fix and its cover.
        and the architecture, section 5.1, counts its time.
      - Built. ``make check`` runs ``make compare-tables`` and ``make
        compare`` after the views and before ``signoff run``. In the CI run
-       of a clean clone at commit 373c0d3 on 2 cores the table set took
-       201 s and the compare 466 s. The ``[[fault]]``
+       of a clean clone at commit 515ea39 on 2 cores the table set took
+       208 s and the compare 404 s. The ``[[fault]]``
        ``corner_tables_swapped`` runs the compare on the patched copy and is
        caught in every sign-off run.
 

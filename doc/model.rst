@@ -372,7 +372,7 @@ is a row of the compare.
 
 The figures at the typical corner, ``ff_hot`` and ``ss_cold`` are given in
 the next table. They come from ``make compare`` in the CI run of a clean
-clone at commit 6ec2e7d on 2 cores, whose fresh ngspice runs and model
+clone at commit 515ea39 on 2 cores, whose fresh ngspice runs and model
 predictions ended in ``compare PASS: 67 figures at 11 corners within
 tolerance``. The ratio is predicted over simulated.
 
