@@ -268,14 +268,11 @@ class Stack:
         vx = self.node(vg, vs, vd)
         return self.parallel * unit.current(vg - vx, vd - vx, vx)
 
-    def profile(self, vg, vs, vd):
-        """Every node from source to drain, and the forward part at each node.
-
-        The inner nodes sit where the forward part falls in equal steps.
-        """
+    def nodes(self, vg, vs, vd):
+        """Every node from source to drain, the inner ones where the forward part falls in equal steps."""
         unit, n = self.unit, self.length
         if n == 1:
-            return np.array([vs, vd]), np.array([unit.forward(vg, vs), 0.0])
+            return np.array([vs, vd])
         end = self.node(vg, vs, vd) if self.direct_top else vd
         last = n - 1 if self.direct_top else n
         # the forward part on a fine grid, inverted by interpolation on its logarithm
@@ -285,12 +282,7 @@ class Stack:
         targets = forward[0] - (forward[0] - forward[-1]) * np.arange(last + 1) / last
         nodes = np.interp(-np.log(np.maximum(targets, 1e-300)), -logs, samples)
         nodes[0], nodes[-1] = vs, end
-        if self.direct_top:
-            return np.append(nodes, vd), np.append(targets, 0.0)
-        return nodes, targets
-
-    def nodes(self, vg, vs, vd):
-        return self.profile(vg, vs, vd)[0]
+        return np.append(nodes, vd) if self.direct_top else nodes
 
     def gate_current(self, vg, vs, vd):
         """Gate current of all parallel stacks, positive into the gate in the unit's sense."""
