@@ -733,17 +733,21 @@ class Circuit:
         nominal = self.split_nominal()
         if out is None:
             out = 0.5 * self.vdd
-            first = self.transfer("mirror1", lambda i: self.mirror(1, i, out)[0], nominal)
-            second = self.transfer("mirror2", lambda i: self.output_mirror(self.mirror(2, i, self.mirror_node(i))[0], out)[0],
-                                   nominal)
-            return self.lookup(first, i1a, lambda i: self.mirror(1, i, out)[0]) - \
-                self.lookup(second, i2a, lambda i: self.output_mirror(self.mirror(2, i, self.mirror_node(i))[0], out)[0])
+
+            def first(i):
+                return self.mirror(1, i, out)[0]
+
+            def second(i):
+                return self.output_mirror(self.mirror(2, i, self.mirror_node())[0], out)[0]
+
+            return (self.lookup(self.transfer("mirror1", first, nominal), i1a, first)
+                    - self.lookup(self.transfer("mirror2", second, nominal), i2a, second))
         sourced = self.mirror(1, i1a, out)[0]
-        feed = self.mirror(2, i2a, self.mirror_node(i2a))[0]
+        feed = self.mirror(2, i2a, self.mirror_node())[0]
         return sourced - self.output_mirror(feed, out)[0]
 
-    def mirror_node(self, i2a):
-        """The M16 drain voltage, which is the output node of the second mirror."""
+    def mirror_node(self):
+        """The M16 drain voltage at the nominal split current, which is the output node of the second mirror."""
         key = ("mo2", self.signature(*self.MIRROR_GROUPS[2]))
         if key not in self.curves:
             feed = self.mirror(2, self.split_nominal(), 0.5 * self.vdd)[0]
@@ -810,7 +814,7 @@ class Circuit:
     def supply_current(self):
         """Current from VDD plus the bias input."""
         state = self.pair(0.5 * self.vdd, 0.5 * self.vdd)
-        feed = self.mirror(2, state["i2a"], self.mirror_node(state["i2a"]))[0]
+        feed = self.mirror(2, state["i2a"], self.mirror_node())[0]
         _, parts = self.output_mirror(feed, 0.5 * self.vdd)
         sourced = self.mirror(1, state["i1a"], 0.5 * self.vdd)[0]
         return (self.ota.ibias + state["i1a"] + state["i1b"] + state["i2a"] + state["i2b"]
@@ -820,7 +824,7 @@ class Circuit:
         """Current, gm/ID, VGS, VDS and inversion level of every device group at INP = INN = OUT = VDD/2."""
         common, vdd = 0.5 * self.vdd, self.vdd
         state = self.pair(common, common)
-        feed = self.mirror(2, state["i2a"], self.mirror_node(state["i2a"]))[0]
+        feed = self.mirror(2, state["i2a"], self.mirror_node())[0]
         _, lifted = self.output_mirror(feed, common)
         out1, vsg1 = self.mirror(1, state["i1a"], common)
         out2, vsg2 = self.mirror(2, state["i2a"], lifted["mo2"])
@@ -1022,7 +1026,7 @@ def noise_sources(circuit):
     at = {p["group"]: p for p in points}
     common, vdd = 0.5 * circuit.vdd, circuit.vdd
     share = circuit.ota.pair.split / circuit.ota.pair.units
-    mo2 = circuit.mirror_node(state["i2a"])
+    mo2 = circuit.mirror_node()
 
     def first(current):
         return circuit.mirror(1, current, common)[0]
