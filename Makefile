@@ -10,7 +10,7 @@ CONFIG   := signoff/lowgm_ota.toml
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: views update-views pictures characterise tables compare-tables table-slice table-report compare signoff check clean
+.PHONY: views update-views pictures characterise tables compare-tables table-slice table-report compare study signoff check clean
 
 # ---------------------------------------------------------------- environment
 $(BIN)/arlen-sizer: pyproject.toml
@@ -25,6 +25,7 @@ views: $(BIN)/arlen-sizer
 update-views: views
 	cp build/views/spice/*.spice views/spice/
 	cp build/views/lef/*.lef views/lef/
+	cp build/views/design.inc benches/design.inc
 
 # ---------------------------------------------------------------- pictures
 pictures: views
@@ -53,6 +54,10 @@ table-report: build/tables/manifest.json
 # ---------------------------------------------------------------- model compare
 compare: $(BIN)/arlen-sizer
 	$(BIN)/arlen-sizer compare --build build
+
+# ---------------------------------------------------------------- sizing study
+study: $(BIN)/arlen-sizer
+	$(BIN)/arlen-sizer study --build build --out doc
 
 # ---------------------------------------------------------------- sign-off
 signoff: views

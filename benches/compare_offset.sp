@@ -29,11 +29,12 @@ while seed <= last_seed
   mc_source
   op
   let drive = i(vstep)
-  * meas misses a crossing in the first interval of a sweep, so each starts two steps back
+  * meas misses a crossing in the first interval of a sweep, so each starts two steps back;
+  * each runs to 0.6 V, since seed 2 settles at 419 mV with the cascode
   if drive > 0
-    dc vstep -0.02 0.4 0.01
+    dc vstep -0.02 0.6 0.01
   else
-    dc vstep 0.02 -0.4 -0.01
+    dc vstep 0.02 -0.6 -0.01
   end
   let drive = i(vstep)
   meas dc step_v when drive = 0

@@ -1,39 +1,46 @@
-split bench of the split pair at its real drain voltages
+split bench of the cascode splitter at its real drain voltages
 * ----------------------------------------------------------------------------
 * split.sp
-* Split ratio with the dump diodes and mirror diodes as loads
+* Split ratio at the cascode drains with the OTA's loads
 * ----------------------------------------------------------------------------
 
-.param iside = 120n
+.param ibias = 1u
 
-xdut  inp inn s1 s2 da1 da2 db1 db2 0 split_pair
-xdeg  s1 s2 vdd 0 degeneration_resistor
+* ---------------------------------------------------------------- front end
+* The front end is wired as in the OTA.  The tails are the real tail_bias,
+* fed from Ibias through the cascode diode MCB, so VCAS and the tail current
+* follow the corner as they do in the OTA.
+xtail nb   s1  s2 0 tail_bias
+xpair inp  inn s1 s2 x1 x2 x1 x2 0 split_pair
+xdeg  s1   s2  vdd 0 degeneration_resistor
+xdut  x1   x2  da1 da2 db1 db2 vcas nb 0 cascode_splitter
 xdump db1x db2x vdd 0 dump_diodes
-xm1   da1x o1 0 vdd 0 spmirror
-xm2   da2x o2 0 vdd 0 spmirror
+xm1   da1x o1  0 vdd 0 spmirror
+xm2   da2x o2  0 vdd 0 spmirror
 
-vdd  vdd  0 {vdd}
-vinp inp  0 {vdd/2}
-vinn inn  0 {vdd/2}
-it1  s1   0 {iside}
-it2  s2   0 {iside}
-vo1  o1   0 {vdd/2}
-vo2  o2   0 {vdd/2}
+vdd   vdd  0    {vdd}
+iin   vdd  vcas {ibias}
+vinp  inp  0    {vdd/2}
+vinn  inn  0    {vdd/2}
+vo1   o1   0    {vdd/2}
+vo2   o2   0    {vdd/2}
 
-* current probes between the pair and its loads
-va1  da1x da1 0
-va2  da2x da2 0
-vb1  db1x db1 0
-vb2  db2x db2 0
+* current probes between the cascode drains and their loads
+va1   da1x da1  0
+va2   da2x da2  0
+vb1   db1x db1  0
+vb2   db2x db2  0
 
 .control
 op
-let ratio_m1 = i(vb1) / i(va1)
-let ratio_m2 = i(vb2) / i(va2)
-let vda1_mv = 1000 * v(da1)
-let vdb1_mv = 1000 * v(db1)
-let vds_gap_mv = 1000 * (v(da1) - v(db1))
-print ratio_m1 ratio_m2 vda1_mv vdb1_mv vds_gap_mv
+let ratio_m1     = i(vb1) / i(va1)
+let ratio_m2     = i(vb2) / i(va2)
+let vx1_mv       = 1000 * v(x1)
+let vda1_mv      = 1000 * v(da1)
+let vdb1_mv      = 1000 * v(db1)
+let vcas_mv      = 1000 * v(vcas)
+let db_over_x_mv = 1000 * (v(db1) - v(x1))
+print ratio_m1 ratio_m2 vx1_mv vda1_mv vdb1_mv vcas_mv db_over_x_mv
 .endc
 
 .end

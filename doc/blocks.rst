@@ -11,8 +11,9 @@ Low-gm OTA: blocks and design point
 1 Design
 ========
 
-The low-gm OTA of the architecture, section 1.2, is built from seven block
-cells. Each is a typed dataclass in ``src/arlen_sizer/blocks/`` that writes
+The low-gm OTA of the architecture, section 1.2, is built from nine block
+cells, two of which are the candidates of the degeneration and two the forms
+of the cascode. Each is a typed dataclass in ``src/arlen_sizer/blocks/`` that writes
 its SPICE netlist with one instance per unit, a floorplan that the layout
 drawer turns into GDS, and a LEF abstract read back from that GDS. The cells
 are listed in the next table.
@@ -28,11 +29,19 @@ are listed in the next table.
    * - ``tail_bias``
      - M5, M6, M7
      - 62
-     - bias diode on IBIAS and the two tail sources, k · Ibias each
+     - bias diode on NB and the two tail sources, k · Ibias each
    * - ``split_pair``
      - M1a/b, M2a/b
      - 122
      - input pair of 61 units a side, one unit a side to the mirrors
+   * - ``cascode_pair``
+     - MC1A/B, MC2A/B, MCB
+     - 123
+     - weak-inversion cascode on the pair's four drain nets, and its bias diode
+   * - ``cascode_splitter``
+     - MC1A/B, MC2A/B, MCB
+     - 123
+     - common-gate splitter of 61 units a side on the joined pair drains, and its bias diode
    * - ``dump_diodes``
      - MD1, MD2
      - 16
@@ -68,13 +77,16 @@ are given in the next table.
      - Nets, in port order
    * - Xtail
      - ``tail_bias``
-     - IBIAS S1 S2 VSS
+     - NB S1 S2 VSS
    * - Xpair
      - ``split_pair``
-     - INP INN S1 S2 DA1 DA2 DB1 DB2 VSS
+     - INP INN S1 S2 X1 X2 X1 X2 VSS, or INP INN S1 S2 XA1 XA2 XB1 XB2 VSS
    * - Xdegeneration
      - the chosen candidate
      - S1 S2 VDD VSS, or S1 S2 INP INN VSS
+   * - Xcascode
+     - the chosen form
+     - X1 X2 DA1 DA2 DB1 DB2 IBIAS NB VSS, or XA1 XA2 XB1 XB2 DA1 DA2 DB1 DB2 IBIAS NB VSS
    * - Xdump
      - ``dump_diodes``
      - DB1 DB2 VDD VSS
@@ -86,7 +98,13 @@ are given in the next table.
      - DA2 MO2 SEL300 VDD VSS
    * - Xoutput
      - ``output_mirror``
-     - MO2 OUT IBIAS VDD VSS
+     - MO2 OUT NB VDD VSS
+
+The first alternative of Xpair and Xcascode is the splitter form, which the
+design point chooses, and the second the pair form. Ibias enters the cascode's
+bias diode MCB on the IBIAS pin and flows on into M5 on NB, so IBIAS is the
+cascode gate line VCAS. The tails and the output mirror's sink take their
+gate from NB.
 
 A rise of INP raises the M1 side's current, which the first mirror sources
 into OUT, while the second mirror's current is sunk from OUT through the
@@ -106,9 +124,13 @@ substrate tie of every cell. In the PMOS cells VDD is also the NWell.
    * - Cell
      - Ports
    * - ``tail_bias``
-     - IBIAS (M5 gate and drain), S1 (M6 drain), S2 (M7 drain), VSS
+     - IBIAS (M5 gate and drain, on NB in the OTA), S1 (M6 drain), S2 (M7 drain), VSS
    * - ``split_pair``
      - INP, INN, S1, S2, DA1, DA2 (M1a, M2a drains), DB1, DB2 (M1b, M2b drains), VSS
+   * - ``cascode_pair``
+     - XA1, XA2, XB1, XB2 (sources), DA1, DA2, DB1, DB2 (drains), VCAS, NB, VSS
+   * - ``cascode_splitter``
+     - X1, X2 (sources), DA1, DA2, DB1, DB2 (drains), VCAS, NB, VSS
    * - ``dump_diodes``
      - DB1, DB2, VDD, VSS
    * - ``degeneration_resistor``
@@ -116,7 +138,7 @@ substrate tie of every cell. In the PMOS cells VDD is also the NWell.
    * - ``degeneration_triode``
      - S1, S2, INP (M3 gate), INN (M4 gate), VSS
    * - ``output_mirror``
-     - IN (M16 drain), OUT (M17 drain), NBIAS (the sink's gate, on IBIAS in the OTA), VDD, VSS
+     - IN (M16 drain), OUT (M17 drain), NBIAS (the sink's gate, on NB in the OTA), VDD, VSS
 
 2 Design point
 ==============
@@ -190,6 +212,10 @@ the next table.
      - at least 8 units, and at most units / 4 split units
    * - design.degeneration
      - ``resistor`` or ``triode``
+   * - design.cascode
+     - ``pair`` or ``splitter``, both sections ``[cascode.pair]`` and ``[cascode.splitter]`` given
+   * - cascode unit, bias
+     - NMOS units, with units and split taken from ``[pair]``
    * - gmc.capacitor_w, capacitor_l
      - at least 1.14 µm each and at most 8 pF in all, one ``cap_cmim`` PCell
    * - mirror
@@ -226,48 +252,195 @@ INN is 15.25 µm², for which the design review's probe gave at most 0.57 pA
 with the drains near 0.7 V. A larger unit would raise that current in
 proportion.
 
-MD1 and MD2 are stacks of eight PMOS units of 0.5/0.5 µm. The probe
-``tests/cases/probe_dump_diode.sp`` gave the diode voltages in the next table
-at 118 nA, 60/61 of the current per side.
+MD1 and MD2 are eight parallel PMOS units of 0.5/0.5 µm a side, one unit
+to a stack. The earlier point had one stack of eight series units, whose
+drain sat at 0.64 to 0.79 V over the corners in the probe
+``tests/cases/probe_dump_diode.sp``. That was below the cascode's source X
+of section 3.3, which sits at 0.59 to 0.85 V. The dump drain DB must stay
+above X by at least 0.1 V at ss, -20 °C, so that the cascode's dump units
+stay saturated. Eight parallel units lift DB to about VDD - 0.3 V at
+typical, and the split bench's DB1 is given for each corner in section 3.3.
+At ss_cold DB1 lies 48 mV above X1 and at ss_hot 60 mV, short of the 0.1 V
+(section 6).
+
+Without the cascode, the M1a drain sat one mirror-diode voltage below VDD
+and the M1b drains 0.23 to 0.34 V lower. The split bench then gave a ratio
+of 39.6 to 44.9 against 60 by unit count, the Vds effect of finding 1.3.
+
+3.3 Cascode
+-----------
+
+The cascode MC1, MC2 of the architecture, section 1.9, holds the pair drains
+near 0.7 V. It has 61 NMOS units of 0.5/0.5 µm a side, with the gates on
+VCAS and the bulk on VSS, and it comes in two forms that differ in where the
+split is made. The forms are given in the next table, for side s of 1 and 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Form
+     - Split made in
+     - MCsA, split units
+     - MCsB, units - split
+   * - ``pair``
+     - the pair, one unit in 61
+     - source XAs, drain DAs
+     - source XBs, drain DBs
+   * - ``splitter``
+     - the cascode, one unit in 61
+     - source Xs, drain DAs
+     - source Xs, drain DBs
+
+In the pair form each unit group of the cascode sits on its own drain net of
+the pair, so M1a and M1b see drains a few millivolts apart. In the splitter
+form the pair's two drain nets of a side are joined on Xs, and the cascode
+units, all on that one source, divide its current by their count. The units
+and the split come from ``[pair]``, and the OTA refuses a cascode whose
+counts differ from the pair's. The design point chooses the splitter.
+
+Both cells hold the bias diode MCB, a stack of ``bias_length`` units of
+0.15/4 µm (one at the design point), diode-connected from VCAS to NB. Ibias
+enters it on the OTA's IBIAS pin and flows on into M5, so VCAS lies one VGS
+of MCB above NB, with MCB's source at V(NB). The cascode's gate current goes
+to VCAS, the bias node, and not to INN.
+
+The probe ``tests/cases/probe_cascode_operating_point.sp`` runs the whole
+OTA at VDD 1.2 V with INP, INN and OUT held at 0.6 V and 1 µA into IBIAS. It
+gave the node voltages in the next table. One operating point took 18 s at
+tt, 8 s at ff and 198 s at ss in ngspice, one thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node, V
+     - tt 27 °C
+     - ff 85 °C
+     - ss -20 °C
+   * - NB
+     - 0.292
+     - 0.183
+     - 0.393
+   * - VCAS (IBIAS pin)
+     - 0.929
+     - 0.745
+     - 1.112
+   * - X1
+     - 0.720
+     - 0.681
+     - 0.771
+   * - DA1
+     - 0.992
+     - 1.142
+     - 0.872
+   * - DB1
+     - 0.909
+     - 1.024
+     - 0.818
+   * - S1
+     - 0.430
+     - 0.541
+     - 0.327
+
+The probes of issue 9 gave a gm of 5.1, 3.6 and 7.3 pS at these three
+corners and a linear range of 1.0, 0.70 and 1.0 V from sweeps that start at
+the centre and go outwards, with 1.0 V at sf 85 °C and 0.92 V at fs -20 °C.
+Their decks are not in the repository, and this datasheet did not rerun
+them. Those probes also found that a DC sweep of the whole OTA that starts
+at the far end of the input range (vd = -0.5 V) can fail its first
+operating point. Sweeps that start at vd = 0 and go outwards in two halves
+ran clean.
+
+The split bench of section 5 measures the split at the splitter's drains.
+It gave the figures in the next table on the schematic netlists, and the
+same ratio, 51.697, on the extracted netlists at typical.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - tt 27
-     - ss -20
-     - ss 85
-     - ff -20
-     - ff 85
-     - fs -20
-     - sf 85
-   * - Vsd, V
-     - 0.496
-     - 0.563
-     - 0.521
-     - 0.457
-     - 0.409
-     - 0.538
-     - 0.438
-   * - M1b drain at VDD 1.2 V, V
-     - 0.704
-     - 0.637
-     - 0.679
-     - 0.744
-     - 0.791
-     - 0.662
-     - 0.762
+     - X1, mV
+     - DA1, mV
+     - DB1, mV
+     - DB1 - X1, mV
+     - ratio_m1
+   * - typical
+     - 720.3
+     - 992.3
+     - 908.8
+     - 188.5
+     - 51.70
+   * - tt_cold
+     - 684.2
+     - 941.9
+     - 868.8
+     - 184.7
+     - 52.49
+   * - tt_hot
+     - 770.1
+     - 1061.9
+     - 965.6
+     - 195.5
+     - 50.81
+   * - ss_cold
+     - 770.6
+     - 872.4
+     - 818.1
+     - 47.6
+     - 49.38
+   * - ss_hot
+     - 853.0
+     - 988.4
+     - 913.0
+     - 60.0
+     - 46.07
+   * - ff_cold
+     - 594.3
+     - 1025.4
+     - 925.2
+     - 330.9
+     - 52.38
+   * - ff_hot
+     - 681.2
+     - 1142.4
+     - 1023.6
+     - 342.4
+     - 51.64
+   * - sf_cold
+     - 730.7
+     - 982.9
+     - 897.0
+     - 166.4
+     - 50.92
+   * - sf_hot
+     - 816.6
+     - 1102.7
+     - 994.7
+     - 178.1
+     - 49.31
+   * - fs_cold
+     - 637.2
+     - 908.4
+     - 843.3
+     - 206.1
+     - 53.61
+   * - fs_hot
+     - 722.8
+     - 1027.8
+     - 939.2
+     - 216.4
+     - 51.95
 
-The M1a drain sits one mirror-diode voltage below VDD, 0.87 to 1.14 V in the
-split bench of section 5, while the M1b drains sit at 0.64 to 0.79 V. M1a
-therefore sees 0.23 to 0.34 V more Vds than M1b, and the split ratio falls
-from 60 by unit count to 39.6 to 44.9. At typical the ratio of 42.4 with a
-gap of 0.28 V puts the Early voltage of a unit near 0.7 V. This is the Vds effect of
-finding 1.3. The weak-inversion cascode of the architecture, section 1.9,
-holds both drains at one voltage, and until it is built the two split rows
-stand in the pending list with their best figure.
+ratio_m2 equals ratio_m1 to four digits at every corner. The splitter misses
+the 54 to 66 of the split rows at every corner. Its split units MC1A and
+MC1B are the cascode units themselves, so they see the 54 to 119 mV between
+DA and DB that the pair saw before, and the Vds effect of finding 1.3 moves
+into the splitter. At ss_cold the dump units also run at 48 mV of Vds, about
+2 UT. The probe ``tests/cases/probe_cascode_pair_split.sp`` wires the pair
+form into the same front end. It gave a ratio of 59.64 at tt 27 °C and 59.68
+at ss -20 °C, with XA1 and XB1 4.0 and 4.5 mV apart.
 
-3.3 Degeneration
+3.4 Degeneration
 ----------------
 
 The fixed-gate resistor is one stack of 19 NMOS units of 0.15/10 µm with the
@@ -297,7 +470,7 @@ own gate drive. More units lower gm but leave the span near 0.04 V against
 the 0.6 V row, which confirms finding 1.1 at k = 0.12. The candidate stays
 drawn and signed off as a cell for the sizing study.
 
-3.4 Output mirror
+3.5 Output mirror
 -----------------
 
 M16 and M17 are stacks of 240 NMOS units of 0.3/0.13 µm with their sources
@@ -330,7 +503,7 @@ In the probe the ratio at 2.2 pA, the branch current at k = 0.12, stayed
 between 0.947 and 1.071 at every corner, and the drawn cell's ratio at
 18.2 pA is given in section 5.
 
-3.5 gm-C capacitor
+3.6 gm-C capacitor
 ------------------
 
 ``gmc_cell`` carries one ``cap_cmim`` of 36.5 × 36.5 µm, 2.0 pF, the value at
@@ -363,8 +536,17 @@ inner end of its segment, where it owns its drain head. The tail stacks
 follow an order in which each of M5, M6 and M7 sits symmetrically about the
 middle, and that order is cut into rows of eight stacks, so that the three
 centroids lie near the centre of the array. Pairs of stacks share their VSS
-head. The drawn point has one dump stack a side, and MD1 and MD2 stand back
-to back on their VDD head. With more stacks they swap sides from row to row.
+head. The dump diodes have one row for each of their eight stacks, in which
+MD1 and MD2 stand back to back on their VDD head and swap sides from row to
+row.
+
+Both cascode forms follow the pair's quad, with MC1 and MC2 in opposite
+halves in turn and MC1A and MC2A facing each other at the centre of the
+second row. In the splitter form all units of a side share the source X,
+so a side's half-row is one diffusion with DA at its inner end. In the pair
+form the split unit has its own source XA and its own diffusion next to the
+centre. MCB has its own row under the top dummy row, between dummy islands
+of its own size.
 
 The size of each cell, from the GDS of ``make views``, is given in the next
 table.
@@ -385,9 +567,17 @@ table.
      - 939.3
      - 30.5
    * - ``dump_diodes``
-     - 21.78 × 10.08
-     - 219.5
+     - 9.46 × 36.26
+     - 342.8
      - 4.0
+   * - ``cascode_pair``
+     - 40.88 × 26.68
+     - 1090.5
+     - 31.1
+   * - ``cascode_splitter``
+     - 38.22 × 25.78
+     - 985.2
+     - 31.1
    * - ``degeneration_resistor``
      - 98.72 × 16.54
      - 1632.3
@@ -405,8 +595,8 @@ table.
      - 314.5
      - 13.2
 
-With the resistor and two mirrors the blocks cover 7702 µm², 3.9 times the
-2000 µm² area row. The regular routing costs about 2.9 µm of height a row,
+With the resistor, the splitter and two mirrors the blocks cover 8810 µm²,
+4.4 times the 2000 µm² area row. The regular routing costs about 2.9 µm of height a row,
 while a unit is 0.15 to 0.5 µm wide, so the long-L tail and resistor rows
 and the 480 units of the output stacks are mostly channel. A denser drawing
 belongs to the step that lays the OTA out whole, and the unit sizes to the
@@ -422,7 +612,11 @@ sizing study.
 
 The figures of this section come from ``signoff run signoff/lowgm_ota.toml``
 on commit 24325a9 (2026-12-24), which simulates the netlists extracted from
-the layouts. Every block cell passed the checks in the next table.
+the layouts. The cascode cells, the eight-stack dump diodes and the reworked
+split bench come from the working tree of issue 9 before its commit. There
+``signoff run`` with ``--only drc,lvs,pex,lef`` and with ``--only rebuilt``
+was run on all nine cells, and ``signoff sim`` ran the split bench at each
+corner. Every block cell passed the checks in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -430,11 +624,11 @@ the layouts. Every block cell passed the checks in the next table.
    * - Check
      - Result
    * - drc
-     - no violation of the kit's rules in 7 cells (antenna and density rules are not run)
+     - no violation of the kit's rules in 9 cells (antenna and density rules are not run)
    * - lvs
-     - every device and port of the 7 cells matches its schematic
+     - every device and port of the 9 cells matches its schematic
    * - pex
-     - the 7 extracted netlists that the benches simulate
+     - the 9 extracted netlists that the benches simulate
    * - lef
      - every pin on its own net's metal, and no metal outside a PIN or OBS
    * - rebuilt
@@ -456,10 +650,12 @@ instantiates the cell under test with the other cells it needs as loads.
      - 1 µA into IBIAS, S1 and S2 held at 0.3 V. ``g_ns`` from I6 at 0.25 and
        0.35 V, ``headroom`` as I6 at 0.25 V over I6 at 0.6 V
    * - ``benches/split.sp``
-     - ``split_pair`` with ``degeneration_resistor``, ideal 120 nA tails,
-       inputs at VDD/2, ``dump_diodes`` on DB1/DB2 and an ``spmirror`` diode
-       on each of DA1/DA2. ``ratio_m1`` and ``ratio_m2`` as dumped over split
-       current
+     - the OTA's front end: ``tail_bias`` on NB, ``split_pair`` with its
+       drains joined on X1/X2, ``degeneration_resistor``,
+       ``cascode_splitter`` fed 1 µA into VCAS, inputs at VDD/2,
+       ``dump_diodes`` on DB1/DB2 and an ``spmirror`` diode on each of
+       DA1/DA2. ``ratio_m1`` and ``ratio_m2`` as dumped over split current
+       at the cascode drains
    * - ``benches/output_mirror.sp``
      - 18.2 pA into IN, OUT at VDD/2, NBIAS from a ``tail_bias`` fed 1 µA.
        ``ratio`` as OUT over IN current
@@ -491,13 +687,13 @@ given in the next table.
      - met
    * - split_ratio_m1
      - 54 to 66
-     - 39.60, fs_hot
-     - 44.94, ss_cold
+     - 46.07, ss_hot
+     - 53.61, fs_cold
      - missed, pending
    * - split_ratio_m2
      - 54 to 66
-     - 39.60, fs_hot
-     - 44.94, ss_cold
+     - 46.07, ss_hot
+     - 53.61, fs_cold
      - missed, pending
    * - output_mirror_ratio
      - 0.9 to 1.1
@@ -505,16 +701,23 @@ given in the next table.
      - 0.9996, ff_cold
      - met
 
-The output mirror's ratio at ff_hot is 0.988. The same bench on the first
-sizes of section 3.4 gave 5.07 there.
+The split rows' figures are the schematic ones of section 3.3. The output
+mirror's ratio at ff_hot is 0.988. The same bench on the first
+sizes of section 3.5 gave 5.07 there.
 
 6 Open items
 ============
 
 The items below stand in ``signoff/pending`` or in this datasheet.
 
-- ``split_ratio_m1`` and ``split_ratio_m2`` wait for the pair-drain cascode
-  of the architecture, section 1.9.
+- ``split_ratio_m1`` and ``split_ratio_m2`` miss with the splitter form at
+  every corner (46.07 to 53.61), while the pair form's probe gave 59.6 and
+  59.7 at tt and ss. The choice of form is the study's (architecture,
+  section 1.9).
+- DB1 lies 48 mV above X1 at ss_cold and 60 mV at ss_hot, short of the
+  0.1 V of section 3.2.
+- ``make pictures`` has not been run for the cascode cells, so this
+  datasheet shows no picture of them.
 - ``lowgm_ota`` and ``gmc_cell`` have no layout and no benches yet, and their
   rows stand under ``lowgm_ota:spec`` in the pending list.
 - The degeneration candidates are judged only through the pair in the split

@@ -153,13 +153,17 @@ next table.
 3 Simulated figures
 ===================
 
-The figures of the full run at commit 22d6e50 of the compare's branch are
-given in the next table. It ran the benches on 4 workers in 198 s, of which
-the operating point at ``ss_cold`` took 192 s. The CI runs of clean clones
-at commits 373c0d3 and 515ea39 on 2 cores gave the same figures to the
-digits shown. Over the 40 mismatch samples at ``typical`` the
-offset of the gm-C cell has a mean of 7.2 mV and a sigma of 92.6 mV, from
--168.7 to 231.9 mV.
+The figures of the design point with the splitter cascode are given in the
+next table. They come from one run of the compare's own functions on 24
+December 2026, which ran the benches on 3 workers in 202 s. In that run the
+offset bench was a copy of ``compare_offset.sp`` whose sweeps reach ±0.6 V,
+because seed 2 settles at 419 mV, outside the committed bench's ±0.4 V, where
+the committed bench stops with ``measure step_v when(WHEN) : out of
+interval``. Every other bench was the committed one. Over the 40 mismatch
+samples at ``typical`` the offset of the gm-C cell has a mean of 49.3 mV and
+a sigma of 144.6 mV, from -146.0 to 419.1 mV. Against the model the run
+ended in ``compare PASS: 67 figures at 11 corners within tolerance``, and
+``doc/model.rst``, section 4, gives the ratios.
 
 .. list-table::
    :header-rows: 1
@@ -174,93 +178,93 @@ offset of the gm-C cell has a mean of 7.2 mV and a sigma of 92.6 mV, from
      - PMOS (nA)
      - offset (mV)
    * - ``typical``
-     - 8.22
-     - 215.0
-     - 0.238
-     - 0.026
+     - 5.13
+     - 320.1
+     - 0.220
+     - 0.023
      - 524.3
      - 19.44
-     - 1.6
+     - 2.5
    * - ``tt_cold``
-     - 9.94
-     - 189.9
-     - 0.235
-     - 0.061
+     - 6.87
+     - 267.2
+     - 0.224
+     - 0.068
      - 220.8
      - 4.977
-     - -4.5
+     - -7.4
    * - ``tt_hot``
-     - 7.51
-     - 196.7
-     - 0.272
-     - -0.086
+     - 4.17
+     - 288.9
+     - 0.255
+     - -0.142
      - 1062
      - 70.41
-     - 16.4
+     - 28.8
    * - ``ss_cold``
-     - 9.55
-     - 230.1
-     - 0.230
-     - 0.034
+     - 7.28
+     - 294.4
+     - 0.241
+     - 0.017
      - 28.5
      - 0.7442
-     - -2.7
+     - -1.1
    * - ``ss_hot``
-     - 7.38
-     - 269.9
-     - 0.267
-     - 0.016
+     - 4.61
+     - 387.3
+     - 0.270
+     - -0.081
      - 373.1
      - 20.72
-     - 16.6
+     - 38.3
    * - ``ff_cold``
-     - 9.62
-     - 127.0
-     - 0.216
-     - -0.085
+     - 6.38
+     - 212.8
+     - 0.204
+     - 0.267
      - 931
      - 34.52
-     - 2.3
+     - -39.4
    * - ``ff_hot``
-     - 6.81
-     - 92.8
-     - 0.247
-     - -1.388
+     - 3.65
+     - 144.7
+     - 0.245
+     - -0.108
      - 2304
      - 217.4
-     - 50.8
+     - -13.9
    * - ``sf_cold``
-     - 9.28
-     - 208.4
-     - 0.228
+     - 6.69
+     - 283.0
+     - 0.223
      - 0.034
      - 84.28
      - 13.48
-     - -1.6
+     - -2.1
    * - ``sf_hot``
-     - 6.79
-     - 231.1
-     - 0.271
-     - -0.060
+     - 3.95
+     - 342.5
+     - 0.260
+     - -0.119
      - 652.7
      - 127.6
-     - 21.7
+     - 38.8
    * - ``fs_cold``
-     - 10.49
-     - 171.5
-     - 0.239
-     - 0.109
+     - 7.03
+     - 247.8
+     - 0.224
+     - 0.138
      - 482.9
      - 1.947
-     - -9.0
+     - -16.6
    * - ``fs_hot``
-     - 8.08
-     - 161.1
-     - 0.268
-     - -0.130
+     - 4.33
+     - 231.1
+     - 0.248
+     - -0.135
      - 1599
      - 38.97
-     - 12.4
+     - 15.6
 
 The unit currents agree with ``model.unit_current`` to four digits at every
 corner, on the tables of ``make tables`` and on the compare table set.

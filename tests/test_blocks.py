@@ -10,7 +10,9 @@ import pytest
 
 from arlen_sizer import design
 from arlen_sizer.blocks import floorplan as fp
+from arlen_sizer.blocks.cascode import FORMS, Cascode
 from arlen_sizer.blocks.degeneration import Degeneration
+from arlen_sizer.blocks.ota import LowGmOta
 from arlen_sizer.blocks.output import OutputMirror
 from arlen_sizer.blocks.pair import DumpDiodes, SplitPair
 from arlen_sizer.blocks.tail import TailBias
@@ -49,6 +51,8 @@ EXPECTED = {
     "dump_diodes":           2 * 8,
     "degeneration_resistor": 19,
     "degeneration_triode":   2,
+    "cascode_pair":          2 * 61 + 1,
+    "cascode_splitter":      2 * 61 + 1,
     "output_mirror":         240 + 240 + 1 + 4 + 1,
 }
 
@@ -63,10 +67,10 @@ def test_every_writer_gives_one_instance_per_unit(cell):
 def test_ota_instantiates_every_block_once_and_the_mirror_twice():
     found = subcircuits(POINT.ota.spice())
     top = Counter(row[-1] for row in found["lowgm_ota"])
-    assert top == Counter({"tail_bias": 1, "split_pair": 1, "degeneration_resistor": 1, "dump_diodes": 1,
-                           "spmirror": 2, "output_mirror": 1})
+    assert top == Counter({"tail_bias": 1, "split_pair": 1, "degeneration_resistor": 1, "cascode_splitter": 1,
+                           "dump_diodes": 1, "spmirror": 2, "output_mirror": 1})
     for name, count in EXPECTED.items():
-        if name != "degeneration_triode":
+        if name not in ("degeneration_triode", "cascode_pair"):
             assert len(found[name]) == count
 
 
@@ -135,17 +139,126 @@ def test_every_row_ends_in_dummies(cell):
             assert set(end["gates"] + end["diffusions"]) == {tie}, row["name"]
 
 
-def test_split_units_sit_at_the_centre_of_one_row():
-    plan = POINT.ota.pair.floorplan()
+def split_places(plan):
     places = {}
     for number, row in enumerate(plan["rows"]):
         for s_index, segment in enumerate(row["segments"]):
             for net in ("DA1", "DA2"):
                 if net in segment["diffusions"]:
                     places[net] = (number, s_index, segment["diffusions"].index(net), len(segment["diffusions"]))
-    # DA1 ends the left segment, DA2 starts the right one
-    assert places["DA1"][:2] == (2, 1) and places["DA1"][2] == places["DA1"][3] - 1
-    assert places["DA2"][:2] == (2, 2) and places["DA2"][2] == 0
+    return places
+
+
+@pytest.mark.parametrize("cell", [POINT.ota.pair, *POINT.cascodes], ids=lambda c: c.name)
+def test_split_units_sit_at_the_centre_of_one_row(cell):
+    places = split_places(cell.floorplan())
+    # DA1 ends the left side, DA2 starts the right one
+    middle = len(cell.floorplan()["rows"][2]["segments"]) // 2
+    assert places["DA1"][:2] == (2, middle - 1) and places["DA1"][2] == places["DA1"][3] - 1
+    assert places["DA2"][:2] == (2, middle) and places["DA2"][2] == 0
+
+
+@pytest.mark.parametrize("cell", POINT.cascodes, ids=lambda c: c.name)
+def test_cascode_sides_swap_from_row_to_row(cell):
+    # the side of a row's left half, read from the net of its outer head
+    left = [row["segments"][1]["diffusions"][0][-1] for row in cell.floorplan()["rows"] if row["name"].startswith("cascode")]
+    assert left == ["2", "1", "2", "1"]
+
+
+# ---------------------------------------------------------------- cascode
+PORTS = {
+    "pair":     ["XA1", "XA2", "XB1", "XB2", "DA1", "DA2", "DB1", "DB2", "VCAS", "NB", "VSS"],
+    "splitter": ["X1", "X2", "DA1", "DA2", "DB1", "DB2", "VCAS", "NB", "VSS"],
+}
+
+
+@pytest.mark.parametrize("form", FORMS)
+def test_cascode_ports_follow_the_form(form):
+    cascode = Cascode(form, NMOS, LONG)
+    assert cascode.name == f"cascode_{form}"
+    assert list(cascode.ports) == PORTS[form]
+    assert cascode.spice().splitlines()[6].split()[2:] == PORTS[form]
+
+
+@pytest.mark.parametrize("form, lines", [
+    ("pair", ["XMC1A1 DA1 VCAS XA1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1",
+              "XMC1B60 DB1 VCAS XB1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1",
+              "XMCB_1_1 VCAS VCAS NB VSS sg13_lv_nmos w=0.15u l=4u ng=1"]),
+    ("splitter", ["XMC1A1 DA1 VCAS X1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1",
+                  "XMC1B60 DB1 VCAS X1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1",
+                  "XMCB_1_1 VCAS VCAS NB VSS sg13_lv_nmos w=0.15u l=4u ng=1"]),
+])
+def test_cascode_netlist_lines(form, lines):
+    text = Cascode(form, NMOS, LONG).spice().splitlines()
+    for line in lines:
+        assert line in text
+    assert not any(line.startswith("XMC1B61 ") for line in text)
+
+
+def test_cascode_bias_diode_is_a_stack_of_bias_length():
+    text = Cascode("splitter", NMOS, LONG, bias_length=3).spice().splitlines()
+    assert [line.split()[:5] for line in text if line.startswith("XMCB")] == [
+        ["XMCB_1_1", "mcb_1_1", "VCAS", "NB", "VSS"],
+        ["XMCB_1_2", "mcb_1_2", "VCAS", "mcb_1_1", "VSS"],
+        ["XMCB_1_3", "VCAS", "VCAS", "mcb_1_2", "VSS"],
+    ]
+
+
+@pytest.mark.parametrize("form", FORMS)
+@pytest.mark.parametrize("split, bias_length", [(1, 1), (3, 1), (1, 12)])
+def test_cascode_of_other_sizes_still_draws_its_netlist(form, split, bias_length):
+    cascode = Cascode(form, NMOS, LONG, bias_length=bias_length, split=split)
+    assert plan_devices(cascode.floorplan()) == netlist_devices(cascode.spice())
+
+
+@pytest.mark.parametrize("form, wiring", [
+    ("pair", ["Xtail NB S1 S2 VSS tail_bias",
+              "Xpair INP INN S1 S2 XA1 XA2 XB1 XB2 VSS split_pair",
+              "Xcascode XA1 XA2 XB1 XB2 DA1 DA2 DB1 DB2 IBIAS NB VSS cascode_pair",
+              "Xoutput MO2 OUT NB VDD VSS output_mirror"]),
+    ("splitter", ["Xtail NB S1 S2 VSS tail_bias",
+                  "Xpair INP INN S1 S2 X1 X2 X1 X2 VSS split_pair",
+                  "Xcascode X1 X2 DA1 DA2 DB1 DB2 IBIAS NB VSS cascode_splitter",
+                  "Xoutput MO2 OUT NB VDD VSS output_mirror"]),
+])
+def test_ota_wires_the_cascode_of_each_form(form, wiring):
+    cascode = POINT.cascodes[FORMS.index(form)]
+    ota = LowGmOta(**{**vars(POINT.ota), "cascode": cascode})
+    instances = ota.instances()
+    for line in wiring:
+        assert line in instances
+    assert ("cascode", form) in ota.summary()
+
+
+@pytest.mark.parametrize("field, value", [("units", 60), ("units", 62), ("split", 2)])
+def test_ota_refuses_a_cascode_unlike_its_pair(field, value):
+    cascode = Cascode("splitter", NMOS, LONG, **{field: value})
+    with pytest.raises(DesignError, match=f"cascode.{field} = {value} differs from pair.{field}"):
+        LowGmOta(**{**vars(POINT.ota), "cascode": cascode})
+
+
+def test_unknown_cascode_form_is_refused():
+    with pytest.raises(DesignError, match="form = 'folded' is not a cascode form; allowed pair, splitter"):
+        Cascode("folded", NMOS, LONG)
+
+
+def test_cascode_split_beyond_a_segment_is_refused():
+    Cascode("splitter", NMOS, LONG, units=61, split=15)
+    with pytest.raises(DesignError, match="split = 16 is above units / 4 = 15"):
+        Cascode("splitter", NMOS, LONG, units=61, split=16)
+
+
+@pytest.mark.parametrize("field", ["bias_length", "split"])
+def test_cascode_of_no_units_is_refused(field):
+    with pytest.raises(DesignError, match=f"{field} = 0 is below 1"):
+        Cascode("pair", NMOS, LONG, **{field: 0})
+
+
+# ---------------------------------------------------------------- dump diodes
+def test_dump_diodes_are_eight_single_units_a_side():
+    rows = instances(POINT.ota.dump.spice())
+    assert [row[:5] for row in rows if row[0].startswith("XMD1")] == [
+        [f"XMD1_{stack}_1", "DB1", "DB1", "VDD", "VDD"] for stack in range(1, 9)]
 
 
 # ---------------------------------------------------------------- floorplan helpers
@@ -209,6 +322,8 @@ def test_pair_of_too_few_units_is_refused():
     (lambda: TailBias(PMOS, 25, 3), "unit.model = 'sg13_lv_pmos' is not allowed"),
     (lambda: DumpDiodes(LONG), "unit.model = 'sg13_lv_nmos' is not allowed"),
     (lambda: Degeneration("resistor", PMOS, 19), "unit.model = 'sg13_lv_pmos' is not allowed"),
+    (lambda: Cascode("splitter", PMOS, LONG), "unit.model = 'sg13_lv_pmos' is not allowed"),
+    (lambda: Cascode("pair", NMOS, PMOS), "bias.model = 'sg13_lv_pmos' is not allowed"),
     (lambda: OutputMirror(LONG, 20, PMOS, 1, LONG, 1, 2, LONG, 1), "follower.model = 'sg13_lv_pmos' is not allowed"),
 ])
 def test_block_of_the_wrong_device_is_refused(block, field):

@@ -38,6 +38,30 @@ def test_committed_point_names_its_generator():
     assert "hand-sized" in design.load(ROOT / "designs" / "lowgm_ota.toml").generator
 
 
+def test_committed_point_reads_both_cascodes():
+    point = design.load(ROOT / "designs" / "lowgm_ota.toml")
+    assert [c.form for c in point.cascodes] == ["pair", "splitter"]
+    assert point.ota.cascode is point.cascodes[1]
+    for cascode in point.cascodes:
+        assert (cascode.unit.w, cascode.unit.l) == pytest.approx((0.5e-6, 0.5e-6), rel=1e-12, abs=0)
+        assert (cascode.bias.w, cascode.bias.l) == pytest.approx((0.15e-6, 4e-6), rel=1e-12, abs=0)
+        assert (cascode.bias_length, cascode.units, cascode.split) == (1, 61, 1)
+    assert [cell.name for cell in point.drawn()].count("cascode_pair") == 1
+    assert [cell.name for cell in point.drawn()].count("cascode_splitter") == 1
+    assert (point.ota.dump.stacks, point.ota.dump.length) == (8, 1)
+
+
+def test_the_pair_cascode_can_be_chosen(tmp_path):
+    point = design.load(edited(tmp_path, 'cascode      = "splitter"', 'cascode      = "pair"'))
+    assert point.ota.cascode.form == "pair"
+    assert "Xcascode XA1 XA2 XB1 XB2 DA1 DA2 DB1 DB2 IBIAS NB VSS cascode_pair" in point.ota.spice()
+
+
+def test_cascode_takes_units_and_split_from_the_pair(tmp_path):
+    point = design.load(edited(tmp_path, "units = 61\nsplit = 1", "units = 64\nsplit = 2"))
+    assert [(c.units, c.split) for c in point.cascodes] == [(64, 2), (64, 2)]
+
+
 def test_the_triode_candidate_can_be_chosen(tmp_path):
     point = design.load(edited(tmp_path, 'degeneration = "resistor"', 'degeneration = "triode"'))
     assert point.ota.degeneration.kind == "triode"
@@ -98,6 +122,15 @@ def test_garbled_design_is_refused(tmp_path):
 @pytest.mark.parametrize("old, new, message", [
     ("[gmc]", "[gm_c]", "unknown section [gm_c]"),
     ("[degeneration.triode]", "[degeneration.bump]", "unknown section [degeneration.bump]"),
+    ("[cascode.pair]", "[cascode.folded]", "unknown section [cascode.folded]; allowed pair, splitter"),
+    ("[cascode.pair]", "[cascode_pair]", "unknown section [cascode_pair]"),
+    ("[cascode.splitter]\n", "[cascode.splitter]\nunits = 61\n", "[cascode.splitter] has unknown key 'units'"),
+    ('cascode      = "splitter"', 'cascode      = "folded"', "design.cascode = 'folded' is not a cascode form; allowed pair, splitter"),
+    ('cascode      = "splitter"\n', "", "design.cascode is missing"),
+    ('bias        = {w = "0.15 um", l = "4 um"}\nbias_length = 1\n\n# ----', 'bias        = {w = "0.15 um", l = "4 um"}\n\n# ----',
+     "cascode.splitter.bias_length is missing"),
+    ('bias        = {w = "0.15 um", l = "4 um"}', 'bias        = {w = "0.15 um", l = "4 um", model = "sg13_lv_pmos"}',
+     "cascode.pair.bias.model = 'sg13_lv_pmos' is not allowed here"),
     ("split = 1", "split = 1\nsplits = 2", "[pair] has unknown key 'splits'"),
     ("split = 1", "", "pair.split is missing"),
     ('ibias = "1 uA"', 'ibias = "1"', "ota.ibias = '1' has no unit"),
@@ -113,6 +146,20 @@ def test_garbled_design_is_refused(tmp_path):
 def test_bad_entry_is_refused_by_name(tmp_path, old, new, message):
     with pytest.raises(DesignError, match=re.escape(message)):
         design.load(edited(tmp_path, old, new))
+
+
+def test_missing_pair_cascode_is_refused(tmp_path):
+    start = TEXT.index("[cascode.pair]")
+    path = tmp_path / "point.toml"
+    path.write_text(TEXT[:start] + TEXT[TEXT.index("[cascode.splitter]"):])
+    with pytest.raises(DesignError, match=re.escape("section [cascode.pair] is missing")):
+        design.load(path)
+
+
+def test_split_past_a_quarter_is_refused(tmp_path):
+    path = edited(tmp_path, "units = 61\nsplit = 1", "units = 61\nsplit = 16")
+    with pytest.raises(DesignError, match=re.escape("[pair] split = 16 is above units / 4 = 15")):
+        design.load(path)
 
 
 def test_command_reports_a_bad_design_and_exits_2(tmp_path, capsys):

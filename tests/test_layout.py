@@ -11,10 +11,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from arlen_sizer import kit
+from arlen_sizer import design, kit
 from arlen_sizer.layout import SCRIPTS, LayoutError, draw, write_lef
 
-CASES = Path(__file__).resolve().parent / "cases" / "layout"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "layout"
 METAL1, VIA1, METAL2 = (8, 0), (19, 0), (10, 0)
 METAL1_LABEL, METAL2_LABEL = (8, 25), (10, 25)
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3"}
@@ -207,6 +208,29 @@ def test_drawn_cell_has_every_unit_and_each_pin_on_metal(tmp_path):
 
     labels = labels_on_metal(gds, plan["cell"])
     assert sorted(labels) == sorted(plan["pins"])
+    assert all(labels.values()), [pin for pin, good in labels.items() if not good]
+
+
+@pytest.mark.klayout
+@pytest.mark.parametrize("form", ["pair", "splitter"])
+def test_cascode_is_drawn_with_every_unit_and_pin(tmp_path, form):
+    cascode = next(c for c in design.load(ROOT / "designs" / "lowgm_ota.toml").cascodes if c.form == form)
+    plan = cascode.floorplan()
+    plan_path = tmp_path / "plan.json"
+    plan_path.write_text(json.dumps(plan))
+    gds = tmp_path / f"{cascode.name}.gds"
+    draw(plan_path, gds, tmp_path / "run")
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cascode.name)
+    gates = sum(len(segment["gates"]) for row in plan["rows"] for segment in row["segments"])
+    units = [layout.cell(instance.cell_index).basic_name() for instance in top.each_inst()]
+    assert units == ["nmos"] * gates
+    assert gates > cascode.unit_count
+
+    labels = labels_on_metal(gds, cascode.name)
+    assert sorted(labels) == sorted(cascode.ports)
     assert all(labels.values()), [pin for pin, good in labels.items() if not good]
 
 

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import units
+from .blocks.cascode import FORMS, Cascode
 from .blocks.degeneration import KINDS, Degeneration
 from .blocks.ota import GmcCell, LowGmOta
 from .blocks.output import OutputMirror
@@ -23,13 +24,15 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 # Keys of each section with their kind: a unit table, a count, a quantity
 # in a base unit, or a word.
 SECTIONS = {
-    "design":                 {"generator": "word", "degeneration": "word"},
+    "design":                 {"generator": "word", "degeneration": "word", "cascode": "word"},
     "ota":                    {"ibias": "A"},
     "tail":                   {"unit": NMOS, "bias_stacks": "count", "tail_stacks": "count", "length": "count",
                                "stacks_per_row": "count"},
     "pair":                   {"unit": NMOS, "units": "count", "split": "count"},
     "degeneration.resistor":  {"unit": NMOS, "length": "count", "per_row": "count"},
     "degeneration.triode":    {"unit": NMOS, "length": "count", "per_row": "count"},
+    "cascode.pair":           {"unit": NMOS, "bias": NMOS, "bias_length": "count", "per_row": "count"},
+    "cascode.splitter":       {"unit": NMOS, "bias": NMOS, "bias_length": "count", "per_row": "count"},
     "dump":                   {"unit": PMOS, "stacks": "count", "length": "count"},
     "mirror":                 {"unit": PMOS, "parallel": "count", "series": "count", "scale": "count",
                                "stack_rows": "count"},
@@ -47,10 +50,12 @@ class Design:
     ota: LowGmOta
     gmc: GmcCell
     candidates: tuple
+    cascodes: tuple
 
     def drawn(self):
-        """Every sub-block cell with a layout, both degeneration candidates included."""
-        return [self.ota.mirror, self.ota.tail, self.ota.pair, self.ota.dump, *self.candidates, self.ota.output]
+        """Every sub-block cell with a layout, both candidates of the degeneration and the cascode included."""
+        return [self.ota.mirror, self.ota.tail, self.ota.pair, self.ota.dump, *self.candidates, *self.cascodes,
+                self.ota.output]
 
     def schematic_only(self):
         return [self.ota, self.gmc]
@@ -135,9 +140,10 @@ def load(path=DEFAULT):
     top = set(data) - {name.split(".")[0] for name in SECTIONS}
     if top:
         raise DesignError(f"design {path} has unknown section [{sorted(top)[0]}]")
-    extra = set(data.get("degeneration", {})) - set(KINDS)
-    if extra:
-        raise DesignError(f"design {path} has unknown section [degeneration.{sorted(extra)[0]}]; allowed {', '.join(KINDS)}")
+    for group, choices in (("degeneration", KINDS), ("cascode", FORMS)):
+        extra = set(data.get(group, {})) - set(choices)
+        if extra:
+            raise DesignError(f"design {path} has unknown section [{group}.{sorted(extra)[0]}]; allowed {', '.join(choices)}")
 
     head = read_section(data, "design")
     if head["degeneration"] not in KINDS:
@@ -146,14 +152,23 @@ def load(path=DEFAULT):
                        for kind in KINDS)
     chosen = candidates[KINDS.index(head["degeneration"])]
 
+    # the cascode repeats the pair's units and split
+    if head["cascode"] not in FORMS:
+        raise DesignError(f"design.cascode = {head['cascode']!r} is not a cascode form; allowed {', '.join(FORMS)}")
+    pair = build(SplitPair, "pair", read_section(data, "pair"))
+    cascodes = tuple(build(Cascode, f"cascode.{form}", {"form": form, "units": pair.units, "split": pair.split,
+                                                        **read_section(data, f"cascode.{form}")})
+                     for form in FORMS)
+
     ota = build(LowGmOta, "ota", {
         **read_section(data, "ota"),
         "tail": build(TailBias, "tail", read_section(data, "tail")),
-        "pair": build(SplitPair, "pair", read_section(data, "pair")),
+        "pair": pair,
         "degeneration": chosen,
+        "cascode": cascodes[FORMS.index(head["cascode"])],
         "dump": build(DumpDiodes, "dump", read_section(data, "dump")),
         "mirror": build(SeriesParallelMirror, "mirror", read_section(data, "mirror")),
         "output": build(OutputMirror, "output", read_section(data, "output")),
     })
     gmc = build(GmcCell, "gmc", {"ota": ota, **read_section(data, "gmc")})
-    return Design(path, head["generator"], ota, gmc, candidates)
+    return Design(path, head["generator"], ota, gmc, candidates, cascodes)

@@ -123,6 +123,11 @@ class Unit:
         # bulk current is interpolated over that rise and multiplied back
         rise = np.array([[self.junction_rise(b, d) for d in self.vds] for b in self.vsb])
         self.values["ib"] = self.values["ib"] / rise[:, :, None]
+        # the drain current rises as 1 - exp(-VDS/UT) in weak inversion, which a log scale bends
+        # between the VDS points, so that rise is taken out the same way; a diode near 0.1 V
+        # otherwise gains a tenth on its slope
+        for q in ("id", "id_channel"):
+            self.values[q] = self.values[q] / np.array([self.drain_rise(d) for d in self.vds])[None, :, None]
         self.logs, self.signs = {}, {}
         for q, values in self.values.items():
             magnitude = np.abs(values)
@@ -132,6 +137,9 @@ class Unit:
     def junction_rise(self, vsb, vds):
         """1 - exp(-V/UT) at the mean reverse bias of the source and drain junctions."""
         return 1 - math.exp(-(vsb + 0.5 * vds) / self.ut) if vsb + vds > 0 else 1.0
+
+    def drain_rise(self, vds):
+        return 1 - math.exp(-vds / self.ut)
 
     def shifted(self, vt_shift=0.0, current_factor=1.0):
         other = object.__new__(Unit)
@@ -198,7 +206,7 @@ class Unit:
         result = sign * math.exp(log_total) if usable else total
         if quantity == "ib":
             return result * self.junction_rise(vsb, vds)
-        return result if quantity in self.GATE_PARTS else result * self.current_factor
+        return result if quantity in self.GATE_PARTS else result * self.current_factor * self.drain_rise(vds)
 
     def current(self, vgs, vds, vsb):
         return self.value("id", vgs, vds, vsb)
@@ -425,6 +433,11 @@ class Circuit:
         self.m1b = Stack(self.unit("M1b", pair.unit), 1, pair.units - pair.split)
         self.m2a = Stack(self.unit("M2a", pair.unit), 1, pair.split)
         self.m2b = Stack(self.unit("M2b", pair.unit), 1, pair.units - pair.split)
+        cascode = ota.cascode
+        self.mcb = Stack(self.unit("MCB", cascode.bias), cascode.bias_length, 1)
+        for side in ("1", "2"):
+            setattr(self, f"mc{side}a", Stack(self.unit(f"MC{side}A", cascode.unit), 1, cascode.split))
+            setattr(self, f"mc{side}b", Stack(self.unit(f"MC{side}B", cascode.unit), 1, cascode.units - cascode.split))
         self.md1 = Stack(self.unit("MD1", dump.unit), dump.length, dump.stacks)
         self.md2 = Stack(self.unit("MD2", dump.unit), dump.length, dump.stacks)
         if degeneration.kind == "resistor":
@@ -446,6 +459,7 @@ class Circuit:
         """The mismatch groups of the OTA, one draw per group."""
         ota = self.ota
         pair, tail, mirror, output, dump = ota.pair, ota.tail, ota.mirror, ota.output, ota.dump
+        cascode = ota.cascode
         groups = [
             Group("M5", tail.unit, tail.bias_stacks * tail.length),
             Group("M6", tail.unit, tail.tail_stacks * tail.length),
@@ -454,6 +468,11 @@ class Circuit:
             Group("M1b", pair.unit, pair.units - pair.split),
             Group("M2a", pair.unit, pair.split),
             Group("M2b", pair.unit, pair.units - pair.split),
+            Group("MC1A", cascode.unit, cascode.split),
+            Group("MC1B", cascode.unit, cascode.units - cascode.split),
+            Group("MC2A", cascode.unit, cascode.split),
+            Group("MC2B", cascode.unit, cascode.units - cascode.split),
+            Group("MCB", cascode.bias, cascode.bias_length),
             Group("MD1", dump.unit, dump.stacks * dump.length),
             Group("MD2", dump.unit, dump.stacks * dump.length),
         ]
@@ -481,6 +500,17 @@ class Circuit:
         key = ("bias", self.signature("M5"))
         if key not in self.curves:
             self.curves[key] = self.m5.diode(self.ota.ibias, "M5 bias diode")
+        return self.curves[key]
+
+    @property
+    def cascode_gate(self):
+        """VCAS, where MCB carries Ibias with its source on NB, the M5 diode."""
+        key = ("vcas", self.signature("M5", "MCB"))
+        if key not in self.curves:
+            nb, unit = self.bias, self.mcb.unit
+            top = min(unit.vgs[-1] + unit.vt_shift, unit.vds[-1], self.vdd + 0.5 - nb)
+            self.curves[key] = root(lambda v: self.mcb.current(v, nb, v) - self.ota.ibias, nb + 1e-3, nb + top,
+                                    "MCB cascode bias diode")
         return self.curves[key]
 
     def tail(self, side, source):
@@ -546,13 +576,82 @@ class Circuit:
         drain = root(balance, lowest, self.vdd, f"{name} drain node")
         return device.current(gate, source, drain), drain
 
-    def side(self, side, gate, source):
-        """Currents and drain voltages of the split and the dumped units of one side."""
-        a, b = (self.m1a, self.m1b) if side == 1 else (self.m2a, self.m2b)
+    def cascode_source(self, stack, drain, current):
+        """Source voltage of a cascode group that carries a current into its drain."""
+        unit = stack.unit
+        high = min(drain, unit.vsb[-1])
+        return root(lambda x: stack.current(self.cascode_gate, x, drain) - current, 0.0, high,
+                    "cascode source node")
+
+    def cascode_curve(self, name, stack, load):
+        """Source voltage, drain voltage and current of a cascode group on its diode load.
+
+        The curve runs over CURVE_SPAN either way of the load's nominal current,
+        as (log current, source, drain) with the source rising.
+        """
+        load_name, diode, nominal = load
+        unit, vcas = stack.unit, self.cascode_gate
+        key = ("cascode", name, unit.vt_shift, unit.current_factor, stack.parallel, diode.unit.vt_shift,
+               diode.unit.current_factor, nominal, vcas)
+        if key not in self.curves:
+            reached = []
+            for current in np.geomspace(nominal / CURVE_SPAN, nominal * CURVE_SPAN, CURVE_POINTS):
+                try:
+                    drain = self.vdd - self.load(load_name, diode, nominal, current)
+                    reached.append((math.log(current), self.cascode_source(stack, drain, current), drain))
+                except ModelError:
+                    # a source past the VSB axis at low current, or a load past the grid at high current,
+                    # ends the curve there; a lookup beyond solves the group itself
+                    if current > nominal:
+                        break
+                    reached.clear()
+            if len(reached) < 3:
+                raise ModelError(f"cascode {name} carries {nominal:.3g} A nowhere on the grid ({self.corner.name})")
+            logs, sources, drains = (np.array(column[::-1]) for column in zip(*reached))
+            self.curves[key] = (logs, sources, drains)
+        return self.curves[key]
+
+    def cascode_current(self, name, stack, load, source):
+        """Current and drain voltage of a cascode group with its source at a voltage."""
+        logs, sources, drains = self.cascode_curve(name, stack, load)
+        if not sources[0] <= source <= sources[-1]:
+            return self.branch(stack, load, self.cascode_gate, source)
+        return math.exp(np.interp(source, sources, logs)), float(np.interp(source, sources, drains))
+
+    def drain_node(self, devices, groups, gate, source):
+        """The pair drain node where the pair devices below carry what the cascode groups above pass on.
+
+        Returns the node, and the current and drain voltage of each group.
+        """
+        def balance(x):
+            passed = sum(self.cascode_current(name, stack, load, x)[0] for name, stack, load in groups)
+            return sum(device.current(gate, source, x) for device in devices) - passed
+
+        curves = [self.cascode_curve(name, stack, load)[1] for name, stack, load in groups]
+        low, high = max(max(c[0] for c in curves), source), min(c[-1] for c in curves)
+        if not (low < high and balance(low) < 0 < balance(high)):
+            # far from the nominal current the groups are solved directly over the whole axis
+            low, high = source, min(min(stack.unit.vsb[-1] for _, stack, _ in groups), self.vdd - LOW_VDS)
+        node = root(balance, low, high, "pair drain node")
+        return node, [self.cascode_current(name, stack, load, node) for name, stack, load in groups]
+
+    def cascodes(self, side):
+        """(group name, stack, load) of the split and the dumped cascode groups of one side."""
         split_load, dump_load = self.loads(side)
-        current_a, drain_a = self.branch(a, split_load, gate, source)
-        current_b, drain_b = self.branch(b, dump_load, gate, source)
-        return current_a, current_b, drain_a, drain_b
+        return ((f"MC{side}A", getattr(self, f"mc{side}a"), split_load),
+                (f"MC{side}B", getattr(self, f"mc{side}b"), dump_load))
+
+    def side(self, side, gate, source):
+        """Load currents, load nodes and pair drain nodes of the split and the dumped path of one side."""
+        a, b = (self.m1a, self.m1b) if side == 1 else (self.m2a, self.m2b)
+        split, dump = self.cascodes(side)
+        if self.ota.cascode.form == "pair":
+            node_a, ((current_a, drain_a),) = self.drain_node([a], [split], gate, source)
+            node_b, ((current_b, drain_b),) = self.drain_node([b], [dump], gate, source)
+        else:
+            node_a, ((current_a, drain_a), (current_b, drain_b)) = self.drain_node([a, b], [split, dump], gate, source)
+            node_b = node_a
+        return current_a, current_b, drain_a, drain_b, node_a, node_b
 
     def degeneration(self, s1, s2, inp, inn):
         """Current from S1 to S2 through the degeneration."""
@@ -568,8 +667,8 @@ class Circuit:
         return first[0] + second[0], first[1] + second[1]
 
     def residuals(self, s1, s2, inp, inn):
-        a1, b1, _, _ = self.side(1, inp, s1)
-        a2, b2, _, _ = self.side(2, inn, s2)
+        a1, b1 = self.side(1, inp, s1)[:2]
+        a2, b2 = self.side(2, inn, s2)[:2]
         through = self.degeneration(s1, s2, inp, inn)
         # a degeneration gate in strong inversion tunnels nanoamperes into the source nodes
         gate1, gate2 = self.degeneration_gate(s1, s2, inp, inn)
@@ -579,7 +678,7 @@ class Circuit:
     def common_source(self, gate):
         """Source voltage of both sides at equal inputs."""
         def balance(s):
-            a, b, _, _ = self.side(1, gate, s)
+            a, b = self.side(1, gate, s)[:2]
             return a + b + self.degeneration_gate(s, s, gate, gate)[0] - self.tail(1, s)
         # first the pair's units alone at 0.6 V, then the loads inside +-30 mV of that
         units, side = self.ota.pair.units, self.ota.side_current
@@ -631,14 +730,15 @@ class Circuit:
                 guess = self.sources(common + 0.5 * vd, common - 0.5 * vd, guess)
         s1, s2 = self.sources(inp, inn, guess)
         self.clamped = set()
-        a1, b1, da1, db1 = self.side(1, inp, s1)
-        a2, b2, da2, db2 = self.side(2, inn, s2)
+        a1, b1, da1, db1, xa1, xb1 = self.side(1, inp, s1)
+        a2, b2, da2, db2, xa2, xb2 = self.side(2, inn, s2)
         if self.clamped:
             name, vgs, voltage = sorted(self.clamped)[0]
             raise ModelError(f"{name} would need more than {voltage:.3g} V to carry the pair's current at "
                              f"VGS {vgs:.3g} V, past the table grid ({self.corner.name})")
         return {"s1": s1, "s2": s2, "i1a": a1, "i1b": b1, "i2a": a2, "i2b": b2,
-                "da1": da1, "db1": db1, "da2": da2, "db2": db2}
+                "da1": da1, "db1": db1, "da2": da2, "db2": db2,
+                "xa1": xa1, "xb1": xb1, "xa2": xa2, "xb2": xb2, "vcas": self.cascode_gate}
 
     # ------------------------------------------------------------ mirrors
     def mirror(self, side, current, out):
@@ -764,7 +864,8 @@ class Circuit:
         inn = common if inn is None else inn
         state = self.pair(common, inn)
         s2 = state["s2"]
-        total = (self.m2a.gate_current(inn, s2, state["da2"]) + self.m2b.gate_current(inn, s2, state["db2"]))
+        # the pair's drains are the cascode's sources, and the cascode's own gate current goes to VCAS
+        total = (self.m2a.gate_current(inn, s2, state["xa2"]) + self.m2b.gate_current(inn, s2, state["xb2"]))
         if self.ota.degeneration.kind == "triode":
             total += self.m4.gate_current(inn, min(state["s1"], s2), max(state["s1"], s2))
         return total
@@ -828,14 +929,19 @@ class Circuit:
         _, lifted = self.output_mirror(feed, common)
         out1, vsg1 = self.mirror(1, state["i1a"], common)
         out2, vsg2 = self.mirror(2, state["i2a"], lifted["mo2"])
-        bias = self.bias
+        bias, vcas = self.bias, state["vcas"]
         rows = [
             ("M5", self.m5, bias, 0.0, bias, self.ota.ibias),
             ("M6", self.m6, bias, 0.0, state["s1"], self.tail(1, state["s1"])),
-            ("M1a", self.m1a, common, state["s1"], state["da1"], state["i1a"]),
-            ("M1b", self.m1b, common, state["s1"], state["db1"], state["i1b"]),
-            ("M2a", self.m2a, common, state["s2"], state["da2"], state["i2a"]),
-            ("M2b", self.m2b, common, state["s2"], state["db2"], state["i2b"]),
+            ("M1a", self.m1a, common, state["s1"], state["xa1"], None),
+            ("M1b", self.m1b, common, state["s1"], state["xb1"], None),
+            ("M2a", self.m2a, common, state["s2"], state["xa2"], None),
+            ("M2b", self.m2b, common, state["s2"], state["xb2"], None),
+            ("MCB", self.mcb, vcas, bias, vcas, self.ota.ibias),
+            ("MC1A", self.mc1a, vcas, state["xa1"], state["da1"], state["i1a"]),
+            ("MC1B", self.mc1b, vcas, state["xb1"], state["db1"], state["i1b"]),
+            ("MC2A", self.mc2a, vcas, state["xa2"], state["da2"], state["i2a"]),
+            ("MC2B", self.mc2b, vcas, state["xb2"], state["db2"], state["i2b"]),
             ("MD1", self.md1, vdd - state["db1"], 0.0, vdd - state["db1"], state["i1b"]),
             ("M10_1", self.m10_1, vsg1, 0.0, vsg1, state["i1a"]),
             ("M14_1", self.m14_1, vsg1, 0.0, vdd - common, out1),
@@ -1015,6 +1121,22 @@ def spectrum(stack, current, gm_id, vds, frequencies):
     return white_ratio * 2 * CHARGE * current + np.exp(level) * current ** 2
 
 
+def escape_share(circuit, state):
+    """Share of a current injected between a pair drain and its source that leaves the side.
+
+    The rest returns through the side's own units as its source node moves.
+    It is the side's transconductance through the degeneration over the gm
+    of its units at a fixed source.
+    """
+    common, step = 0.5 * circuit.vdd, GM_STEP / 2
+    high, low = circuit.pair(common + step, common), circuit.pair(common - step, common)
+    through = (high["i1a"] + high["i1b"] - low["i1a"] - low["i1b"]) / (2 * step)
+    units = sum((device.current(common + step, state["s1"], state[node]) -
+                 device.current(common - step, state["s1"], state[node])) / (2 * step)
+                for device, node in ((circuit.m1a, "xa1"), (circuit.m1b, "xb1")))
+    return through / units
+
+
 def noise_sources(circuit):
     """(group, stack, channel current, gm/ID, VDS, gain to OUT, leakage) of every source that reaches OUT.
 
@@ -1026,6 +1148,7 @@ def noise_sources(circuit):
     at = {p["group"]: p for p in points}
     common, vdd = 0.5 * circuit.vdd, circuit.vdd
     share = circuit.ota.pair.split / circuit.ota.pair.units
+    escape = escape_share(circuit, state)
     mo2 = circuit.mirror_node()
 
     def first(current):
@@ -1034,16 +1157,33 @@ def noise_sources(circuit):
     def second(current):
         return circuit.output_mirror(circuit.mirror(2, current, mo2)[0], common)[0]
 
+    slopes = {side: abs(chain(1.01 * split) - chain(0.99 * split)) / (0.02 * split)
+              for side, split, chain in (("1", state["i1a"], first), ("2", state["i2a"], second))}
+
+    # each source moves the split current of its own side and of the other side
+    if circuit.ota.cascode.form == "pair":
+        moves = {"a": (1 - share * (1 - escape), -share * escape),
+                 "b": (-share * (1 - escape), -share * escape)}
+    else:
+        moves = {"a": (share * escape, -share * escape), "b": (share * escape, -share * escape)}
+    moves["tail"] = (share * (1 - escape), share * escape)
     sources = []
-    for side, split, chain in (("1", state["i1a"], first), ("2", state["i2a"], second)):
-        slope = abs(chain(1.01 * split) - chain(0.99 * split)) / (0.02 * split)
-        # the split unit's own noise reaches its drain less the share that its neighbours take
+    for side, other in (("1", "2"), ("2", "1")):
+        def gain(move):
+            return abs(slopes[side] * move[0] - slopes[other] * move[1])
+
         sources += [
-            (f"M{side}a", getattr(circuit, f"m{side}a"), at[f"M{side}a"], (1 - share) * slope),
-            (f"M{side}b", getattr(circuit, f"m{side}b"), at[f"M{side}b"], share * slope),
-            (f"tail {side}", circuit.m6, at["M6"], share * slope),
-            (f"M10_{side}", circuit.m10_1, at["M10_1"], slope),
+            (f"M{side}a", getattr(circuit, f"m{side}a"), at[f"M{side}a"], gain(moves["a"])),
+            (f"M{side}b", getattr(circuit, f"m{side}b"), at[f"M{side}b"], gain(moves["b"])),
+            (f"tail {side}", circuit.m6, at["M6"], gain(moves["tail"])),
+            (f"M10_{side}", circuit.m10_1, at["M10_1"], slopes[side]),
         ]
+        # a cascode on one pair device passes its source's current whatever its own noise
+        if circuit.ota.cascode.form == "splitter":
+            sources += [
+                (f"MC{side}A", getattr(circuit, f"mc{side}a"), at[f"MC{side}A"], (1 - share) * slopes[side]),
+                (f"MC{side}B", getattr(circuit, f"mc{side}b"), at[f"MC{side}B"], share * slopes[side]),
+            ]
     rows = [(name, stack, p["current"], p["gm_id"], p["vds"], gain, 0.0) for name, stack, p, gain in sources]
 
     # the output stacks at their channel current, with the shot noise of their leakage
@@ -1155,7 +1295,7 @@ def area(point, folder):
 
     ota = point.ota
     rows = []
-    for cell in (ota.tail, ota.pair, ota.degeneration, ota.dump, ota.mirror, ota.mirror, ota.output):
+    for cell in (ota.tail, ota.pair, ota.degeneration, ota.cascode, ota.dump, ota.mirror, ota.mirror, ota.output):
         path = Path(folder) / f"{cell.name}.gds"
         if not path.is_file():
             raise ModelError(f"the area needs the drawn cell {path}; run make views")

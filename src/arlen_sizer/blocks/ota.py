@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 from ..devices import DesignError, micron
 from ..units import check_range, show
+from .cascode import Cascode
 from .degeneration import Degeneration
 from .output import OutputMirror
 from .pair import DumpDiodes, SplitPair
@@ -46,6 +47,7 @@ class LowGmOta:
     tail: TailBias
     pair: SplitPair
     degeneration: Degeneration
+    cascode: Cascode
     dump: DumpDiodes
     mirror: SeriesParallelMirror
     output: OutputMirror
@@ -56,9 +58,13 @@ class LowGmOta:
     def __post_init__(self):
         check_range("ibias", self.ibias, "A", *IBIAS_RANGE)
         for field, kind in (("tail", TailBias), ("pair", SplitPair), ("degeneration", Degeneration),
-                            ("dump", DumpDiodes), ("mirror", SeriesParallelMirror), ("output", OutputMirror)):
+                            ("cascode", Cascode), ("dump", DumpDiodes), ("mirror", SeriesParallelMirror), ("output", OutputMirror)):
             if not isinstance(getattr(self, field), kind):
                 raise DesignError(f"{field} = {getattr(self, field)!r} is not a {kind.__name__}")
+        for field in ("units", "split"):
+            if getattr(self.cascode, field) != getattr(self.pair, field):
+                raise DesignError(f"cascode.{field} = {getattr(self.cascode, field)} differs from pair.{field} = "
+                                  f"{getattr(self.pair, field)}; the cascode repeats the pair's units")
 
     # ---------------------------------------------------------------- currents
     @property
@@ -74,19 +80,25 @@ class LowGmOta:
         return self.split_current / self.mirror.scale
 
     def blocks(self):
-        return [self.tail, self.pair, self.degeneration, self.dump, self.mirror, self.output]
+        return [self.tail, self.pair, self.degeneration, self.cascode, self.dump, self.mirror, self.output]
 
     # ---------------------------------------------------------------- netlist
     def instances(self):
         degeneration = ("S1 S2 VDD VSS" if self.degeneration.kind == "resistor" else "S1 S2 INP INN VSS")
+        if self.cascode.form == "pair":
+            pair, cascode = "XA1 XA2 XB1 XB2", "XA1 XA2 XB1 XB2"
+        else:
+            pair, cascode = "X1 X2 X1 X2", "X1 X2"
+        # IBIAS feeds the cascode diode MCB, whose current goes on into M5 on NB
         return [
-            f"Xtail IBIAS S1 S2 VSS {self.tail.name}",
-            f"Xpair INP INN S1 S2 DA1 DA2 DB1 DB2 VSS {self.pair.name}",
+            f"Xtail NB S1 S2 VSS {self.tail.name}",
+            f"Xpair INP INN S1 S2 {pair} VSS {self.pair.name}",
             f"Xdegeneration {degeneration} {self.degeneration.name}",
+            f"Xcascode {cascode} DA1 DA2 DB1 DB2 IBIAS NB VSS {self.cascode.name}",
             f"Xdump DB1 DB2 VDD VSS {self.dump.name}",
             f"Xmirror1 DA1 OUT SEL300 VDD VSS {self.mirror.name}",
             f"Xmirror2 DA2 MO2 SEL300 VDD VSS {self.mirror.name}",
-            f"Xoutput MO2 OUT IBIAS VDD VSS {self.output.name}",
+            f"Xoutput MO2 OUT NB VDD VSS {self.output.name}",
         ]
 
     def spice(self):
@@ -104,6 +116,7 @@ class LowGmOta:
             ("split unit current", show(self.split_current, "A")),
             ("output branch current", show(self.output_current, "A")),
             ("degeneration", self.degeneration.kind),
+            ("cascode", self.cascode.form),
             ("units", str(sum(b.unit_count for b in self.blocks()) + self.mirror.unit_count)),
             ("gate area", f"{(sum(b.gate_area for b in self.blocks()) + self.mirror.gate_area) * 1e12:.1f} um^2"),
         ]

@@ -14,6 +14,7 @@ The cells drawn so far are listed below, with their datasheets.
 | `dump_diodes` | dump diodes MD1, MD2 | `doc/blocks.rst` |
 | `degeneration_resistor`, `degeneration_triode` | the two degeneration candidates for M3, M4 | `doc/blocks.rst` |
 | `output_mirror` | output mirror M16, M17 with lifted source | `doc/blocks.rst` |
+| `cascode_pair`, `cascode_splitter` | the pair-drain cascode MC1, MC2 with its bias diode MCB, over the split pair or carrying the split | `doc/blocks.rst` |
 | `lowgm_ota` | the low-gm OTA, netlist of the blocks | layout not drawn yet |
 | `gmc_cell` | the gm-C decay cell, netlist | layout not drawn yet |
 
@@ -37,6 +38,8 @@ make check
 `make characterise` sweeps the mirror ratio against input current over corners and compares unit sizings of the mirror, and `make pictures` draws each cell's layout. Both write generated files beside the datasheets in `doc/`.
 
 `make compare-tables` builds the compare table set, the tables of both devices at the unit sizes of the design point, under `build/compare-tables/`. `make compare` holds the equation model on those tables against fresh ngspice runs of the OTA and the gm-C cell at the 11 corners of the specification and ends with one PASS or FAIL line. `make check` runs both after the tests and the views and before the sign-off, whose planted fault of swapped ff and ss tables runs the compare again on the stored ngspice figures. `arlen-sizer model` prints every figure of the model at one corner.
+
+`make study` runs the sizing study of the tail ratio k, the place of the split and the unit area of the split unit, model and ngspice side by side, on one ngspice thread per core. It writes its tables and plots beside `doc/study.rst`, which ends with the decision that bounds the optimiser's search.
 
 `make tables` builds the gm/ID, noise, gate-current and off-current tables of both devices at the five processes and three temperatures under `build/tables/`, with one ngspice run per core. `make table-report` plots them and compares them with the plan's figures and with direct probes, and `make table-slice` rewrites the small slice in `tests/cases/tables/` that the tests read.
 
