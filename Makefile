@@ -10,7 +10,7 @@ CONFIG   := signoff/lowgm_ota.toml
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: views update-views pictures characterise tables compare-tables table-slice table-report compare study signoff check clean
+.PHONY: views update-views pictures characterise tables compare-tables table-slice table-report compare study-tables study signoff check clean
 
 # ---------------------------------------------------------------- environment
 $(BIN)/arlen-sizer: pyproject.toml
@@ -56,8 +56,12 @@ compare: $(BIN)/arlen-sizer
 	$(BIN)/arlen-sizer compare --build build
 
 # ---------------------------------------------------------------- sizing study
-study: $(BIN)/arlen-sizer
-	$(BIN)/arlen-sizer study --build build --out doc
+# the study's larger units are 1 um wide, which the design grid does not hold
+study-tables: $(BIN)/arlen-sizer
+	$(BIN)/arlen-sizer tables --design designs/lowgm_ota.toml --width "1 um" --out build/study-tables --build build
+
+study: study-tables
+	$(BIN)/arlen-sizer study --tables build/study-tables --build build --out doc
 
 # ---------------------------------------------------------------- sign-off
 signoff: views

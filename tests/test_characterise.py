@@ -51,7 +51,7 @@ def test_sweep_at_the_nominal_current_agrees_with_the_bench(tmp_path):
     nominal = [r for r in rows if abs(r[1] - 16.4e-9) < 1e-12]
     assert len(nominal) == 1
 
-    bench = ngspice.deck(ROOT / "benches" / "mirror.sp", [CELL])
+    bench = ngspice.deck(ROOT / "benches" / "mirror.sp", [CELL], extra=[characterise.NOMINAL_INPUT])
     figures = ngspice.run(bench, tmp_path / "bench", ["ratio_900", "ratio_300"])
     assert nominal[0][2] == pytest.approx(figures["ratio_900"], rel=1e-3)
     assert nominal[0][3] == pytest.approx(figures["ratio_300"], rel=1e-3)

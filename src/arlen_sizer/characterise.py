@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "lowgm_ota.limits.toml"
 SWEEP = ROOT / "benches" / "mirror_sweep.sp"
 BENCH = ROOT / "benches" / "mirror.sp"
+NOMINAL_INPUT = ".param mirror_input = 16.4n"
 POINTS = 9
 SWEEP_CORNERS = ("typical", "tt_cold", "tt_hot", "ss_cold", "ff_hot")
 
@@ -134,7 +135,9 @@ def study_one(candidate, corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "spmirror.spice"
     cell.write_text(study_netlist(*candidate))
-    text = ngspice.deck(BENCH, [cell], process=corner["process"], temp=corner["temp"], vdd=corner["vdd"])
+    # the unit study stays at the plan's 16.4 nA, where its datasheet table was taken
+    text = ngspice.deck(BENCH, [cell], process=corner["process"], temp=corner["temp"], vdd=corner["vdd"],
+                        extra=[NOMINAL_INPUT])
     figures = ngspice.run(text, folder / "run", STUDY_FIGURES)
     return (*candidate, corner["name"], *(figures[name] for name in STUDY_FIGURES))
 

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import dataclasses
 import json
 import sys
 from pathlib import Path
@@ -128,9 +129,14 @@ def tables(args):
 
     if args.slice and args.design:
         raise TableError("--slice and --design name two different grids; give one")
+    if args.width and not args.design:
+        raise TableError("--width widens the design grid; give --design too")
     if args.design:
         point = design.load(args.design)
         grid, out = device_tables.design_grid(point), Path(args.out or Path(args.build) / "compare-tables")
+        if args.width:
+            widths = {units.parse("--width", value, "m") for value in args.width}
+            grid = dataclasses.replace(grid, widths=tuple(sorted(set(grid.widths) | widths)))
         processes = args.process or kit.PROCESSES
         temperatures = args.temperature or device_tables.TEMPERATURES
         generator = f"arlen-sizer tables --design {args.design} (make compare-tables)"
@@ -317,6 +323,8 @@ def main(argv=None):
                                  "tests/cases/tables with --slice)")
     p.add_argument("--slice", action="store_true", help="the small slice that the tests read")
     p.add_argument("--design", help="the compare table set at the unit sizes of this design point")
+    p.add_argument("--width", action="append", metavar="QUANTITY",
+                   help="with --design, one more unit width, such as '1 um' for the study's larger units (repeatable)")
     p.add_argument("--device", action="append", help="only this device (repeatable)")
     p.add_argument("--process", action="append", help="only this process, tt, ss, ff, sf or fs (repeatable)")
     p.add_argument("--temperature", action="append", type=int, help="only this temperature in C (repeatable)")
