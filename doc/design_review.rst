@@ -24,8 +24,8 @@ two halves at OUT. The architecture, section 1.2, lists every device.
 capacitor. Its output follows a step at INP with the time constant C/gm, and a
 decoupling buffer reads the node (the architecture, section 2).
 
-Every block of the OTA except the pair-drain cascode is built as a cell that
-passes DRC, LVS, extraction and LEF (the blocks datasheet, section 1), while
+Every block of the OTA, the pair-drain cascode in both its forms included, is
+built as a cell that passes DRC, LVS, extraction and LEF (the blocks datasheet, section 1), while
 ``lowgm_ota`` and ``gmc_cell`` exist as netlists only. The
 mirror cell ``spmirror`` is one side of the mirror chain (M10 with M15), and
 its parts are given in the next table.
@@ -436,7 +436,85 @@ The run gave the figures in the next table.
 A sigma from 40 samples has a 95 % interval of about 17 % to 27 % around
 21.2 %, which contains the plan's 23 %. The premise of S1 holds.
 
-5 Open points
+5 Findings of the offset revision
+=================================
+
+The design review, section 3, read the revision that made the tail ratio k a
+design variable and added the pair-drain cascode. The next table gives each
+of its findings with its cover. The study figures come from the run of
+``make study`` described in the sizing study datasheet, section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 3.1
+     - Range and random offset both scale with I_side/gm_pair, so below some
+       k the range fails before the offset is met.
+     - blocking
+     - k is bounded by the range at the worst corner, and the split unit's
+       area is swept with it.
+     - Built as the study's offset and range parts (sizing study, section
+       3). In form splitter the range holds 0.66 V or more down to k = 0.08
+       and falls to 0.34 V at k = 0.04, while all 40 front-end samples lie
+       within ±200 mV only at k = 0.08 with the 1/1 µm unit. The rows
+       ``linear_range`` and ``gmc_offset_mismatch`` stand as
+       ``lowgm_ota:spec:linear_range`` and
+       ``lowgm_ota:spec:gmc_offset_mismatch``.
+   * - 3.2
+     - Dump diodes at the mirror's density put the M2b drains near VDD, and
+       overlap tunnelling into INN grows past what the OTA can return.
+     - blocking
+     - A weak-inversion cascode on one bias holds the pair drains near
+       0.7 V, and may carry the split.
+     - Built. ``cascode_pair`` and ``cascode_splitter`` pass DRC, LVS,
+       extraction and LEF, and ``lowgm_ota`` uses the splitter (blocks
+       datasheet). The pair drain sits at 0.59 to 0.85 V over the 11
+       corners, and the INN current at 0.017 to 0.27 pA in magnitude at
+       k = 0.12 (sizing study, section 4). ``arlen-sizer compare`` holds the
+       INN current at every corner within its factor of 1.5. The split rows
+       of the splitter miss at 46.1 to 53.6 and stand as
+       ``lowgm_ota:spec:split_ratio_m1`` and ``lowgm_ota:spec:split_ratio_m2``.
+   * - 3.3
+     - The mirror rows passed at 16.4 nA while the OTA feeds k · 16.4 nA.
+     - blocking
+     - The mirror is benched at the design's split current, and its
+       headroom bounds k from below.
+     - Built. ``benches/mirror.sp`` takes ``mirror_input`` from
+       ``benches/design.inc``, which ``arlen-sizer views`` writes from the
+       design point and sign-off holds equal to the rebuilt one. At
+       1.967 nA the drawn mirror gives 1184.6 and 335.0 at typical and
+       1.71 UT at ff 85 °C, and the three rows stand in
+       ``signoff/pending`` with those figures. The study's mirror part
+       finds no drawn or candidate mirror that holds 4 UT below k = 1
+       (sizing study, section 4).
+   * - 3.4
+     - A strong-inversion splitter needs about 8,200 µm² of gate and a bias
+       at or above VDD.
+     - serious
+     - The split goes into a weak-inversion cascode instead.
+     - Built as the splitter form. The study compares both forms at two
+       unit areas (sizing study, section 3). The reference's gate-driven
+       M3/M4 with 0.15/10 µm units is a recorded attempt at 0.14 to 0.20 V
+       of range and 93.6 pA into INN.
+   * - 3.5
+     - Currents into the gm-C node were budgeted in amperes, and 0.5 pA at
+       INN plus 0.5 pA at the buffer gives 252 mV.
+     - serious
+     - One budget in volts, 100 mV at every corner, and the full scale
+       above it with margin.
+     - Built in the model and the study. ``model.node_budget`` and the
+       study's node part give the figure at 11 corners, least 82 mV at
+       k = 0.24 and 105 mV at k = 0.12, both at ff 85 °C (sizing study,
+       section 4). ``gmc_offset`` and ``gmc_offset_buffer`` stand as
+       ``lowgm_ota:spec:gmc_offset`` and ``lowgm_ota:spec:gmc_offset_buffer``.
+
+6 Open points
 =============
 
 Three points in the plan came up while this table was written.
