@@ -48,8 +48,12 @@ combination was run, 24 configurations in all.
 ``make study`` runs ``arlen-sizer study`` on one ngspice thread per worker,
 with fixed seeds 1 to 40 for mismatch. The ngspice side simulates netlists
 written by the blocks' own writers for each variant, never the model. The
-model side reads ``build/study-tables``, the design grid widened by 1 µm
-units (``make study-tables``). Each run is stored under ``build/study/runs``,
+model side of ``make study`` reads ``build/study-tables``, the design grid
+widened by 1 µm units (``make study-tables``). The tables committed here came
+from a run whose model side read the compare table set, which holds no 1 µm
+width, so every 1/1 µm row of the model reads "not found" with that reason;
+the widened set was added after that run and its model side has not been
+run yet. Each run is stored under ``build/study/runs``,
 so a second call rereads what it has. The generated tables and plots lie
 beside this datasheet as ``study_*.csv`` and ``study_*.png``, all written by
 ``arlen-sizer study``.
@@ -173,19 +177,19 @@ table for the 0.5/0.5 µm split unit. The row ``linear_range`` asks at least
      - ff 85 °C
      - 0.60 V
      - ss −20 °C
-     - 0.94 V at typical, two corners failed
+     - 0.60 V, fs −20 °C failed
    * - 0.48
      - 0.56 V
      - ff 85 °C
      - 0.70 V
      - ff 85 °C
-     - 0.72 V, two corners failed
+     - 0.70 V
    * - 0.24
      - 0.44 V
      - ff 85 °C
      - 0.70 V
      - ff 85 °C
-     - 0.71 V, one corner failed
+     - 0.71 V
    * - 0.12
      - 0.44 V
      - ff 85 °C
@@ -203,7 +207,7 @@ table for the 0.5/0.5 µm split unit. The row ``linear_range`` asks at least
      - fs −20 °C
      - 0.40 V
      - fs −20 °C
-     - 0.34 V
+     - 0.34 V, ss −20 °C failed
 
 In the form pair the range fails at ff 85 °C at every k, at 0.36 to 0.56 V
 with both unit areas. Its pair drains sit within 10 mV of the splitter's
