@@ -92,8 +92,8 @@ The parts of the study are listed in the next table with the bench each uses.
      - the triode candidate with 0.15/10 µm pair and M3/M4 units at k = 1
      - gm, range and INN current
 
-The front end leaves out the mirrors and the output mirror, whose groups the
-model puts at 4 % of the offset σ at every k. The five corners of the range
+The front end leaves out the mirrors and the output mirror. The model's
+whole-cell σ lies 4 to 5 % above its front-end share at every k. The five corners of the range
 are tt 27 °C, ff 85 °C, ss −20 °C, sf 85 °C and fs −20 °C at VDD 1.2 V.
 
 The first full run took 27 minutes of wall time with 5 workers, on a machine
@@ -152,7 +152,7 @@ table in millivolts, with the largest sample in brackets. The row
 The offset falls in proportion to k and to one over the square root of the
 split unit's area, and the two forms give the same σ at the same area within
 the spread of 40 samples. The model's front-end share at 0.5/0.5 is 98 mV
-(pair) and 105 mV (splitter) at k = 0.12, 0.61 and 0.65 of the ngspice
+(pair) and 105 mV (splitter) at k = 0.12, 0.70 and 0.65 of the ngspice
 figures. The compare's whole-cell offset run at the design point gave 0.753
 (equation model compare datasheet), so the model reads the offset about a
 third low. Offsets above about 0.5 V at k ≥ 0.48 are linear estimates beyond
@@ -209,13 +209,14 @@ table for the 0.5/0.5 µm split unit. The row ``linear_range`` asks at least
      - fs −20 °C
      - 0.34 V, ss −20 °C failed
 
-In the form pair the range fails at ff 85 °C at every k, at 0.36 to 0.56 V
-with both unit areas. Its pair drains sit within 10 mV of the splitter's
+In the form pair the range fails at ff 85 °C at every k below 1, at 0.36 to
+0.56 V with both unit areas, and at k = 1 with the 0.5/0.5 µm unit. Its pair drains sit within 10 mV of the splitter's
 there, and the cause was not analysed in this study. In the form splitter it holds at 0.66 V or more from k = 0.48
-down to k = 0.08 and falls to 0.34 to 0.57 V at k = 0.04. The whole OTA
-agrees with its front end within 0.04 V where both ran. The model's range at
-the same points lies within 0.1 V of ngspice except at ff 85 °C for k = 0.08
-(0.53 against 0.66 V) and at k = 0.04.
+down to k = 0.08 and falls to 0.40 V at fs −20 °C at k = 0.04. At the least
+corner of each k from 0.08 up the whole OTA agrees with its front end within
+0.03 V. The model's range lies within 0.13 V of ngspice at every corner from
+k = 0.08 up except sf 85 °C at k = 1 (0.70 against 0.92 V), and it reads the
+binding corner of k = 0.08, ff 85 °C, at 0.53 against 0.66 V.
 
 gm of the whole OTA in form splitter 0.5/0.5 at k = 0.12 is 5.10, 3.64, 7.29,
 3.92 and 7.00 pS at tt, ff, ss, sf and fs, against 5.06, 2.84, 7.32, 3.13 and
