@@ -335,11 +335,14 @@ budget, and stays a recorded attempt.
 The pair drain X of the design point (form splitter, k = 0.12) sits at 0.59 to
 0.85 V over the 11 corners, lowest at ff −20 °C and highest at ss 85 °C. Two
 bounds hold it. From below, M1 must stay saturated at the top of the range
-sweep, where S1 reaches 0.67 V at ff 85 °C against X at 0.68 V, and that
-corner's range of 0.68 V is where the bound binds. From above, the cascode
-needs its drains DA and DB above X, and at ss −20 °C DB sits only 48 mV above
-X. The window that the optimiser keeps is X from 0.60 V to DB − 0.05 V at
-every corner, set by VCAS through the bias diode MCB.
+sweep, where S1 climbs from its 0.54 V at zero input toward X at 0.68 V at
+ff 85 °C, the corner whose range of 0.68 V binds. X stands 0.14 V or more
+above S1 at every corner. From above, the cascode needs its drains DA and DB
+above X by about 4 UT, 0.1 V. The window that the optimiser keeps is X at
+least 0.14 V above S1 and at least 0.1 V below DB at every corner, set by
+VCAS through the bias diode MCB and by the dump diodes. The design point holds
+the first bound and misses the second at ss −20 °C and ss 85 °C, where DB
+sits 48 and 60 mV above X.
 
 6 Decision
 ==========
@@ -374,7 +377,7 @@ the optimiser searches, each bound with the rows that set it.
      - INN gate current and the tau row of the gm-C cell; the pair's own
        mismatch is not the split's.
    * - Cascode drain X
-     - 0.60 V to DB − 0.05 V
+     - S1 + 0.14 V to DB − 0.1 V
      - range at ff 85 °C and the cascode's headroom at ss −20 °C (section 5)
 
 Three rows stay out of reach inside the window with today's blocks. The
