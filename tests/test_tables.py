@@ -430,3 +430,16 @@ def test_white_noise_in_weak_inversion_is_shot_noise(slice_set):
     top = int(np.flatnonzero(reached)[-1])
     white, current = table.noise_data["s_white"][0, 1, 0, top], table.noise_data["id"][0, 1, 0, top]
     assert within(white / (2 * CHARGE * current), 1.0, 0.10)
+
+
+# ---------------------------------------------------------------- study widths
+def test_a_width_without_a_design_is_refused(capsys):
+    from arlen_sizer import cli
+    assert cli.main(["tables", "--width", "1 um"]) == 2
+    assert "give --design too" in capsys.readouterr().err
+
+
+def test_a_garbled_width_is_refused(capsys, tmp_path):
+    from arlen_sizer import cli
+    assert cli.main(["tables", "--design", "designs/lowgm_ota.toml", "--width", "wide", "--out", str(tmp_path)]) == 2
+    assert "--width" in capsys.readouterr().err
