@@ -488,9 +488,10 @@ of its findings with its cover. The study figures come from the run of
      - Built. ``benches/mirror.sp`` takes ``mirror_input`` from
        ``benches/design.inc``, which ``arlen-sizer views`` writes from the
        design point and sign-off holds equal to the rebuilt one. At
-       1.967 nA the drawn mirror gives 1184.6 and 335.0 at typical and
-       1.71 UT at ff 85 °C, and the three rows stand in
-       ``signoff/pending`` with those figures. The study's mirror part
+       1.967 nA the drawn mirror gives 1065.1 and 321.6 at typical and
+       1.71 UT at ff 85 °C after extraction, so ``mirror_ratio_300``
+       passes and the other two rows stand in ``signoff/pending`` with
+       their figures. The study's mirror part
        finds no drawn or candidate mirror that holds 4 UT below k = 1
        (sizing study, section 4).
    * - 3.4
