@@ -10,7 +10,7 @@ CONFIG   := signoff/lowgm_ota.toml
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: views update-views pictures characterise tables compare-tables table-slice table-report compare study-tables study signoff check clean
+.PHONY: views update-views pictures characterise tables compare-tables table-slice table-report compare model-corners study-tables study signoff check clean
 
 # ---------------------------------------------------------------- environment
 $(BIN)/arlen-sizer: pyproject.toml
@@ -55,6 +55,9 @@ table-report: build/tables/manifest.json
 compare: $(BIN)/arlen-sizer
 	$(BIN)/arlen-sizer compare --build build
 
+model-corners: $(BIN)/arlen-sizer
+	$(BIN)/arlen-sizer model --corner all --build build
+
 # ---------------------------------------------------------------- sizing study
 # the study's larger units are 1 um wide, which the design grid does not hold
 study-tables: $(BIN)/arlen-sizer
@@ -76,6 +79,8 @@ check: $(BIN)/arlen-sizer
 	$(MAKE) compare-tables
 	@echo "==== compare at $$(date +%T)"
 	$(MAKE) compare
+	@echo "==== model at every corner at $$(date +%T)"
+	$(MAKE) model-corners
 	@echo "==== signoff at $$(date +%T)"
 	signoff run $(CONFIG)
 	@echo "==== check done at $$(date +%T)"

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from arlen_sizer import cli, compare, model, ngspice
+from arlen_sizer import cli, compare, kit, model, ngspice
 from arlen_sizer.compare import CHECKS, CompareError
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -24,6 +24,9 @@ CHECK  = {check.figure: check for check in CHECKS}
 PRINTED = {"hold_pa": 0.017, "offset_mv": 1.5, "path_fa": -1.3, "tau_ms": 215.0, "noise_mv": 0.2377,
            "own_noise_mv": 0.2386, "gm_ps": 8.2, "inn_pa": 0.026, "idd_ua": 1.25, "nmos_na": 524.0,
            "pmos_na": 19.4, "go_ps": 0.084}
+# the range sweep of an OTA that stays linear over the whole sweep, 8.2 pS
+PRINTED.update({f"range_{half}_{k}": sign * k * model.RANGE_STEP * 8.2 for half, sign in (("up", 1), ("down", -1))
+                for k in range(compare.RANGE_POINTS + 1)})
 OFFSETS = {seed: 0.5 * seed - 10 for seed in compare.SEEDS}
 
 
@@ -43,7 +46,7 @@ def fake_batch(garble=None):
             first, last = (int(re.search(rf"{key} = (\d+)", text).group(1)) for key in ("first_seed", "last_seed"))
             return "".join(f"offset_seed_{seed} = {OFFSETS[seed]}\n" for seed in range(first, last + 1))
         if "OTA" in title:
-            return printed(compare.OTA_FIGURES, garble)
+            return printed(compare.OTA_FIGURES + compare.RANGE_NAMES, garble)
         return printed(compare.GMC_FIGURES, garble)
     return batch
 
@@ -59,6 +62,7 @@ def fake_model(monkeypatch):
     monkeypatch.setattr(model, "predict", predict)
     monkeypatch.setattr(model, "unit_current", unit_current)
     monkeypatch.setattr(model, "offset_sigma", lambda point, tables, corner: statistics.stdev(OFFSETS.values()) * 1e-3)
+    monkeypatch.setattr(model, "linear_range", lambda point, tables, corner: 1.0)
     return monkeypatch
 
 
@@ -131,7 +135,7 @@ def test_worst_figure_and_corner(failures, named):
 
 
 def test_all_within_tolerance_pass():
-    assert compare.verdict(table_with([]), 2) == "compare PASS: 13 figures at 2 corners within tolerance"
+    assert compare.verdict(table_with([]), 2) == "compare PASS: 15 figures at 2 corners within tolerance"
 
 
 # ---------------------------------------------------------------- whole command on the fakes
@@ -139,8 +143,8 @@ def test_command_passes_and_rereads_its_simulated_figures(fakes, tmp_path, capsy
     assert run(tmp_path) == 0
     out = capsys.readouterr().out
     assert "[35/35]" in out
-    assert out.rstrip().endswith("compare PASS: 67 figures at 11 corners within tolerance")
-    assert (tmp_path / "compare" / "compare.csv").read_text().count("\n") == 68
+    assert out.rstrip().endswith("compare PASS: 78 figures at 11 corners within tolerance")
+    assert (tmp_path / "compare" / "compare.csv").read_text().count("\n") == 79
     assert run(tmp_path, "--simulated", str(tmp_path / "compare" / "simulated.json")) == 0
 
 
@@ -159,6 +163,48 @@ def test_model_fault_fails_naming_it(fakes, tmp_path, capsys):
                   lambda tables, corner, device, vgs, vds: 524e-9 if device == "sg13_lv_nmos" else 38e-9)
     assert run(tmp_path) == 1
     assert "compare FAIL: PMOS unit at typical, predicted 38 nA, simulated 19.4 nA, outside 5 %" in capsys.readouterr().out
+
+
+def test_a_halved_model_range_fails(fakes, tmp_path, capsys):
+    fakes.setattr(model, "linear_range", lambda point, tables, corner: 0.5)
+    assert run(tmp_path) == 1
+    assert "compare FAIL: range at typical, predicted 0.5 V, simulated 1 V, outside 25 %" in capsys.readouterr().out
+
+
+def test_a_garbled_range_point_fails(fakes, tmp_path, capsys):
+    fakes.setattr(ngspice, "batch", fake_batch(garble="range_down_7"))
+    assert run(tmp_path) == 2
+    assert "figure range_down_7 has no number" in capsys.readouterr().err
+
+
+def test_the_range_of_a_bench_sweep_by_hand():
+    """Linear to 0.3 V on each side and flat beyond: the slope at 0.3 V is half, so the span ends at 0.29 V."""
+    found = {}
+    for half, sign in (("up", 1), ("down", -1)):
+        for k in range(compare.RANGE_POINTS + 1):
+            found[f"range_{half}_{k}"] = sign * min(k, 30) * 1e-13
+    assert compare.range_figure(found, "hand") == pytest.approx(0.58)
+
+
+def test_range_halves_that_disagree_at_zero_fail():
+    found = {f"range_{half}_{k}": float(k) for half in ("up", "down") for k in range(compare.RANGE_POINTS + 1)}
+    found["range_down_0"] = 1.0
+    with pytest.raises(ngspice.SimulationError, match="hand: range: the two halves of a sweep start at 0 and 1"):
+        compare.range_figure(found, "hand")
+
+
+def test_a_worker_that_gets_no_run_folder_fails_at_once(fakes, tmp_path, capsys):
+    class Taken(kit.RunFolders):
+        def clear(self):
+            pass
+
+    # both folders held by another compare on the same build folder
+    folders = Taken(tmp_path / "run", 2)
+    folders.claim()
+    folders.claim()
+    fakes.setattr(compare, "run_folders", lambda build, jobs: folders)
+    assert run(tmp_path) == 2
+    assert "all 2 run folders under" in capsys.readouterr().err
 
 
 def test_garbled_figure_fails(fakes, tmp_path, capsys):

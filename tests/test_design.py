@@ -148,6 +148,39 @@ def test_bad_entry_is_refused_by_name(tmp_path, old, new, message):
         design.load(edited(tmp_path, old, new))
 
 
+def truncated(tmp_path, before):
+    """The committed point cut just ahead of a piece of its text, and the count of lines that remain."""
+    path = tmp_path / "point.toml"
+    text = TEXT[:TEXT.index(before)]
+    path.write_text(text)
+    return path, len(text.splitlines())
+
+
+def test_a_file_cut_before_a_section_names_its_last_line(tmp_path):
+    path, lines = truncated(tmp_path, "[mirror]")
+    with pytest.raises(DesignError, match=re.escape(f"line {lines}, where the file ends: section [mirror] is missing")):
+        design.load(path)
+
+
+def test_a_file_cut_inside_a_string_names_its_last_line(tmp_path):
+    path, lines = truncated(tmp_path, 'um"}')
+    with pytest.raises(DesignError, match=re.escape(f"Unterminated string (at the end of the document, line {lines})")):
+        design.load(path)
+
+
+def test_a_key_left_out_is_told_at_its_section(tmp_path):
+    path = edited(tmp_path, "split = 1\n", "")
+    with pytest.raises(DesignError, match=re.escape("point.toml, line 22: pair.split is missing")):
+        design.load(path)
+
+
+def test_a_bad_value_is_told_at_its_own_line(tmp_path):
+    path = edited(tmp_path, "units = 61", "units = 7")
+    line = TEXT[:TEXT.index("units = 61")].count("\n") + 1
+    with pytest.raises(DesignError, match=re.escape(f"point.toml, line {line}: [pair] units = 7 is below 8")):
+        design.load(path)
+
+
 def test_missing_pair_cascode_is_refused(tmp_path):
     start = TEXT.index("[cascode.pair]")
     path = tmp_path / "point.toml"

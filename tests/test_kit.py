@@ -43,3 +43,44 @@ def test_missing_kit_root_fails(monkeypatch, tmp_path):
 def test_run_folder_gets_the_spiceinit(tmp_path):
     folder = kit.prepare_run_folder(tmp_path / "run")
     assert "psp103.osdi" in (folder / ".spiceinit").read_text()
+
+
+def test_a_pdk_variable_of_another_kit_is_refused(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(kit.KitError, match="PDK=nokit in the environment names another kit"):
+        kit.check_kit("ihp-sg13g2")
+
+
+def test_a_pdk_variable_of_this_kit_or_none_is_taken(monkeypatch):
+    kit.check_kit()
+    monkeypatch.delenv("PDK")
+    kit.check_kit()
+
+
+def test_a_kit_without_its_klayout_folder_is_refused(monkeypatch, tmp_path):
+    (tmp_path / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="has no python/, so no cell can be drawn"):
+        kit.check_layout_kit()
+
+
+# ---------------------------------------------------------------- run folders
+def test_workers_claim_the_folders_in_turn(tmp_path):
+    folders = kit.RunFolders(tmp_path / "run", 2)
+    assert [folders.claim().name for _ in range(2)] == ["worker1", "worker2"]
+    assert (tmp_path / "run" / "worker2" / ".spiceinit").is_file()
+
+
+def test_a_worker_past_the_last_folder_fails_at_once(tmp_path):
+    folders = kit.RunFolders(tmp_path / "run", 2)
+    folders.claim()
+    folders.claim()
+    with pytest.raises(kit.KitError, match="all 2 run folders under .* are claimed by other workers"):
+        folders.claim()
+
+
+def test_clearing_frees_the_folders_of_an_earlier_pool(tmp_path):
+    folders = kit.RunFolders(tmp_path / "run", 1)
+    folders.claim()
+    folders.clear()
+    assert folders.claim().name == "worker1"

@@ -70,6 +70,12 @@ def test_below_the_lowest_vds_the_current_falls_straight_to_zero():
     assert within(unit.current(0.2, 0.005, 0.0), 0.5 * unit.current(0.2, 0.01, 0.0), 1e-12)
 
 
+def test_a_shifted_unit_below_the_lowest_vds_reads_the_unshifted_unit_at_vgs_less_the_shift():
+    unit = synthetic_unit()
+    shifted = unit.shifted(vt_shift=0.05)
+    assert within(shifted.current(0.3, 0.005, 0.0), unit.current(0.25, 0.005, 0.0), 1e-12)
+
+
 def test_a_negative_vds_is_refused():
     with pytest.raises(ModelError, match="negative"):
         synthetic_unit().current(0.2, -0.01, 0.0)
@@ -213,6 +219,39 @@ def test_the_inversion_level_follows_the_ekv_interpolation():
     assert model.inversion(1 / (1.3 * ut), ut) == 0.0
 
 
+# ---------------------------------------------------------------- range sweeps
+def test_the_shortest_legal_sweep_spans_20_mv():
+    assert model.span([-0.01, 0.0, 0.01], [-1.0, 0.0, 1.0]) == pytest.approx(0.02)
+
+
+def test_a_sweep_of_two_points_is_refused():
+    with pytest.raises(ModelError, match="at least three inputs"):
+        model.span([0.0, 0.01], [0.0, 1.0])
+
+
+# ---------------------------------------------------------------- report
+def test_a_figure_that_fails_is_not_found_and_the_others_stay():
+    report = model.Report()
+    report.add("gm", lambda: 5e-12, str)
+
+    def fails():
+        raise ModelError("M16 gate line: no solution")
+
+    report.add("full scale", fails, str)
+    report.add("full scale over node", lambda scale, gm: scale / gm, str, "full scale", "gm")
+    report.add("INN current over gm", lambda gm: 1e-13 / gm, lambda v: f"{v:.3g}", "gm")
+    shown = {figure.name: figure for figure in report.figures}
+    assert shown["gm"].found and shown["INN current over gm"].text == "0.02"
+    assert shown["full scale"].reason == "M16 gate line: no solution"
+    assert shown["full scale over node"].reason == "needs the full scale, which was not found"
+
+
+def test_a_crash_in_a_figure_is_not_taken_for_a_missing_figure():
+    report = model.Report()
+    with pytest.raises(ZeroDivisionError):
+        report.add("gm", lambda: 1 / 0, str)
+
+
 # ---------------------------------------------------------------- missing tables
 def test_a_missing_table_folder_fails(tmp_path):
     with pytest.raises(TableError, match="no table manifest"):
@@ -221,8 +260,24 @@ def test_a_missing_table_folder_fails(tmp_path):
 
 def test_a_table_that_the_folder_lacks_fails(tmp_path):
     point = design.load(ROOT / "designs" / "lowgm_ota.toml")
-    with pytest.raises(TableError, match="is missing; run make tables"):
+    with pytest.raises(TableError, match=r"is missing; run arlen-sizer tables --slice \(make table-slice\)"):
         model.predict(point, TableSet(SLICE), Corner("ss_cold", "ss", -20, 1.2))
+
+
+def test_tables_of_another_grid_are_refused_with_the_reason():
+    point = design.load(ROOT / "designs" / "lowgm_ota.toml")
+    with pytest.raises(ModelError, match=r"slice grid, whose VDS starts at 0.05 V and VSB ends at 0.4 V.*"
+                                         r"arlen-sizer tables --design .*lowgm_ota.toml builds"):
+        model.Circuit(point, TableSet(SLICE), model.TYPICAL)
+
+
+def test_a_unit_outside_the_grid_names_the_command_that_builds_its_tables(monkeypatch):
+    point = design.load(ROOT / "designs" / "lowgm_ota.toml")
+    # past the reach check, the slice's one width of 0.5 um holds no unit of another width
+    monkeypatch.setattr(model.Circuit, "check_reach", lambda self, table: None)
+    with pytest.raises(ModelError, match=r"M5: id: width = 0.15 um is below the grid's lower bound 0.5 um.*no 0.15/4 um unit\. "
+                                         r"arlen-sizer tables --design .*lowgm_ota.toml builds"):
+        model.Circuit(point, TableSet(SLICE), model.TYPICAL)
 
 
 # ---------------------------------------------------------------- noise

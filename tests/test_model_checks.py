@@ -141,6 +141,15 @@ def test_the_output_mirror_nodes_match_the_probe(circuit):
         assert abs(nodes[node] - voltage) < 15e-3, node
 
 
+def test_the_output_mirror_settles_with_its_feed_near_zero(point, typical_tables):
+    """A full-scale input leaves the second mirror almost nothing; MF turns off and G falls onto LIFT."""
+    fresh = Circuit(point, typical_tables, TYPICAL)
+    fresh.operating_point()
+    output, nodes = fresh.output_mirror(1e-16, 0.6)
+    assert 0 < output < 0.2e-12
+    assert 0 < nodes["g"] - nodes["lift"] < 5e-3
+
+
 def test_the_supply_current_matches_the_bench(circuit):
     assert within(circuit.supply_current(), BENCH_SUPPLY, 0.03)
 

@@ -203,13 +203,37 @@ def test_a_text_value_fails(tmp_path):
 
 def test_a_missing_table_fails(tmp_path):
     folder = copy_slice(tmp_path / "tables")
-    with pytest.raises(TableError, match="is missing; run make tables"):
+    with pytest.raises(TableError, match=r"is missing; run arlen-sizer tables --slice \(make table-slice\)"):
         TableSet(folder).table(NMOS, "ss", 27)
 
 
 def test_a_missing_manifest_fails(tmp_path):
     with pytest.raises(TableError, match="no table manifest"):
         TableSet(tmp_path)
+
+
+@pytest.mark.parametrize("parent, name, target", [("build", "compare-tables", "make compare-tables"),
+                                                  ("build", "tables", "make tables"),
+                                                  ("build", "study-tables", "make study-tables")])
+def test_a_missing_manifest_names_the_target_of_its_folder(tmp_path, parent, name, target):
+    with pytest.raises(TableError, match=f"no table manifest at .*; run {target}$"):
+        TableSet(tmp_path / parent / name)
+
+
+def test_a_missing_manifest_of_another_folder_names_the_command(tmp_path):
+    with pytest.raises(TableError, match=f"build them with arlen-sizer tables --out {tmp_path / 'mine'}"):
+        TableSet(tmp_path / "mine")
+
+
+def test_a_blend_of_blocks_weighs_each_element():
+    blocks = np.array([np.full((2, 3, 4), 1.0), np.full((2, 3, 4), 4.0)])
+    blocks[1, 0, 0, 0] = -4.0
+    blended = DeviceTable.blend(blocks, [0.5, 0.5], linear=False)
+    assert blended.shape == (2, 3, 4)
+    assert blended[1, 2, 3] == pytest.approx(2.0)
+    # a column that changes sign is blended on a straight line
+    assert blended[0, 0, 0] == pytest.approx(-1.5)
+    assert DeviceTable.blend(blocks, [0.25, 0.75], linear=True)[1, 1, 1] == pytest.approx(3.25)
 
 
 @pytest.mark.parametrize("requested, held", [("tt", "ff"), ("ff", "tt")])
@@ -230,7 +254,7 @@ def test_a_section_that_differs_from_the_process_fails(tmp_path):
 def test_tables_of_another_kit_build_fail(tmp_path):
     folder = copy_slice(tmp_path / "tables")
     edit(folder / "manifest.json", lambda d: d["identity"].__setitem__("cornerMOSlv.lib", "0" * 16))
-    with pytest.raises(TableError, match="were built on .* run make tables"):
+    with pytest.raises(TableError, match="were built on .* run arlen-sizer tables --slice"):
         TableSet(folder)
 
 
@@ -371,6 +395,17 @@ def test_gate_density_matches_the_plan(probe_set, vgs, plan):
 def gate_probe(tmp_path_factory):
     text = ngspice.deck(BENCHES / "unit_gate.sp", [])
     return ngspice.run(text, tmp_path_factory.mktemp("gate"), tables.GATE_FIGURES)
+
+
+@pytest.mark.ngspice
+def test_the_report_rows_of_the_pmos_overlap_keep_the_probe_sign(slice_set, gate_probe):
+    nmos, pmos = slice_set.table(NMOS, "tt", 27), slice_set.table(PMOS, "tt", 27)
+    rows = tables.gate_rows(nmos, pmos, gate_probe)
+    (row,) = [r for r in rows if r[1] == PMOS and r[0].startswith("overlap")]
+    value, reference = row[3], row[4]
+    assert reference == pytest.approx(1e-15 * gate_probe["p_overlap_fa"])
+    assert (value > 0) == (reference > 0)
+    assert value / reference == pytest.approx(1.0, rel=0.01)
 
 
 @pytest.mark.ngspice

@@ -4,9 +4,12 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import contextlib
 import dataclasses
 import json
+import os
 import sys
+import traceback
 from pathlib import Path
 
 from . import __version__, design, kit, units
@@ -27,12 +30,8 @@ def views(args):
 
     point = design.load(args.design)
     build = Path(args.build)
-    spice_dir = build / "views" / "spice"
-    lef_dir = build / "views" / "lef"
-    gds_dir = build / "gds"
-    plan_dir = build / "floorplan"
-    for folder in (spice_dir, lef_dir, gds_dir, plan_dir):
-        folder.mkdir(parents=True, exist_ok=True)
+    folders = {"spice": build / "views" / "spice", "lef": build / "views" / "lef", "gds": build / "gds",
+               "floorplan": build / "floorplan"}
 
     drawn = point.drawn()
     known = [c.name for c in drawn] + [c.name for c in point.schematic_only()]
@@ -42,21 +41,49 @@ def views(args):
     cells = [c for c in drawn if not args.cell or c.name in args.cell]
     schematics = [c for c in point.schematic_only() if not args.cell or c.name in args.cell]
 
+    # the kit and KLayout are checked before the first cell, so that a run that can't draw changes nothing
+    if cells:
+        kit.check_layout_kit()
+        layout.require_klayout()
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+
     total = len(cells) + len(schematics)
     for number, cell in enumerate(cells, 1):
         print(f"[{number}/{total}] {cell.name}: spice, gds, lef", flush=True)
-        (spice_dir / f"{cell.name}.spice").write_text(cell.spice())
-        plan = cell.floorplan()
-        plan_path = plan_dir / f"{cell.name}.json"
-        plan_path.write_text(json.dumps(plan, indent=1) + "\n")
-        gds = gds_dir / f"{cell.name}.gds"
-        layout.draw(plan_path, gds, build / "run" / cell.name)
-        layout.write_lef(gds, cell.name, plan["pins"], lef_dir / f"{cell.name}.lef")
+        with staged(folders["spice"] / f"{cell.name}.spice", folders["floorplan"] / f"{cell.name}.json",
+                    folders["gds"] / f"{cell.name}.gds", folders["lef"] / f"{cell.name}.lef") as (spice, plan_path, gds, lef):
+            spice.write_text(cell.spice())
+            plan = cell.floorplan()
+            plan_path.write_text(json.dumps(plan, indent=1) + "\n")
+            layout.draw(plan_path, gds, build / "run" / cell.name)
+            layout.write_lef(gds, cell.name, plan["pins"], lef)
     for number, cell in enumerate(schematics, len(cells) + 1):
         print(f"[{number}/{total}] {cell.name}: spice only, the whole layout is not drawn yet", flush=True)
-        (spice_dir / f"{cell.name}.spice").write_text(cell.spice())
-    (build / "views" / "design.inc").write_text(bench_parameters(point))
+        with staged(folders["spice"] / f"{cell.name}.spice") as (spice,):
+            spice.write_text(cell.spice())
+    with staged(build / "views" / "design.inc") as (parameters,):
+        parameters.write_text(bench_parameters(point))
     return 0
+
+
+@contextlib.contextmanager
+def staged(*finals):
+    """Partial paths of a cell's views, each moved over its final name only when all are written."""
+    partials = [final.with_name(f"{final.stem}.partial{final.suffix}") for final in finals]
+    try:
+        yield partials
+    except BaseException:
+        for path in partials:
+            path.unlink(missing_ok=True)
+        raise
+    unwritten = [path for path in partials if not path.is_file()]
+    if unwritten:
+        for path in partials:
+            path.unlink(missing_ok=True)
+        raise LayoutError(f"{unwritten[0]} was not written, so every view of its cell is left as it was")
+    for path, final in zip(partials, finals):
+        os.replace(path, final)
 
 
 def bench_parameters(point):
@@ -81,9 +108,17 @@ def show(args):
         print(f"  {name:<24} {value}")
     print(f"  {'gm-C capacitor':<24} {units.show(point.gmc.capacitance, 'F')}")
     print()
-    print(f"  {'cell':<24} {'units':>6} {'gate um2':>9}")
+    ota = point.ota
+    counts = ota.instance_counts()
+    print(f"  {'cell':<24} {'units':>6} {'gate um2':>9} {'in OTA':>7}")
     for cell in point.drawn():
-        print(f"  {cell.name:<24} {cell.unit_count:>6} {cell.gate_area * 1e12:>9.2f}")
+        print(f"  {cell.name:<24} {cell.unit_count:>6} {cell.gate_area * 1e12:>9.2f} {counts.get(cell.name, 0):>7}")
+    print(f"  {ota.name:<24} {ota.unit_count:>6} {ota.gate_area * 1e12:>9.2f}")
+    left = [cell.name for cell in point.drawn() if cell.name not in counts]
+    print()
+    times = {1: "once", 2: "twice"}.get(counts[ota.mirror.name], f"{counts[ota.mirror.name]} times")
+    print(f"  The {ota.name} row counts each cell once for each of its instances in the OTA, so "
+          f"{ota.mirror.name} {times} and {' and '.join(left)} not at all.")
     return 0
 
 
@@ -100,6 +135,7 @@ def pictures(args):
 
 
 def characterise(args):
+    check_kit()
     from . import characterise as sweeps
 
     build = Path(args.build) / "characterise"
@@ -165,6 +201,7 @@ def tables(args):
 
 
 def table_report(args):
+    check_kit()
     from . import tables as device_tables
 
     out = Path(args.out)
@@ -222,61 +259,69 @@ def compare(args):
 def model_report(args):
     check_kit(args.kit)
     from . import compare as held
-    from . import model
     from .tables import TableSet
 
     point = design.load(args.design)
     found = {corner.name: corner for corner in held.corners()}
-    if args.corner not in found:
+    if args.corner != "all" and args.corner not in found:
         raise DesignError(f"corner {args.corner!r} is not in the specification; its corners are {', '.join(found)}")
-    corner = found[args.corner]
+    chosen = list(found.values()) if args.corner == "all" else [found[args.corner]]
     tables = TableSet(args.tables)
-    circuit = model.Circuit(point, tables, corner)
-    print(f"{point.path} at {corner.name}: {corner.process}, {corner.temperature} C, VDD {corner.vdd} V, cap_{corner.cap}")
-
-    points, _ = circuit.operating_point()
-    print()
-    print(f"  {'group':<8} {'current':>11} {'gm/ID':>7} {'VGS':>8} {'VDS':>8} {'IC':>8}")
-    for row in points:
-        print(f"  {row['group']:<8} {units.show(row['current'], 'A'):>11} {row['gm_id']:>7.2f} "
-              f"{row['vgs']:>8.4f} {row['vds']:>8.4f} {row['inversion']:>8.3g}")
-
-    prediction = model.predict(point, tables, corner)
-    budget = model.node_budget(circuit, prediction.gm)
-    figures = [
-        ("gm", units.show(prediction.gm, "S")),
-        ("output conductance", units.show(prediction.go, "S")),
-        ("INN current", units.show(prediction.inn_current, "A")),
-        ("INN gate conductance", units.show(prediction.gate_conductance, "S")),
-        ("gm-C offset", units.show(prediction.offset, "V")),
-        ("capacitor", units.show(prediction.capacitance, "F")),
-        ("tau", units.show(prediction.tau, "s")),
-        ("noise, 1 Hz to 1 kHz", units.show(prediction.noise, "V")),
-        ("supply current", units.show(circuit.supply_current(), "A")),
-        ("INN current over gm", units.show(budget["inn_v"], "V")),
-        ("OUT leakage over gm", units.show(budget["leakage_v"], "V")),
-        ("buffer input over gm", "not built"),
-        ("full scale", units.show(budget["full_scale"], "A")),
-        ("full scale over node", f"{budget['full_scale_over_node']:.3g}"),
-    ]
-    if args.range:
-        figures.append(("linear range", units.show(circuit.linear_range()[0], "V")))
     gds = Path(args.build) / "gds"
-    if all((gds / f"{cell.name}.gds").is_file() for cell in point.drawn()):
-        figures.append(("area of the drawn cells", f"{model.area(point, gds)[0] * 1e12:.0f} um^2"))
-    else:
-        figures.append(("area of the drawn cells", f"no GDS under {gds}; run make views"))
-    if args.mismatch:
-        sigma, rows = model.offset_contributions(point, tables, corner)
-        spread, shift, _ = model.gm_spread(point, tables, corner)
-        figures += [("offset sigma", units.show(sigma, "V")),
-                    ("largest offset share", max(rows, key=lambda r: r[1] ** 2 + r[2] ** 2)[0]),
-                    ("sigma(ln gm) at 1.08 V", f"{spread:.3f}"),
-                    ("ln gm, 1.08 V over 1.2 V", f"{shift:+.3f}")]
-    print()
-    for name, value in figures:
-        print(f"  {name:<26} {value}")
+    jobs = max(1, min(args.jobs or held.default_jobs(), len(chosen)))
+    task = (point, tables, gds, args.range, args.mismatch)
+    if len(chosen) > 1:
+        print(f"model at {len(chosen)} corners on {jobs} workers", flush=True)
+    results = corner_reports(task, chosen, jobs)
+
+    missing = 0
+    for corner in chosen:
+        points, figures = results[corner.name]
+        print()
+        print(f"{point.path} at {corner.name}: {corner.process}, {corner.temperature} C, VDD {corner.vdd} V, "
+              f"cap_{corner.cap}")
+        print()
+        if isinstance(points, str):
+            missing += 1
+            print(f"  operating point not found: {points}")
+        else:
+            print(f"  {'group':<8} {'current':>11} {'gm/ID':>7} {'VGS':>8} {'VDS':>8} {'IC':>8}")
+            for row in points:
+                print(f"  {row['group']:<8} {units.show(row['current'], 'A'):>11} {row['gm_id']:>7.2f} "
+                      f"{row['vgs']:>8.4f} {row['vds']:>8.4f} {row['inversion']:>8.3g}")
+        print()
+        for figure in figures:
+            print(f"  {figure.name:<26} {figure.text if figure.found else 'not found: ' + figure.reason}")
+        missing += sum(not figure.found for figure in figures)
+    if missing:
+        print()
+        print(f"{missing} figures not found at {len(chosen)} corners")
+        return 1
     return 0
+
+
+def corner_report(task, corner):
+    from . import model
+
+    point, tables, gds, with_range, with_mismatch = task
+    return model.report(point, tables, corner, gds, with_range, with_mismatch)
+
+
+def corner_reports(task, chosen, jobs):
+    """{corner name: (operating point, figures)}, the corners on parallel workers."""
+    if jobs == 1:
+        return {corner.name: corner_report(task, corner) for corner in chosen}
+    import multiprocessing
+    import time
+    from concurrent.futures import ProcessPoolExecutor, as_completed
+
+    results, started = {}, time.perf_counter()
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+        futures = {pool.submit(corner_report, task, corner): corner for corner in chosen}
+        for done, future in enumerate(as_completed(futures), 1):
+            results[futures[future].name] = future.result()
+            print(f"[{done}/{len(chosen)}] {futures[future].name} ({time.perf_counter() - started:.1f} s)", flush=True)
+    return results
 
 
 def study(args):
@@ -287,6 +332,15 @@ def study(args):
     parts = args.only or list(sizing.PARTS)
     return sizing.study(args.design, args.build, args.out, args.tables, jobs, parts, args.side,
                         progress=lambda line: print(line, flush=True))
+
+
+def corner_names():
+    from . import compare as held
+
+    try:
+        return ", ".join(corner.name for corner in held.corners())
+    except CompareError as error:
+        return f"not listed, since {error}"
 
 
 def main(argv=None):
@@ -347,8 +401,10 @@ def main(argv=None):
     p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
     p.set_defaults(run=compare)
 
-    p = commands.add_parser("model", help="print the equation model's figures at one corner")
-    p.add_argument("--corner", default="typical", help="a corner of the specification (default typical)")
+    p = commands.add_parser("model", help="print the equation model's figures at one corner or at every corner")
+    p.add_argument("--corner", default="typical",
+                   help=f"one of the specification's corners ({corner_names()}) or all (default typical)")
+    p.add_argument("--jobs", type=int, help="parallel corners with --corner all (default every core)")
     p.add_argument("--design", default=str(design.DEFAULT), help=f"design point (default {design.DEFAULT})")
     p.add_argument("--tables", default="build/compare-tables", help="the tables (default build/compare-tables)")
     p.add_argument("--build", default="build", help="where views put the GDS (default build)")
@@ -377,6 +433,12 @@ def main(argv=None):
             TableError) as error:
         print(f"arlen-sizer: {error}", file=sys.stderr)
         return 2
+    except Exception as error:
+        # a fault of the tool itself, told on one line with the place where it arose
+        frame = traceback.extract_tb(error.__traceback__)[-1]
+        print(f"arlen-sizer: internal error at {Path(frame.filename).name}, line {frame.lineno}: "
+              f"{type(error).__name__}: {error}", file=sys.stderr)
+        return 3
 
 
 if __name__ == "__main__":

@@ -27,7 +27,7 @@ LIMITS  = ROOT / "signoff" / "lowgm_ota.limits.toml"
 BENCHES = ROOT / "benches"
 VIEWS   = ROOT / "views" / "spice"
 
-FORMAT    = "arlen-sizer compare simulated 1"
+FORMAT    = "arlen-sizer compare simulated 2"
 OPTIONS   = "gmin=1e-18 abstol=1e-15 reltol=1e-4"
 TYPICAL   = "typical"
 SEEDS     = range(1, 41)
@@ -73,6 +73,9 @@ CHECKS = (
     Check("gm",           "pS", 1e-12,       "gm_ps",    "relative", 0.25,  0,      False,
           "a sizing aims at the middle of the 3 to 10 pS window, a factor 1.8 from either edge, "
           "and 25 % leaves most of that margin to process and mismatch"),
+    Check("range",        "V",  1.0,         "range_v",  "relative", 0.25,  0,      False,
+          "the span moves in steps of 20 mV and ends where the sweep does at 1 V; 25 % fails a halved "
+          "range while it leaves room for the 10 mV steps at either edge of a narrow one"),
     Check("tau",          "ms", 1e-3,        "tau_ms",   "relative", 0.25,  0,      False,
           "tau is C over gm with the same capacitor corner on both sides, so it takes gm's limit"),
     Check("noise",        "mV", 1e-3,        "noise_mv", "relative", 0.30,  0,      False,
@@ -197,6 +200,8 @@ def call(function, where, *args):
 def prediction_task(kind, point, tables, corner):
     if kind == "sigma":
         return call(model.offset_sigma, f"model.offset_sigma at {corner.name}", point, tables, corner)
+    if kind == "range":
+        return call(model.linear_range, f"model.linear_range at {corner.name}", point, tables, corner)
     where = f"model.predict at {corner.name}"
     result = call(model.predict, where, point, tables, corner)
     if not isinstance(result, model.Prediction):
@@ -206,8 +211,8 @@ def prediction_task(kind, point, tables, corner):
 
 def predictions(point, tables, found, jobs=1, progress=print):
     """{corner name: {figure: predicted value in SI}}, the corners and the offset sigma on parallel workers."""
-    tasks = [("predict", corner) for corner in found]
-    tasks += [("sigma", corner) for corner in found if corner.name == TYPICAL]
+    tasks = [("sigma", corner) for corner in found if corner.name == TYPICAL]
+    tasks += [(kind, corner) for corner in found for kind in ("predict", "range")]
     results = {}
     started = time.perf_counter()
     # fork, so that every worker has the same model functions as this process
@@ -217,13 +222,15 @@ def predictions(point, tables, found, jobs=1, progress=print):
         for done, future in enumerate(as_completed(futures), 1):
             results[futures[future]] = future.result()
             kind, corner = futures[future]
-            progress(f"[{done}/{len(tasks)}] model {'offset sigma' if kind == 'sigma' else 'figures'} at {corner.name} "
+            label = {"sigma": "offset sigma", "range": "linear range", "predict": "figures"}[kind]
+            progress(f"[{done}/{len(tasks)}] model {label} at {corner.name} "
                      f"({time.perf_counter() - started:.1f} s)")
 
     predicted = {}
     for corner in found:
         result = results[("predict", corner)]
-        values = {"gm": result.gm, "tau": result.tau, "noise": result.noise, "INN current": result.inn_current}
+        values = {"gm": result.gm, "range": results[("range", corner)], "tau": result.tau, "noise": result.noise,
+                  "INN current": result.inn_current}
         for figure, device in (("NMOS unit", NMOS), ("PMOS unit", PMOS)):
             values[figure] = call(model.unit_current, f"model.unit_current of {device} at {corner.name}",
                                   tables, corner, device, UNIT_VGS, UNIT_VDS)
@@ -237,6 +244,9 @@ def predictions(point, tables, found, jobs=1, progress=print):
 OP_FIGURES  = ["hold_pa"]
 GMC_FIGURES = ["offset_mv", "path_fa", "tau_ms", "noise_mv", "own_noise_mv"]
 OTA_FIGURES = ["gm_ps", "inn_pa", "idd_ua", "nmos_na", "pmos_na", "go_ps"]
+# the OTA bench's range sweep, two centre-out halves of the model's span and step
+RANGE_POINTS = round(model.RANGE_SPAN / model.RANGE_STEP)
+RANGE_NAMES  = [f"range_{half}_{k}" for half in ("up", "down") for k in range(RANGE_POINTS + 1)]
 NODE_LINE   = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$")
 
 
@@ -287,11 +297,22 @@ def noise_disagreement(found):
 
 # ---------------------------------------------------------------- runs
 WORKER_FOLDER = None
+RUN_FOLDERS   = None
 
 
-def claim_folder(queue):
+def share_folders(folders):
+    global WORKER_FOLDER, RUN_FOLDERS
+    WORKER_FOLDER, RUN_FOLDERS = None, folders
+
+
+def worker_folder():
+    """This worker's run folder, claimed at its first run."""
     global WORKER_FOLDER
-    WORKER_FOLDER = Path(queue.get())
+    if WORKER_FOLDER is None:
+        if RUN_FOLDERS is None:
+            raise CompareError("this process has no run folders to claim one from")
+        WORKER_FOLDER = RUN_FOLDERS.claim()
+    return WORKER_FOLDER
 
 
 def corner_deck(bench, cell, corner, extra=(), mismatch=False, cap=True):
@@ -301,14 +322,15 @@ def corner_deck(bench, cell, corner, extra=(), mismatch=False, cap=True):
 
 def operating_point(corner, files):
     started = time.perf_counter()
-    written = WORKER_FOLDER / NODE_FILE
+    folder = worker_folder()
+    written = folder / NODE_FILE
     # an earlier corner's file must not pass for this one
     written.unlink(missing_ok=True)
     text = corner_deck(files["compare_op"], files["gmc_cell"], corner)
     where = f"{corner.name} compare_op"
-    found = figures(ngspice.batch(text, WORKER_FOLDER, f"{corner.name}_op"), OP_FIGURES, where)
+    found = figures(ngspice.batch(text, folder, f"{corner.name}_op"), OP_FIGURES, where)
     if not written.is_file():
-        raise SimulationError(f"{where}: ngspice wrote no {NODE_FILE} in {WORKER_FOLDER}")
+        raise SimulationError(f"{where}: ngspice wrote no {NODE_FILE} in {folder}")
     return (read_nodes(written.read_text(), f"{where} {NODE_FILE}"), found), time.perf_counter() - started
 
 
@@ -316,7 +338,7 @@ def gmc_cell(corner, files, nodes):
     started = time.perf_counter()
     text = corner_deck(files["compare_gmc"], files["gmc_cell"], corner, extra=[nodeset(nodes)] if nodes else [])
     where = f"{corner.name} compare_gmc"
-    found = figures(ngspice.batch(text, WORKER_FOLDER, f"{corner.name}_gmc"), GMC_FIGURES, where)
+    found = figures(ngspice.batch(text, worker_folder(), f"{corner.name}_gmc"), GMC_FIGURES, where)
     if abs(found["path_fa"]) * 1e-15 > PATH_CURRENT:
         raise SimulationError(f"{where}: the DC path to OUT carries {found['path_fa']:.3g} fA at the operating point, "
                               f"more than {PATH_CURRENT * 1e15:g} fA, so the cell is not in its free state")
@@ -326,12 +348,26 @@ def gmc_cell(corner, files, nodes):
     return found, time.perf_counter() - started
 
 
+def range_figure(found, where):
+    """The linear range of the bench's two sweep halves, by the model's rule."""
+    up = [found[f"range_up_{k}"] for k in range(RANGE_POINTS + 1)]
+    down = [found[f"range_down_{k}"] for k in range(RANGE_POINTS + 1)]
+    try:
+        return model.span(*model.join_halves(up, down, model.RANGE_STEP))
+    except model.ModelError as error:
+        raise SimulationError(f"{where}: range: {error}") from None
+
+
 def ota(corner, files, nodes):
     started = time.perf_counter()
-    text = corner_deck(files["compare_ota"], files["lowgm_ota"], corner, extra=[nodeset(nodes, ota=True)], cap=False)
+    sweep = [f".csparam points = {RANGE_POINTS}", f".csparam step = {model.RANGE_STEP:g}"]
+    text = corner_deck(files["compare_ota"], files["lowgm_ota"], corner, extra=[nodeset(nodes, ota=True), *sweep],
+                       cap=False)
     where = f"{corner.name} compare_ota"
-    return figures(ngspice.batch(text, WORKER_FOLDER, f"{corner.name}_ota"), OTA_FIGURES, where), \
-        time.perf_counter() - started
+    found = figures(ngspice.batch(text, worker_folder(), f"{corner.name}_ota"), OTA_FIGURES + RANGE_NAMES, where)
+    held = {name: found[name] for name in OTA_FIGURES}
+    held["range_v"] = range_figure(found, where)
+    return held, time.perf_counter() - started
 
 
 def offset_samples(corner, files, nodes, first, last):
@@ -340,7 +376,7 @@ def offset_samples(corner, files, nodes, first, last):
     text = corner_deck(files["compare_offset"], files["gmc_cell"], corner, extra=[nodeset(nodes), *seeds], mismatch=True)
     where = f"{corner.name} compare_offset seeds {first} to {last}"
     names = [f"offset_seed_{seed}" for seed in range(first, last + 1)]
-    found = figures(ngspice.batch(text, WORKER_FOLDER, f"{corner.name}_offset_{first}"), names, where)
+    found = figures(ngspice.batch(text, worker_folder(), f"{corner.name}_offset_{first}"), names, where)
     return {seed: found[f"offset_seed_{seed}"] for seed in range(first, last + 1)}, time.perf_counter() - started
 
 
@@ -353,6 +389,10 @@ def seed_ranges(jobs, seeds=SEEDS):
         ranges.append((seeds[start], seeds[start + count - 1]))
         start += count
     return ranges
+
+
+def run_folders(build, jobs):
+    return kit.RunFolders(Path(build) / "run", jobs)
 
 
 def default_jobs():
@@ -374,16 +414,15 @@ def simulate(found, files, build, jobs=None, progress=print):
     ranges = seed_ranges(jobs)
     total = 3 * len(found) + len(ranges)
     context = multiprocessing.get_context()
-    queue = context.SimpleQueue()
-    for number in range(1, jobs + 1):
-        queue.put(str(build / "run" / f"worker{number}"))
+    folders = run_folders(build, jobs)
+    folders.clear()
 
     results = {c.name: {} for c in found}
     samples = {}
     pending = {}
     done = 0
     started = time.perf_counter()
-    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=claim_folder, initargs=(queue,))
+    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=share_folders, initargs=(folders,))
     try:
         # the operating points go first, the typical one ahead for the offset runs, then the
         # cold ones, which take up to ten times as long
@@ -412,8 +451,10 @@ def simulate(found, files, build, jobs=None, progress=print):
                     results[corner.name].update(result)
     except BaseException:
         pool.shutdown(wait=True, cancel_futures=True)
+        folders.clear()
         raise
     pool.shutdown()
+    folders.clear()
 
     record["seconds"] = round(time.perf_counter() - started, 1)
     record["figures"] = results
@@ -456,7 +497,7 @@ def load(path, found, files):
 
     for corner in found:
         values = record.get("figures", {}).get(corner.name, {})
-        for name in [*OP_FIGURES, *GMC_FIGURES, *OTA_FIGURES]:
+        for name in [*OP_FIGURES, *GMC_FIGURES, *OTA_FIGURES, "range_v"]:
             value = values.get(name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise CompareError(f"{path} holds no figure {name} at {corner.name}")

@@ -3,6 +3,8 @@
 # Design points read from designs/*.toml
 # ----------------------------------------------------------------------------
 
+import contextlib
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -127,16 +129,64 @@ def build(kind, name, values):
         raise DesignError(f"[{name}] {error}") from None
 
 
+class Lines:
+    """Line numbers of a design file's sections and keys, for messages."""
+
+    HEADER = re.compile(r"^\s*\[\s*([A-Za-z0-9_.]+)\s*\]")
+    KEY    = re.compile(r"^\s*([A-Za-z0-9_]+)\s*=")
+
+    def __init__(self, text):
+        self.count = len(text.splitlines())
+        self.places = {}
+        current = ""
+        for number, line in enumerate(text.splitlines(), 1):
+            header, key = self.HEADER.match(line), self.KEY.match(line)
+            if header:
+                current = header.group(1)
+                self.places.setdefault(current, number)
+            elif key:
+                self.places.setdefault(f"{current}.{key.group(1)}", number)
+
+    def of(self, name, message):
+        """The line of the key that a message names, else of its section; the last line when the section is absent."""
+        keys = [field for field in re.findall(r"[A-Za-z0-9_]+(?:\.[A-Za-z0-9_]+)+", message)
+                if field.startswith(name + ".") and field.rsplit(".", 1)[0] == name]
+        # a block's own check names its key bare, as in "[pair] units = 7"
+        keys += [f"{name}.{key}" for key in re.findall(r"(?<![.\w])([A-Za-z0-9_]+) =", message)]
+        for key in keys:
+            if key in self.places:
+                return self.places[key], ""
+        if name in self.places:
+            return self.places[name], ""
+        return self.count, ", where the file ends"
+
+
+@contextlib.contextmanager
+def located(path, lines, name):
+    """A design error of one section, told with the file and line that it concerns."""
+    try:
+        yield
+    except DesignError as error:
+        number, where = lines.of(name, str(error))
+        raise DesignError(f"design {path}, line {number}{where}: {error}") from None
+
+
 def load(path=DEFAULT):
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        text = path.read_text()
+        data = tomllib.loads(text)
     except FileNotFoundError:
         raise DesignError(f"design {path} is missing") from None
     except (OSError, UnicodeDecodeError) as error:
         raise DesignError(f"design {path} can't be read: {error}") from None
     except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"design {path} is not TOML: {error}") from None
+        # tomllib names no line for an error at the end of the document
+        message = str(error)
+        if "at end of document" in message:
+            message = message.replace("at end of document", f"at the end of the document, line {len(text.splitlines())}")
+        raise DesignError(f"design {path} is not TOML: {message}") from None
+    lines = Lines(text)
     top = set(data) - {name.split(".")[0] for name in SECTIONS}
     if top:
         raise DesignError(f"design {path} has unknown section [{sorted(top)[0]}]")
@@ -145,30 +195,34 @@ def load(path=DEFAULT):
         if extra:
             raise DesignError(f"design {path} has unknown section [{group}.{sorted(extra)[0]}]; allowed {', '.join(choices)}")
 
-    head = read_section(data, "design")
-    if head["degeneration"] not in KINDS:
-        raise DesignError(f"design.degeneration = {head['degeneration']!r} is not a candidate; allowed {', '.join(KINDS)}")
-    candidates = tuple(build(Degeneration, f"degeneration.{kind}", {"kind": kind, **read_section(data, f"degeneration.{kind}")})
-                       for kind in KINDS)
+    def block(kind, name, extra=None):
+        with located(path, lines, name):
+            return build(kind, name, {**(extra or {}), **read_section(data, name)})
+
+    with located(path, lines, "design"):
+        head = read_section(data, "design")
+        if head["degeneration"] not in KINDS:
+            raise DesignError(f"design.degeneration = {head['degeneration']!r} is not a candidate; "
+                              f"allowed {', '.join(KINDS)}")
+        if head["cascode"] not in FORMS:
+            raise DesignError(f"design.cascode = {head['cascode']!r} is not a cascode form; allowed {', '.join(FORMS)}")
+    candidates = tuple(block(Degeneration, f"degeneration.{kind}", {"kind": kind}) for kind in KINDS)
     chosen = candidates[KINDS.index(head["degeneration"])]
 
     # the cascode repeats the pair's units and split
-    if head["cascode"] not in FORMS:
-        raise DesignError(f"design.cascode = {head['cascode']!r} is not a cascode form; allowed {', '.join(FORMS)}")
-    pair = build(SplitPair, "pair", read_section(data, "pair"))
-    cascodes = tuple(build(Cascode, f"cascode.{form}", {"form": form, "units": pair.units, "split": pair.split,
-                                                        **read_section(data, f"cascode.{form}")})
+    pair = block(SplitPair, "pair")
+    cascodes = tuple(block(Cascode, f"cascode.{form}", {"form": form, "units": pair.units, "split": pair.split})
                      for form in FORMS)
 
-    ota = build(LowGmOta, "ota", {
-        **read_section(data, "ota"),
-        "tail": build(TailBias, "tail", read_section(data, "tail")),
+    parts = {
+        "tail": block(TailBias, "tail"),
         "pair": pair,
         "degeneration": chosen,
         "cascode": cascodes[FORMS.index(head["cascode"])],
-        "dump": build(DumpDiodes, "dump", read_section(data, "dump")),
-        "mirror": build(SeriesParallelMirror, "mirror", read_section(data, "mirror")),
-        "output": build(OutputMirror, "output", read_section(data, "output")),
-    })
-    gmc = build(GmcCell, "gmc", {"ota": ota, **read_section(data, "gmc")})
+        "dump": block(DumpDiodes, "dump"),
+        "mirror": block(SeriesParallelMirror, "mirror"),
+        "output": block(OutputMirror, "output"),
+    }
+    ota = block(LowGmOta, "ota", parts)
+    gmc = block(GmcCell, "gmc", {"ota": ota})
     return Design(path, head["generator"], ota, gmc, candidates, cascodes)

@@ -18,10 +18,24 @@ class KitError(RuntimeError):
     pass
 
 
-def check_kit(name):
+def check_kit(name=KIT):
+    """The kit of a run, refused unless it is the one kit, and refused when PDK names another."""
     if name != KIT:
         raise KitError(f"kit {name!r} is not supported; the only kit is {KIT!r}")
+    named = os.environ.get("PDK", "")
+    if named and named != KIT:
+        raise KitError(f"PDK={named} in the environment names another kit than {KIT}, which this run uses; "
+                       f"set PDK={KIT} or unset it")
     return name
+
+
+def check_layout_kit():
+    """The kit's KLayout folder with its technology and PCell library, before any cell is drawn."""
+    folder = klayout_path()
+    for part in ("tech", "python"):
+        if not (folder / part).is_dir():
+            raise KitError(f"the kit's KLayout folder {folder} has no {part}/, so no cell can be drawn")
+    return folder
 
 
 def pdk_root():
@@ -104,6 +118,35 @@ def prepare_run_folder(folder):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit(), folder / ".spiceinit")
     return folder
+
+
+# ---------------------------------------------------------------- run folders of a pool
+class RunFolders:
+    """One run folder a worker of a pool, taken by a claim file, so that no worker ever waits for one."""
+
+    def __init__(self, base, count):
+        self.base, self.count = Path(base), count
+
+    def claim_path(self, number):
+        return self.base / f"worker{number}.claim"
+
+    def clear(self):
+        """Drop the claims of an earlier pool, which a crash may have left behind."""
+        for number in range(1, self.count + 1):
+            self.claim_path(number).unlink(missing_ok=True)
+
+    def claim(self):
+        self.base.mkdir(parents=True, exist_ok=True)
+        for number in range(1, self.count + 1):
+            try:
+                descriptor = os.open(self.claim_path(number), os.O_CREAT | os.O_EXCL | os.O_WRONLY)
+            except FileExistsError:
+                continue
+            os.write(descriptor, f"{os.getpid()}\n".encode())
+            os.close(descriptor)
+            return prepare_run_folder(self.base / f"worker{number}")
+        raise KitError(f"all {self.count} run folders under {self.base} are claimed by other workers, "
+                       f"so this worker has none to run in")
 
 
 # ---------------------------------------------------------------- model parameters

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
-from .tables import CHARGE, TableError, TableRangeError, thermal_voltage
+from . import kit, units
+from .tables import CHARGE, DESIGN_VSB, TableError, TableRangeError, thermal_voltage
 from .units import REGISTRY
 
 NMOS = "sg13_lv_nmos"
@@ -23,6 +23,7 @@ GO_STEP           = 50e-3
 RANGE_SPAN        = 0.5       # the linearity sweep, +-0.5 V differential
 RANGE_STEP        = 10e-3
 RANGE_CHANGE      = 0.2       # slope within 20 % of its value at zero input
+HALVES_AGREE      = 1e-3      # centre-out sweep halves, of the largest current
 NOISE_BAND        = (1.0, 1000.0)
 NOISE_POINTS      = 60        # per decade
 LOW_VDS           = 0.01      # lowest VDS of the design grid
@@ -406,6 +407,9 @@ class Circuit:
         temperature = corner.table_temperature
         self.nmos = tables.table(NMOS, corner.process, temperature)
         self.pmos = tables.table(PMOS, corner.process, temperature)
+        self.folder = getattr(tables, "folder", "the tables")
+        for table in (self.nmos, self.pmos):
+            self.check_reach(table)
         self.units = {}
         self.clamped = set()
         self.build()
@@ -413,11 +417,28 @@ class Circuit:
         self.curves = {} if cache is None else cache
 
     # ------------------------------------------------------------ devices
+    def tables_hint(self):
+        return (f"arlen-sizer tables --design {self.point.path} builds the tables of this design's grid "
+                f"(make compare-tables for the default design)")
+
+    def check_reach(self, table):
+        """Refuse a grid that the stacks' inner units and reverse ends would leave."""
+        grid = table.grid
+        if grid.vds[0] > LOW_VDS + 1e-12 or grid.vsb[-1] < DESIGN_VSB[-1] - 1e-12:
+            raise ModelError(f"the tables in {self.folder} are of the {grid.name} grid, whose VDS starts at "
+                             f"{grid.vds[0]:g} V and VSB ends at {grid.vsb[-1]:g} V; the model reads long stacks "
+                             f"down to VDS {LOW_VDS:g} V and up to VSB {DESIGN_VSB[-1]:g} V, so it needs the design "
+                             f"grid. {self.tables_hint()}")
+
     def unit(self, name, device):
         key = (device.model, device.w, device.l)
         if key not in self.units:
             table = self.nmos if device.model == NMOS else self.pmos
-            self.units[key] = Unit(table, device)
+            try:
+                self.units[key] = Unit(table, device)
+            except TableRangeError as error:
+                raise ModelError(f"{name}: {error}; the tables in {self.folder} hold no "
+                                 f"{device.w * 1e6:g}/{device.l * 1e6:g} um unit. {self.tables_hint()}") from None
         base = self.units[key]
         vt, factor = self.shifts.get(name, (0.0, 1.0))
         return base.shifted(vt, factor) if (vt or factor != 1.0) else base
@@ -764,36 +785,67 @@ class Circuit:
         bias, vdd = self.bias, self.vdd
         lift, gate = self.curves.get("lift", (0.1, 0.4))
 
-        def follower_gate(g):
+        def follower_gate(g, lift):
             # MF carries what MB sinks, and its gate is the M16 drain
             wanted = self.mb.current(bias, lift, g)
             if self.mf.current(vdd, g, vdd) <= wanted:
                 return vdd
-            low = g + self.nmos.grid.vgs_start + 0.05
+            low = max(g + self.nmos.grid.vgs_start + 0.05, lift)
+            if self.mf.current(low, g, vdd) >= wanted:
+                # MF is off with the M16 drain down on LIFT, where M16 carries nothing
+                return low
             return root(lambda v: self.mf.current(v, g, vdd) - wanted, low, vdd, "MF follower gate")
 
-        def diode_balance(g):
-            drain = follower_gate(g)
+        def diode_balance(g, lift, loss16):
+            drain = follower_gate(g, lift)
             return self.m16.current(g, lift, drain) - loss16 - (current - self.mf.gate_current(drain, g, vdd))
 
-        def lift_balance(v):
+        def lift_balance(v, gate, drain):
             total = self.mb.current(bias, v, gate) + self.m16.current(gate, v, drain) + self.m17.current(gate, v, out)
             return self.ml.current(v, 0.0, v) - total
 
+        def gate_line(lift, loss16):
+            # G can't fall below LIFT, for MB sinks it there
+            lowest = lift + 1e-3
+            if diode_balance(lowest, lift, loss16) > 0:
+                # a feed below M16's own current at VGS = 0 turns MF off and leaves G on LIFT, with M16 and
+                # M17 at their off current, as at the full-scale input of a fast corner
+                return lowest
+            return root(lambda g: diode_balance(g, lift, loss16), lowest, min(vdd, lift + 1.0, self.mf.unit.vsb[-1]),
+                        "M16 gate line")
+
         # the stacks' leakage losses lag one pass behind the nodes
-        drain = follower_gate(gate)
-        loss16 = loss17 = 0.0
+        drain = follower_gate(gate, lift)
+        settled = False
         for _ in range(OUTPUT_MIRROR_PASSES):
             loss16 = self.m16.loss(gate, lift, drain)[0]
             loss17 = self.m17.loss(gate, lift, out)[0]
             previous = (lift, gate)
-            lift = root(lift_balance, 1e-3, min(bias, gate), "ML lift node")
-            # G can't fall below LIFT, so the stacks' own current at VGS = 0 must stay under the input
-            gate = root(diode_balance, lift + 1e-3, min(vdd, lift + 1.0, self.mf.unit.vsb[-1]), "M16 gate line")
-            drain = follower_gate(gate)
+            lift = root(lambda v: lift_balance(v, gate, drain), 1e-3, min(bias, gate), "ML lift node")
+            gate = gate_line(lift, loss16)
+            drain = follower_gate(gate, lift)
             if abs(lift - previous[0]) < 1e-6 and abs(gate - previous[1]) < 1e-6:
+                settled = True
                 break
-        else:
+
+        # near the off state the passes close in by a tenth or less each, so the lift node is solved with
+        # the gate line inside it, and only the losses lag
+        for _ in range(OUTPUT_MIRROR_PASSES if not settled else 0):
+            loss16 = self.m16.loss(gate, lift, drain)[0]
+            loss17 = self.m17.loss(gate, lift, out)[0]
+            previous = (lift, gate)
+
+            def nested(v):
+                g = gate_line(v, loss16)
+                return lift_balance(v, g, follower_gate(g, v))
+
+            lift = root(nested, 1e-3, bias, "ML lift node with the gate line")
+            gate = gate_line(lift, loss16)
+            drain = follower_gate(gate, lift)
+            if abs(lift - previous[0]) < 1e-6 and abs(gate - previous[1]) < 1e-6:
+                settled = True
+                break
+        if not settled:
             raise ModelError(f"the output mirror's lift and gate nodes did not settle ({self.corner.name})")
         self.curves["lift"] = (lift, gate)
         sink = self.mb.current(bias, lift, gate)
@@ -996,6 +1048,21 @@ def span(inputs, outputs, change=RANGE_CHANGE):
     return float(inputs[high] - inputs[low])
 
 
+def join_halves(up, down, step=RANGE_STEP):
+    """Inputs and outputs of two centre-out sweeps as one rising sweep."""
+    if len(up) < 2 or len(down) < 2 or len(up) != len(down):
+        raise ModelError(f"the two halves of a sweep hold {len(up)} and {len(down)} points; "
+                         f"each needs the same count, two or more")
+    # each half solves vd = 0 afresh, so the two agree to the solver's tolerance only
+    largest = max(abs(v) for v in (*up, *down))
+    if abs(up[0] - down[0]) > HALVES_AGREE * largest:
+        raise ModelError(f"the two halves of a sweep start at {up[0]:.6g} and {down[0]:.6g}, not at one point")
+    points = len(up) - 1
+    inputs = [k * step for k in range(-points, points + 1)]
+    outputs = list(reversed(down[1:])) + [0.5 * (up[0] + down[0])] + list(up[1:])
+    return np.array(inputs), np.array(outputs, dtype=float)
+
+
 def inversion(gm_id, ut, slope=1.3):
     """Inversion coefficient from gm/ID by the EKV interpolation, n taken as 1.3."""
     if not gm_id > 0:
@@ -1025,6 +1092,10 @@ class Prediction:
 
     def quantity(self, name):
         return REGISTRY.Quantity(getattr(self, name), self.UNITS[name])
+
+
+def linear_range(point, tables, corner):
+    return Circuit(point, tables, corner).linear_range()[0]
 
 
 def capacitance(point, corner):
@@ -1270,22 +1341,112 @@ def gm_spread(point, tables, corner=TYPICAL):
 
 
 # ---------------------------------------------------------------- node budget and full scale
+def node_leakage(circuit):
+    """Current that the OTA drives out of OUT at equal inputs, OUT held at VDD/2."""
+    common = 0.5 * circuit.vdd
+    state = circuit.pair(common, common)
+    return circuit.output_current(state["i1a"], state["i2a"], common)
+
+
+def full_scale(circuit, leakage):
+    """The lesser output current change at either end of the linearity sweep."""
+    common = 0.5 * circuit.vdd
+    top = circuit.pair(common + 0.5 * RANGE_SPAN, common - 0.5 * RANGE_SPAN)
+    bottom = circuit.pair(common - 0.5 * RANGE_SPAN, common + 0.5 * RANGE_SPAN)
+    return min(abs(circuit.output_current(top["i1a"], top["i2a"], common) - leakage),
+               abs(circuit.output_current(bottom["i1a"], bottom["i2a"], common) - leakage))
+
+
 def node_budget(circuit, gm):
     """The currents into the gm-C node, each in volts over gm, and the OTA's full-scale current.
 
     The buffer's input current is zero until the decoupling buffer is built.
     """
-    common = 0.5 * circuit.vdd
-    state = circuit.pair(common, common)
-    leakage = circuit.output_current(state["i1a"], state["i2a"], common)
+    leakage = node_leakage(circuit)
     inn = circuit.inn_current()
-    top = circuit.pair(common + 0.5 * RANGE_SPAN, common - 0.5 * RANGE_SPAN)
-    bottom = circuit.pair(common - 0.5 * RANGE_SPAN, common + 0.5 * RANGE_SPAN)
-    full_scale = min(abs(circuit.output_current(top["i1a"], top["i2a"], common) - leakage),
-                     abs(circuit.output_current(bottom["i1a"], bottom["i2a"], common) - leakage))
+    scale = full_scale(circuit, leakage)
     node = abs(inn) + abs(leakage)
     return {"inn_v": inn / gm, "buffer_v": 0.0, "leakage_v": leakage / gm, "node_v": node / gm,
-            "full_scale": full_scale, "full_scale_over_node": full_scale / node if node > 0 else math.inf}
+            "full_scale": scale, "full_scale_over_node": scale / node if node > 0 else math.inf}
+
+
+# ---------------------------------------------------------------- report
+@dataclass(frozen=True)
+class Figure:
+    name: str
+    text: str
+    reason: str = ""
+
+    @property
+    def found(self):
+        return not self.reason
+
+
+class Report:
+    """The figures of one corner, each found on its own, so that one that fails keeps the others."""
+
+    def __init__(self):
+        self.values = {}
+        self.figures = []
+
+    def add(self, name, function, show, *needs):
+        missing = [need for need in needs if need not in self.values]
+        if missing:
+            self.figures.append(Figure(name, "", f"needs the {', '.join(missing)}, which was not found"))
+            return
+        try:
+            value = function(*(self.values[need] for need in needs))
+        except (TableError, kit.KitError) as error:
+            self.figures.append(Figure(name, "", str(error)))
+            return
+        self.values[name] = value
+        self.figures.append(Figure(name, show(value)))
+
+    def note(self, name, text):
+        self.figures.append(Figure(name, text))
+
+
+def report(point, tables, corner, gds=None, with_range=False, with_mismatch=False):
+    """(operating point rows or the reason that there are none, every figure) of the model at one corner."""
+    circuit = Circuit(point, tables, corner)
+    try:
+        points = circuit.operating_point()[0]
+    except TableError as error:
+        points = str(error)
+
+    show = units.show
+    found = Report()
+    found.add("gm", circuit.gm, lambda v: show(v, "S"))
+    found.add("output conductance", circuit.output_conductance, lambda v: show(v, "S"))
+    found.add("INN current", circuit.inn_current, lambda v: show(v, "A"))
+    found.add("gm-C node", lambda: settle(circuit), lambda v: show(v[0], "V"))
+    found.add("INN gate conductance", lambda node: gate_conductance(circuit, node[0]), lambda v: show(v, "S"),
+              "gm-C node")
+    found.add("gm-C offset", lambda node: node[0] - 0.5 * circuit.vdd, lambda v: show(v, "V"), "gm-C node")
+    found.add("capacitor", lambda: capacitance(point, corner), lambda v: show(v, "F"))
+    found.add("tau", lambda c, node: c / node[1], lambda v: show(v, "s"), "capacitor", "gm-C node")
+    found.add("noise, 1 Hz to 1 kHz", lambda c, node: output_noise(circuit, c, node[1]), lambda v: show(v, "V"),
+              "capacitor", "gm-C node")
+    found.add("supply current", circuit.supply_current, lambda v: show(v, "A"))
+    found.add("OUT leakage", lambda: node_leakage(circuit), lambda v: show(v, "A"))
+    found.add("INN current over gm", lambda inn, gm: inn / gm, lambda v: show(v, "V"), "INN current", "gm")
+    found.add("OUT leakage over gm", lambda leakage, gm: leakage / gm, lambda v: show(v, "V"), "OUT leakage", "gm")
+    found.note("buffer input over gm", "not built")
+    found.add("full scale", lambda leakage: full_scale(circuit, leakage), lambda v: show(v, "A"), "OUT leakage")
+    found.add("full scale over node", lambda scale, inn, leakage: scale / (abs(inn) + abs(leakage)),
+              lambda v: f"{v:.3g}", "full scale", "INN current", "OUT leakage")
+    if with_range:
+        found.add("linear range", lambda: circuit.linear_range()[0], lambda v: show(v, "V"))
+    if gds is not None:
+        found.add("area of the drawn cells", lambda: area(point, gds)[0], lambda v: f"{v * 1e12:.0f} um^2")
+    if with_mismatch:
+        found.add("offset sigma", lambda: offset_contributions(point, tables, corner), lambda v: show(v[0], "V"))
+        found.add("largest offset share", lambda offset: max(offset[1], key=lambda r: r[1] ** 2 + r[2] ** 2)[0],
+                  str, "offset sigma")
+        found.add("sigma(ln gm) at 1.08 V", lambda: gm_spread(point, tables, corner), lambda v: f"{v[0]:.3f}")
+        found.add("ln gm, 1.08 V over 1.2 V", lambda spread: spread[1], lambda v: f"{v:+.3f}",
+                  "sigma(ln gm) at 1.08 V")
+    return points, found.figures
 
 
 # ---------------------------------------------------------------- area

@@ -57,7 +57,6 @@ SEEDS         = range(1, 41)
 SEED_PARTS    = 2
 SWEEP_SPAN    = 0.5       # each half of the input sweep, V
 SWEEP_STEP    = 10e-3
-HALVES_AGREE  = 1e-3      # of the sweep's largest current
 MIRROR_INPUT  = 16.4e-9   # the mirror's input at k = 1
 CAPACITORS    = (1e-12, 2e-12, 4e-12)
 NODE_BUDGET   = 0.1       # V, architecture section 1.9
@@ -180,16 +179,10 @@ def offset_sigma(samples):
 
 def join_halves(up, down, step=SWEEP_STEP):
     """Inputs and outputs of two centre-out sweeps as one rising sweep."""
-    if len(up) < 2 or len(down) < 2 or len(up) != len(down):
-        raise StudyError(f"the two halves of a sweep hold {len(up)} and {len(down)} points; each needs the same count, two or more")
-    # each half solves vd = 0 afresh, so the two agree to the solver's tolerance only
-    largest = max(abs(v) for v in (*up, *down))
-    if abs(up[0] - down[0]) > HALVES_AGREE * largest:
-        raise StudyError(f"the two halves of a sweep start at {up[0]:.6g} and {down[0]:.6g}, not at one point")
-    points = len(up) - 1
-    inputs = [k * step for k in range(-points, points + 1)]
-    outputs = list(reversed(down[1:])) + [0.5 * (up[0] + down[0])] + list(up[1:])
-    return np.array(inputs), np.array(outputs, dtype=float)
+    try:
+        return model.join_halves(up, down, step)
+    except model.ModelError as error:
+        raise StudyError(str(error)) from None
 
 
 def sweep_figures(up, down, scale, step=SWEEP_STEP):
@@ -315,6 +308,7 @@ class Task:
 
 WORKER_FOLDER = None
 WORKER_TABLES = None
+RUN_FOLDERS   = None
 
 
 def use_folder(folder):
@@ -323,8 +317,19 @@ def use_folder(folder):
     return WORKER_FOLDER
 
 
-def claim_folder(queue):
-    use_folder(queue.get())
+def share_folders(folders):
+    global WORKER_FOLDER, RUN_FOLDERS
+    WORKER_FOLDER, RUN_FOLDERS = None, folders
+
+
+def worker_folder():
+    """This worker's run folder, claimed at its first run."""
+    global WORKER_FOLDER
+    if WORKER_FOLDER is None:
+        if RUN_FOLDERS is None:
+            raise StudyError("this process has no run folders to claim one from")
+        WORKER_FOLDER = RUN_FOLDERS.claim()
+    return WORKER_FOLDER
 
 
 def solvers_of(step):
@@ -575,6 +580,7 @@ def execute(task, point, inputs, identity, cache, tables):
     if task.step.startswith("model"):
         result = run_model(task, point, inputs, tables, None)
     else:
+        worker_folder()
         result = solve(task, point, inputs, tables)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"key": key, "task": task.name, "result": result}, indent=1) + "\n")
@@ -674,14 +680,13 @@ def run(tasks, point, build, tables, jobs, progress=print):
     found = identity()
 
     context = multiprocessing.get_context("fork")
-    queue = context.SimpleQueue()
-    for number in range(1, jobs + 1):
-        queue.put(str(build / "run" / f"worker{number}"))
+    folders = kit.RunFolders(build / "run", jobs)
+    folders.clear()
 
     outcome, pending = {}, {}
     waiting = list(tasks)
     total, done = len(tasks), 0
-    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=claim_folder, initargs=(queue,))
+    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=share_folders, initargs=(folders,))
     try:
         while waiting or pending:
             for task in list(waiting):
@@ -717,8 +722,10 @@ def run(tasks, point, build, tables, jobs, progress=print):
                 progress(f"[{done}/{total}] {task.name} ({'stored' if cached else f'{seconds:.1f} s'})")
     except BaseException:
         pool.shutdown(wait=True, cancel_futures=True)
+        folders.clear()
         raise
     pool.shutdown()
+    folders.clear()
     return outcome
 
 

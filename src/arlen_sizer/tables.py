@@ -404,16 +404,27 @@ def dump(document):
 
 # ---------------------------------------------------------------- runner
 WORKER_FOLDER = None
+RUN_FOLDERS   = None
 
 
-def claim_folder(queue):
+def share_folders(folders):
+    global WORKER_FOLDER, RUN_FOLDERS
+    WORKER_FOLDER, RUN_FOLDERS = None, folders
+
+
+def worker_folder():
+    """This worker's run folder, claimed at its first table."""
     global WORKER_FOLDER
-    WORKER_FOLDER = Path(queue.get())
+    if WORKER_FOLDER is None:
+        if RUN_FOLDERS is None:
+            raise TableError("this process has no run folders to claim one from")
+        WORKER_FOLDER = RUN_FOLDERS.claim()
+    return WORKER_FOLDER
 
 
 def build_task(device, process, temperature, grid, out, versions, generator):
     started = time.perf_counter()
-    document = build(device, process, temperature, grid, WORKER_FOLDER, versions, generator)
+    document = build(device, process, temperature, grid, worker_folder(), versions, generator)
     path = Path(out) / f"{table_name(device, process, temperature)}.json"
     path.write_text(dump(document))
     return path, time.perf_counter() - started
@@ -441,13 +452,12 @@ def generate(out, runs, devices=DEVICES, processes=kit.PROCESSES, temperatures=T
     out.mkdir(parents=True, exist_ok=True)
     tasks = [(d, p, t) for d in devices for p in processes for t in temperatures]
     context = multiprocessing.get_context()
-    queue = context.SimpleQueue()
-    for number in range(1, jobs + 1):
-        queue.put(str(runs / f"worker{number}"))
+    folders = kit.RunFolders(runs, jobs)
+    folders.clear()
 
     started = time.perf_counter()
     written = {}
-    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=claim_folder, initargs=(queue,))
+    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=share_folders, initargs=(folders,))
     try:
         futures = {pool.submit(build_task, *task, grid, out, versions, generator): task for task in tasks}
         for done, future in enumerate(as_completed(futures), 1):
@@ -456,8 +466,10 @@ def generate(out, runs, devices=DEVICES, processes=kit.PROCESSES, temperatures=T
             progress(f"[{done}/{len(tasks)}] {path.name} ({seconds:.1f} s)")
     except BaseException:
         pool.shutdown(wait=True, cancel_futures=True)
+        folders.clear()
         raise
     pool.shutdown()
+    folders.clear()
 
     listing = [{"file": written[task].name, "device": task[0], "section": kit.mos_section(task[1]),
                 "temperature": task[2]} for task in tasks]
@@ -488,7 +500,7 @@ class DeviceTable:
     def load(cls, path, device=None, process=None, temperature=None):
         path = Path(path)
         if not path.is_file():
-            raise TableError(f"table {path} is missing; run make tables")
+            raise TableError(f"table {path} is missing")
         try:
             document = json.loads(path.read_text())
         except (json.JSONDecodeError, UnicodeDecodeError) as error:
@@ -572,13 +584,14 @@ class DeviceTable:
         values, weights = np.asarray(values, dtype=float), np.asarray(weights, dtype=float)
         if len(weights) == 1:
             return values[0]
-        result = weights @ values
+        # tensordot, since matmul would pair the weights with the second-last axis of a block
+        result = np.tensordot(weights, values, axes=1)
         if linear:
             return result
         positive = np.all(values > 0, axis=0)
         negative = np.all(values < 0, axis=0)
         with np.errstate(divide="ignore", invalid="ignore"):
-            magnitude = np.exp(weights @ np.log(np.abs(values)))
+            magnitude = np.exp(np.tensordot(weights, np.log(np.abs(values)), axes=1))
         return np.where(positive, magnitude, np.where(negative, -magnitude, result))
 
     def corners(self, quantity, point, axes):
@@ -698,6 +711,22 @@ class DeviceTable:
         return ratio * (2 * CHARGE * current if frequency == "white" else current ** 2)
 
 
+# the make target that writes each of the project's table folders
+TARGETS = {("build", "tables"): "make tables", ("build", "compare-tables"): "make compare-tables",
+           ("build", "study-tables"): "make study-tables", ("cases", "tables"): "make table-slice"}
+
+
+def build_hint(folder, manifest=None):
+    """What to run to build the tables of a folder: the manifest's own generator, else the target of the folder."""
+    folder = Path(folder)
+    if isinstance(manifest, dict) and isinstance(manifest.get("generator"), str):
+        return f"run {manifest['generator']}"
+    target = TARGETS.get((folder.parent.name, folder.name))
+    if target:
+        return f"run {target}"
+    return f"build them with arlen-sizer tables --out {folder} (with --design DESIGN for the model's grid)"
+
+
 class TableSet:
     """The tables of one folder, checked against the kit that is installed."""
 
@@ -705,23 +734,26 @@ class TableSet:
         self.folder = Path(folder)
         path = self.folder / "manifest.json"
         if not path.is_file():
-            raise TableError(f"no table manifest at {path}; run make tables")
+            raise TableError(f"no table manifest at {path}; {build_hint(self.folder)}")
         try:
             self.manifest = json.loads(path.read_text())
             built = self.manifest["identity"]
-        except (json.JSONDecodeError, KeyError, TypeError) as error:
-            raise TableError(f"table manifest {path} is not readable: {error}") from None
+        except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
+            raise TableError(f"table manifest {path} is not readable: {error}; {build_hint(self.folder)}") from None
+        self.hint = build_hint(self.folder, self.manifest)
         if check_kit:
             installed = kit.identity()
             if built != installed:
                 raise TableError(f"the tables in {self.folder} were built on {built}, the kit is now {installed}; "
-                                 f"run make tables")
+                                 f"{self.hint}")
         self.cache = {}
 
     def table(self, device, process, temperature):
         key = (device, process, temperature)
         if key not in self.cache:
             path = self.folder / f"{table_name(*key)}.json"
+            if not path.is_file():
+                raise TableError(f"table {path} is missing; {self.hint}")
             self.cache[key] = DeviceTable.load(path, device=device, process=process, temperature=temperature)
         return self.cache[key]
 
@@ -852,6 +884,21 @@ def slope_factor(table, span=0.05):
     return (high - low) / math.log(ratio) / thermal_voltage(table.manifest["temperature"]), low, high
 
 
+def gate_rows(nmos, pmos, gate):
+    """The overlap and gate current rows of the typical tables, against the plan and the unit_gate.sp probe."""
+    overlap = nmos.overlap_per_edge(UNIT, UNIT, 0.0, -0.6) * UNIT
+    return [
+        ("overlap current at VGD -0.6 V (A)", "sg13_lv_nmos", "tt 27 C", -overlap, PLAN_OVERLAP_PER_UNIT,
+         "architecture, section 1.1"),
+        ("overlap current at VGD -0.6 V (A)", "sg13_lv_nmos", "tt 27 C", overlap, 1e-15 * gate["n_overlap_fa"],
+         "unit_gate.sp"),
+        ("overlap current at VGD -0.6 V (A)", "sg13_lv_pmos", "tt 27 C", pmos.overlap_per_edge(UNIT, UNIT, 0.0, -0.6) * UNIT,
+         1e-15 * gate["p_overlap_fa"], "unit_gate.sp"),
+        ("gate current at VGS 0.125 V, VGD -0.475 V (A)", "sg13_lv_nmos", "tt 27 C",
+         nmos.gate_current(UNIT, UNIT, 0.125, -0.475)["ig"], 1e-15 * gate["n_gate_off_grid_fa"], "unit_gate.sp"),
+    ]
+
+
 def comparisons(tables, folder):
     """(figure, device, corner, table value, reference, what the reference is) for each comparison."""
     rows = []
@@ -872,17 +919,7 @@ def comparisons(tables, folder):
 
     gate = ngspice.run(ngspice.deck(BENCHES / "unit_gate.sp", []), Path(folder) / "gate", GATE_FIGURES)
     nmos, pmos = tables.table("sg13_lv_nmos", "tt", 27), tables.table("sg13_lv_pmos", "tt", 27)
-    overlap = nmos.overlap_per_edge(UNIT, UNIT, 0.0, -0.6) * UNIT
-    rows += [
-        ("overlap current at VGD -0.6 V (A)", "sg13_lv_nmos", "tt 27 C", -overlap, PLAN_OVERLAP_PER_UNIT,
-         "architecture, section 1.1"),
-        ("overlap current at VGD -0.6 V (A)", "sg13_lv_nmos", "tt 27 C", overlap, 1e-15 * gate["n_overlap_fa"],
-         "unit_gate.sp"),
-        ("overlap current at VGD -0.6 V (A)", "sg13_lv_pmos", "tt 27 C", pmos.overlap_per_edge(UNIT, UNIT, 0.0, -0.6) * UNIT,
-         1e-15 * gate["p_overlap_fa"], "unit_gate.sp"),
-        ("gate current at VGS 0.125 V, VGD -0.475 V (A)", "sg13_lv_nmos", "tt 27 C",
-         nmos.gate_current(UNIT, UNIT, 0.125, -0.475)["ig"], 1e-15 * gate["n_gate_off_grid_fa"], "unit_gate.sp"),
-    ]
+    rows += gate_rows(nmos, pmos, gate)
     for vgs, plan in PLAN_GATE_DENSITY:
         rows.append((f"gate density at VGS {vgs} V, VDS 0.6 V (A/um2)", "sg13_lv_nmos", "tt 27 C",
                      nmos.gate_density(FULL.widths[-1], FULL.lengths[-1], vgs, 0.6) * 1e-12, plan,

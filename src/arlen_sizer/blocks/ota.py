@@ -117,9 +117,27 @@ class LowGmOta:
             ("output branch current", show(self.output_current, "A")),
             ("degeneration", self.degeneration.kind),
             ("cascode", self.cascode.form),
-            ("units", str(sum(b.unit_count for b in self.blocks()) + self.mirror.unit_count)),
-            ("gate area", f"{(sum(b.gate_area for b in self.blocks()) + self.mirror.gate_area) * 1e12:.1f} um^2"),
+            ("units in the OTA", str(self.unit_count)),
+            ("gate area in the OTA", f"{self.gate_area * 1e12:.1f} um^2"),
         ]
+
+    def instance_counts(self):
+        """{cell name: instances in the OTA's netlist}; the mirror has two."""
+        counts = {}
+        for line in self.instances():
+            cell = line.split()[-1]
+            counts[cell] = counts.get(cell, 0) + 1
+        return counts
+
+    @property
+    def unit_count(self):
+        counts = self.instance_counts()
+        return sum(counts[b.name] * b.unit_count for b in self.blocks())
+
+    @property
+    def gate_area(self):
+        counts = self.instance_counts()
+        return sum(counts[b.name] * b.gate_area for b in self.blocks())
 
 
 @dataclass(frozen=True)

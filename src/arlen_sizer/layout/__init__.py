@@ -29,10 +29,14 @@ def tail(text, count=TAIL):
     return "\n".join(text.rstrip().splitlines()[-count:])
 
 
-def draw(plan_path: Path, gds: Path, workdir: Path) -> None:
-    plan_path, gds, workdir = Path(plan_path), Path(gds), Path(workdir)
+def require_klayout():
     if shutil.which("klayout") is None:
         raise LayoutError("klayout is not on PATH; the layout is drawn by klayout -zz")
+
+
+def draw(plan_path: Path, gds: Path, workdir: Path) -> None:
+    plan_path, gds, workdir = Path(plan_path), Path(gds), Path(workdir)
+    require_klayout()
     try:
         plan = json.loads(plan_path.read_text())
     except FileNotFoundError:
