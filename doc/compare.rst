@@ -38,6 +38,12 @@ at all 11 corners, the offset sigma at ``typical`` only.
      - slope of the current out of OUT over INP at VDD/2 ± 10 mV, with INN
        and OUT held at VDD/2
      - pS
+   * - range
+     - ``compare_ota.sp``
+     - linear range by the model's rule, the span about zero where the slope
+       of the current out of OUT stays within 20 % of its value at zero, over
+       a differential input of ±0.5 V in 10 mV steps with OUT held at VDD/2
+     - V
    * - tau
      - ``compare_gmc.sp``
      - -tan(phase) / (2 π f) of v(out) over v(inp), interpolated where the
@@ -95,7 +101,8 @@ thread.
      - node set of its corner
    * - ``compare_ota.sp``
      - 11
-     - two DC sweeps of the OTA, with one unit of each device beside it
+     - four DC sweeps of the OTA, gm, the two halves of the range sweep and
+       go, with one unit of each device beside it
      - node set of its corner, ``xdut.xota.*`` read as ``xdut.*``
    * - ``compare_offset.sp``
      - one a worker
@@ -108,8 +115,18 @@ four. The compare therefore starts the 11 operating points first, the
 typical one ahead and then the cold ones, and each finished operating point
 releases the other two benches of its corner. The finished typical one also
 releases the offset runs, whose 40 seeds are split into one range a worker.
+Each range half starts at zero input and steps outward, since a sweep that
+starts at -0.5 V can miss its first operating point, and the two halves
+must meet at zero within 1e-3 of the largest current.
+
 Each worker runs in its own folder ``build/compare/run/workerN`` with the
-kit's ``.spiceinit``, and a progress line is printed as each run ends.
+kit's ``.spiceinit``, and a progress line is printed as each run ends. A
+worker takes its folder at its first run by creating ``workerN.claim``,
+the first of the pool's folders that no other worker holds, so no worker
+ever waits for a folder. One that finds every folder held fails at once
+with a message, and the compare exits 2. The claims are cleared before and
+after each pool. The table builder and the study take their folders the
+same way.
 
 2 Verdict
 =========
@@ -128,7 +145,7 @@ the two verdicts below.
 
 .. code-block:: text
 
-   compare PASS: 67 figures at 11 corners within tolerance
+   compare PASS: 78 figures at 11 corners within tolerance
    compare FAIL: <figure> at <corner>, predicted X, simulated Y, outside <limit>
 
 A FAIL names the row with the largest error over its tolerance. On a tie it
@@ -155,11 +172,8 @@ next table.
 
 The figures of the design point with the splitter cascode are given in the
 next table. They come from one run of the compare's own functions on 24
-December 2026, which ran the benches on 3 workers in 202 s. In that run the
-offset bench was a copy of ``compare_offset.sp`` whose sweeps reach ±0.6 V,
-because seed 2 settles at 419 mV, outside the committed bench's ±0.4 V, where
-the committed bench stops with ``measure step_v when(WHEN) : out of
-interval``. Every other bench was the committed one. Over the 40 mismatch
+December 2026, which ran the benches on 3 workers in 202 s. The offset
+bench's sweeps reach ±0.6 V, because seed 2 settles at 419 mV. Over the 40 mismatch
 samples at ``typical`` the offset of the gm-C cell has a mean of 49.3 mV and
 a sigma of 144.6 mV, from -146.0 to 419.1 mV. Against the model the run
 ended in ``compare PASS: 67 figures at 11 corners within tolerance``, and
@@ -268,6 +282,49 @@ ended in ``compare PASS: 67 figures at 11 corners within tolerance``, and
 
 The unit currents agree with ``model.unit_current`` to four digits at every
 corner, on the tables of ``make tables`` and on the compare table set.
+
+3.1 Linear range
+----------------
+
+The linear range of the whole OTA is given in the next table, from the
+compare run of this change on 24 December 2026. It ran the benches on 6
+workers of the shared 8-core machine in 132 s and ended in ``compare PASS:
+78 figures at 11 corners within tolerance``. A range of 1 V is the whole
+sweep, so both sides reach its end there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - ngspice (V)
+     - model (V)
+     - ratio
+   * - ``typical``, ``tt_cold``, ``tt_hot``, ``ss_cold``, ``ss_hot``,
+       ``sf_hot``, ``fs_hot``
+     - 1
+     - 1
+     - 1.000
+   * - ``ff_cold``
+     - 0.61
+     - 0.71
+     - 1.164
+   * - ``ff_hot``
+     - 0.71
+     - 0.77
+     - 1.085
+   * - ``sf_cold``
+     - 0.95
+     - 1
+     - 1.053
+   * - ``fs_cold``
+     - 0.94
+     - 0.97
+     - 1.032
+
+The range takes a relative tolerance of 25 %, which a halved range fails
+with an error of twice the tolerance. The widest disagreement, at
+``ff_cold``, uses two thirds of it.
 
 4 Stored figures
 ================

@@ -167,7 +167,10 @@ The nodes are solved in the order of the circuit.
        diode's VSG with its leakage
    * - LIFT, G, MO2
      - ML carries MB, M16 and M17, MF carries what MB sinks, and M16 carries
-       the second mirror's output plus MF's gate current, iterated in turn
+       the second mirror's output plus MF's gate current, iterated in turn.
+       Passes that do not settle in 40, as near the off state of M16, go on
+       with G solved inside the LIFT balance and only the stacks' leakage
+       a pass behind
 
 The fixed-gate resistor's gate current reaches nanoamperes at VGS near
 0.65 V, 2.75 nA at the typical corner and 7.8 nA at ``ff_hot``, and it flows
@@ -457,10 +460,10 @@ a shift of -0.049, against the model's -0.027.
 The figures at the typical corner, ``ff_hot`` and ``ss_cold`` are given in
 the next table. They come from one run of the compare's own functions on
 24 December 2026, on 3 workers in 202 s of ngspice, whose table ended in
-``compare PASS: 67 figures at 11 corners within tolerance``. In that run the
-offset bench was a copy of ``benches/compare_offset.sp`` whose sweeps reach
-±0.6 V instead of ±0.4 V, because seed 2 settles at 419 mV (section 5). The
-ratio is predicted over simulated.
+``compare PASS: 67 figures at 11 corners within tolerance``. The offset
+bench's sweeps reach ±0.6 V, because seed 2 settles at 419 mV. The ratio is
+predicted over simulated. The linear range at every corner, which the
+compare has held since, is given in the compare datasheet, section 3.1.
 
 .. list-table::
    :header-rows: 1
@@ -598,10 +601,12 @@ the compare and none is eased.
   leakage and adds the leakage after at fixed nodes (section 2.2), so its
   slope falls with the gate current's share. A stack solved with its
   leakage in the node balance is the open fix.
-- ``compare_offset.sp`` sweeps the step from -0.4 to 0.4 V, and seed 2
-  settles at 419 mV with the cascode, so the committed ``make compare``
-  stops there with ``measure step_v when(WHEN) : out of interval``. The
-  bench is not part of the model and is left to its owner.
+- When the second mirror feeds M16 less than M16 carries at VGS = 0, as at
+  the full-scale input of ``ff_cold``, MF turns off and MB pulls G down onto
+  LIFT. The model then holds G 1 mV above LIFT, with M16 and M17 at their
+  off current, and leaves the M16 drain on the follower's side. At typical
+  with 0.1 fA fed in, M17 gives 86 fA. This state sets only the full-scale
+  figure, of which it is a few percent, and no bench holds it.
 - The model's offset sigma is first order. The simulated 40 seeds have a
   mean of 49 mV and run from -146 to 419 mV, a tail that the linear sum of
   section 2.7 does not reach.
@@ -612,7 +617,38 @@ the compare and none is eased.
 =========
 
 ``arlen-sizer model --corner NAME`` prints the operating point of every
-group and every figure at one corner of the specification. On one core of
-the shared 8-core machine, ``predict`` takes 5 to 9 s a corner,
-``Circuit.linear_range`` 6 to 8 s, ``offset_sigma`` about 16 s and
-``gm_spread`` about 42 s at typical.
+group and every figure at one corner of the specification, and
+``--corner all`` does so at all 11 corners on parallel workers
+(``make model-corners``, which ``make check`` runs after the compare). Each
+figure is found on its own. One that can't be found is printed as ``not
+found`` with the solver's reason, a figure that needs it names it, every
+other figure is still printed, and the command exits 1. The exit codes are
+given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Code
+     - Meaning
+   * - 0
+     - every figure found at every corner asked for
+   * - 1
+     - at least one figure not found, each printed with its reason
+   * - 2
+     - no figure could be sought, for a missing or refused table set, design
+       or corner, or a wrong kit or ``PDK``
+   * - 3
+     - a fault of the tool itself, told on one line with its place
+
+The model reads tables of the design grid, whose VDS starts at 0.01 V and
+whose VSB reaches 1 V, since long stacks take their inner units there. It
+refuses the full and slice grids of ``make tables`` and ``make
+table-slice`` with that reason. A unit size outside the tables, such as a
+design point that the tables were not built for, is refused with the
+command that builds tables for it, ``arlen-sizer tables --design FILE``.
+
+On one core of the shared 8-core machine, ``predict`` takes 5 to 9 s a
+corner, ``Circuit.linear_range`` 6 to 8 s, ``offset_sigma`` about 16 s and
+``gm_spread`` about 42 s at typical. ``--corner all`` took 17 s of wall time
+on 6 workers in the run of this change, with every figure found.

@@ -18,13 +18,13 @@ The cells drawn so far are listed below, with their datasheets.
 | `lowgm_ota` | the low-gm OTA, netlist of the blocks | layout not drawn yet |
 | `gmc_cell` | the gm-C decay cell, netlist | layout not drawn yet |
 
-Every cell is built from the design point `designs/lowgm_ota.toml`, whose lengths, currents and capacitances carry their units. `arlen-sizer show` prints the point.
+Every cell is built from the design point `designs/lowgm_ota.toml`, whose lengths, currents and capacitances carry their units. `arlen-sizer show` prints the point, the units and gate area of each cell, and the OTA's totals, which count each cell once for each of its instances in the OTA.
 
 The device tables that the sizing reads are described in `doc/tables.rst`, and the review of the plan and the cover of each finding are kept in `doc/design_review.rst`. The equation model that the sizing searches on is described in `doc/model.rst`, and its compare with fresh ngspice runs at every corner in `doc/compare.rst`.
 
 ## 2 Set-up
 
-A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, KLayout, Magic, Netgen, Python 3.11 or newer with its venv module, and the sign-off command `signoff`. The project is signed off with `signoff` alone, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
+A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice, KLayout, Magic, Netgen, Python 3.11 or newer with its venv module, and the sign-off command `signoff`. The project is signed off with `signoff` alone, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. The Makefile sets `PDK=ihp-sg13g2`. A command run by hand stops when `PDK` names another kit, so set it to `ihp-sg13g2` or unset it.
 
 The two commands below build the views of every drawn cell and run every test with the whole sign-off. Each creates the Python environment `.venv` on first use.
 
@@ -33,11 +33,11 @@ make views
 make check
 ```
 
-`make views` writes the SPICE, GDS and LEF of each cell under `build/`. After a change to a cell, `make update-views` copies the rebuilt SPICE and LEF into `views/`, where sign-off compares them with the built ones.
+`make views` writes the SPICE, GDS and LEF of each cell under `build/`. It checks the kit before the first cell and moves a cell's views into place only once all of them are written, so a failed build leaves the earlier views as they were. After a change to a cell, `make update-views` copies the rebuilt SPICE and LEF into `views/`, where sign-off compares them with the built ones.
 
 `make characterise` sweeps the mirror ratio against input current over corners and compares unit sizings of the mirror, and `make pictures` draws each cell's layout. Both write generated files beside the datasheets in `doc/`.
 
-`make compare-tables` builds the compare table set, the tables of both devices at the unit sizes of the design point, under `build/compare-tables/`. `make compare` holds the equation model on those tables against fresh ngspice runs of the OTA and the gm-C cell at the 11 corners of the specification and ends with one PASS or FAIL line. `make check` runs both after the tests and the views and before the sign-off, whose planted fault of swapped ff and ss tables runs the compare again on the stored ngspice figures. `arlen-sizer model` prints every figure of the model at one corner.
+`make compare-tables` builds the compare table set, the tables of both devices at the unit sizes of the design point, under `build/compare-tables/`. `make compare` holds the equation model on those tables against fresh ngspice runs of the OTA and the gm-C cell at the 11 corners of the specification and ends with one PASS or FAIL line. `make check` runs both after the tests and the views and before the sign-off, whose planted fault of swapped ff and ss tables runs the compare again on the stored ngspice figures. `arlen-sizer model --corner NAME` prints every figure of the model at one corner, and `--corner all` (`make model-corners`, also part of `make check`) at every corner. A figure that the model can't find is printed as not found with its reason, and the command then exits 1.
 
 `make study` runs the sizing study of the tail ratio k, the place of the split and the unit area of the split unit, model and ngspice side by side, on one ngspice thread per core. It writes its tables and plots beside `doc/study.rst`, which ends with the decision that bounds the optimiser's search.
 
