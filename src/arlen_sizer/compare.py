@@ -296,23 +296,12 @@ def noise_disagreement(found):
 
 
 # ---------------------------------------------------------------- runs
+# a test's own folder for a bench run outside a pool, whose workers claim theirs
 WORKER_FOLDER = None
-RUN_FOLDERS   = None
-
-
-def share_folders(folders):
-    global WORKER_FOLDER, RUN_FOLDERS
-    WORKER_FOLDER, RUN_FOLDERS = None, folders
 
 
 def worker_folder():
-    """This worker's run folder, claimed at its first run."""
-    global WORKER_FOLDER
-    if WORKER_FOLDER is None:
-        if RUN_FOLDERS is None:
-            raise CompareError("this process has no run folders to claim one from")
-        WORKER_FOLDER = RUN_FOLDERS.claim()
-    return WORKER_FOLDER
+    return WORKER_FOLDER or kit.worker_run_folder()
 
 
 def corner_deck(bench, cell, corner, extra=(), mismatch=False, cap=True):
@@ -422,7 +411,7 @@ def simulate(found, files, build, jobs=None, progress=print):
     pending = {}
     done = 0
     started = time.perf_counter()
-    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=share_folders, initargs=(folders,))
+    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=kit.share_run_folders, initargs=(folders,))
     try:
         # the operating points go first, the typical one ahead for the offset runs, then the
         # cold ones, which take up to ten times as long

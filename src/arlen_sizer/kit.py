@@ -149,6 +149,23 @@ class RunFolders:
                        f"so this worker has none to run in")
 
 
+WORKER = {"folders": None, "folder": None}
+
+
+def share_run_folders(folders):
+    """Pool initializer: the run folders that this worker may claim one from."""
+    WORKER["folders"], WORKER["folder"] = folders, None
+
+
+def worker_run_folder():
+    """This worker's run folder, claimed at its first run."""
+    if WORKER["folder"] is None:
+        if WORKER["folders"] is None:
+            raise KitError("this process has no run folders to claim one from")
+        WORKER["folder"] = WORKER["folders"].claim()
+    return WORKER["folder"]
+
+
 # ---------------------------------------------------------------- model parameters
 PARAMETER = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*([0-9.eE+\-*]+)\s*$", re.IGNORECASE)
 

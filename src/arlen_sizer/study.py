@@ -308,27 +308,11 @@ class Task:
 
 WORKER_FOLDER = None
 WORKER_TABLES = None
-RUN_FOLDERS   = None
 
 
 def use_folder(folder):
     global WORKER_FOLDER
     WORKER_FOLDER = kit.prepare_run_folder(folder)
-    return WORKER_FOLDER
-
-
-def share_folders(folders):
-    global WORKER_FOLDER, RUN_FOLDERS
-    WORKER_FOLDER, RUN_FOLDERS = None, folders
-
-
-def worker_folder():
-    """This worker's run folder, claimed at its first run."""
-    global WORKER_FOLDER
-    if WORKER_FOLDER is None:
-        if RUN_FOLDERS is None:
-            raise StudyError("this process has no run folders to claim one from")
-        WORKER_FOLDER = RUN_FOLDERS.claim()
     return WORKER_FOLDER
 
 
@@ -580,7 +564,7 @@ def execute(task, point, inputs, identity, cache, tables):
     if task.step.startswith("model"):
         result = run_model(task, point, inputs, tables, None)
     else:
-        worker_folder()
+        use_folder(kit.worker_run_folder())
         result = solve(task, point, inputs, tables)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"key": key, "task": task.name, "result": result}, indent=1) + "\n")
@@ -686,7 +670,7 @@ def run(tasks, point, build, tables, jobs, progress=print):
     outcome, pending = {}, {}
     waiting = list(tasks)
     total, done = len(tasks), 0
-    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=share_folders, initargs=(folders,))
+    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=kit.share_run_folders, initargs=(folders,))
     try:
         while waiting or pending:
             for task in list(waiting):

@@ -403,28 +403,9 @@ def dump(document):
 
 
 # ---------------------------------------------------------------- runner
-WORKER_FOLDER = None
-RUN_FOLDERS   = None
-
-
-def share_folders(folders):
-    global WORKER_FOLDER, RUN_FOLDERS
-    WORKER_FOLDER, RUN_FOLDERS = None, folders
-
-
-def worker_folder():
-    """This worker's run folder, claimed at its first table."""
-    global WORKER_FOLDER
-    if WORKER_FOLDER is None:
-        if RUN_FOLDERS is None:
-            raise TableError("this process has no run folders to claim one from")
-        WORKER_FOLDER = RUN_FOLDERS.claim()
-    return WORKER_FOLDER
-
-
 def build_task(device, process, temperature, grid, out, versions, generator):
     started = time.perf_counter()
-    document = build(device, process, temperature, grid, worker_folder(), versions, generator)
+    document = build(device, process, temperature, grid, kit.worker_run_folder(), versions, generator)
     path = Path(out) / f"{table_name(device, process, temperature)}.json"
     path.write_text(dump(document))
     return path, time.perf_counter() - started
@@ -457,7 +438,7 @@ def generate(out, runs, devices=DEVICES, processes=kit.PROCESSES, temperatures=T
 
     started = time.perf_counter()
     written = {}
-    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=share_folders, initargs=(folders,))
+    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=kit.share_run_folders, initargs=(folders,))
     try:
         futures = {pool.submit(build_task, *task, grid, out, versions, generator): task for task in tasks}
         for done, future in enumerate(as_completed(futures), 1):
