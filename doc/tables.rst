@@ -177,6 +177,10 @@ installed, and ``DeviceTable`` refuses a file whose manifest names another
 device, process or temperature than the one asked for. A missing,
 truncated or garbled file, a missing entry, an array of the wrong length and
 a value that is not a number each stop with a message that names the file.
+The message also says what builds the missing tables, which is the
+generator that the folder's manifest records, or without a manifest the
+make target of that folder (``make tables``, ``make compare-tables``,
+``make study-tables`` or ``make table-slice``).
 
 The lookups are given in the next table. Lengths and widths are in metres,
 voltages in volts, and every result is in SI units.
@@ -229,7 +233,8 @@ returns NaN.
 ``arlen-sizer tables`` runs one task per device, process and temperature
 through a ``concurrent.futures`` process pool, in a fixed order. Each worker
 claims a run folder of its own, ``build/run/tables/workerN``, with the kit's
-``.spiceinit`` copied in. Each ngspice run has one thread
+``.spiceinit`` copied in. The claim is a file ``workerN.claim`` that the
+worker creates at its first table, so no worker waits for a folder. Each ngspice run has one thread
 (``OMP_NUM_THREADS=1`` and ``OMP_THREAD_LIMIT=1``). Progress is printed as
 tables done out of tables planned, and a failure stops the pool and names
 the deck.
