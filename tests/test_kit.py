@@ -3,6 +3,8 @@
 # Kit names, corner sections and run folders
 # ----------------------------------------------------------------------------
 
+import multiprocessing
+
 import pytest
 
 from arlen_sizer import cli, kit
@@ -84,3 +86,13 @@ def test_clearing_frees_the_folders_of_an_earlier_pool(tmp_path):
     folders.claim()
     folders.clear()
     assert folders.claim().name == "worker1"
+
+
+def test_a_pool_gives_its_worker_a_folder_and_clears_the_claims_after_a_failure(tmp_path):
+    folders = kit.RunFolders(tmp_path / "run", 1)
+    with pytest.raises(RuntimeError, match="stop"):
+        with kit.worker_pool(folders, multiprocessing.get_context("fork")) as pool:
+            assert pool.submit(kit.worker_run_folder).result().name == "worker1"
+            assert (tmp_path / "run" / "worker1.claim").is_file()
+            raise RuntimeError("stop")
+    assert not list((tmp_path / "run").glob("*.claim"))

@@ -404,15 +404,13 @@ def simulate(found, files, build, jobs=None, progress=print):
     total = 3 * len(found) + len(ranges)
     context = multiprocessing.get_context()
     folders = run_folders(build, jobs)
-    folders.clear()
 
     results = {c.name: {} for c in found}
     samples = {}
     pending = {}
     done = 0
     started = time.perf_counter()
-    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=kit.share_run_folders, initargs=(folders,))
-    try:
+    with kit.worker_pool(folders, context) as pool:
         # the operating points go first, the typical one ahead for the offset runs, then the
         # cold ones, which take up to ten times as long
         for corner in sorted(found, key=lambda c: (c.name != TYPICAL, c.temperature)):
@@ -438,12 +436,6 @@ def simulate(found, files, build, jobs=None, progress=print):
                     samples.update(result)
                 else:
                     results[corner.name].update(result)
-    except BaseException:
-        pool.shutdown(wait=True, cancel_futures=True)
-        folders.clear()
-        raise
-    pool.shutdown()
-    folders.clear()
 
     record["seconds"] = round(time.perf_counter() - started, 1)
     record["figures"] = results

@@ -3,10 +3,12 @@
 # Process kit paths, corner sections and run folders
 # ----------------------------------------------------------------------------
 
+import contextlib
 import hashlib
 import os
 import re
 import shutil
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -147,6 +149,23 @@ class RunFolders:
             return prepare_run_folder(self.base / f"worker{number}")
         raise KitError(f"all {self.count} run folders under {self.base} are claimed by other workers, "
                        f"so this worker has none to run in")
+
+
+@contextlib.contextmanager
+def worker_pool(folders, context):
+    """A process pool of one worker a run folder, cancelled on a failure, its claims cleared before and after."""
+    folders.clear()
+    pool = ProcessPoolExecutor(max_workers=folders.count, mp_context=context, initializer=share_run_folders,
+                               initargs=(folders,))
+    try:
+        yield pool
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    else:
+        pool.shutdown()
+    finally:
+        folders.clear()
 
 
 WORKER = {"folders": None, "folder": None}

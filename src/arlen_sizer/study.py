@@ -11,7 +11,7 @@ import multiprocessing
 import os
 import statistics
 import time
-from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, wait
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -665,13 +665,11 @@ def run(tasks, point, build, tables, jobs, progress=print):
 
     context = multiprocessing.get_context("fork")
     folders = kit.RunFolders(build / "run", jobs)
-    folders.clear()
 
     outcome, pending = {}, {}
     waiting = list(tasks)
     total, done = len(tasks), 0
-    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=kit.share_run_folders, initargs=(folders,))
-    try:
+    with kit.worker_pool(folders, context) as pool:
         while waiting or pending:
             for task in list(waiting):
                 if any(name not in outcome for name in task.needs):
@@ -704,12 +702,6 @@ def run(tasks, point, build, tables, jobs, progress=print):
                     continue
                 outcome[task.name] = {"result": result, "seconds": seconds}
                 progress(f"[{done}/{total}] {task.name} ({'stored' if cached else f'{seconds:.1f} s'})")
-    except BaseException:
-        pool.shutdown(wait=True, cancel_futures=True)
-        folders.clear()
-        raise
-    pool.shutdown()
-    folders.clear()
     return outcome
 
 

@@ -11,7 +11,7 @@ import math
 import multiprocessing
 import os
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import as_completed
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -434,23 +434,15 @@ def generate(out, runs, devices=DEVICES, processes=kit.PROCESSES, temperatures=T
     tasks = [(d, p, t) for d in devices for p in processes for t in temperatures]
     context = multiprocessing.get_context()
     folders = kit.RunFolders(runs, jobs)
-    folders.clear()
 
     started = time.perf_counter()
     written = {}
-    pool = ProcessPoolExecutor(max_workers=jobs, mp_context=context, initializer=kit.share_run_folders, initargs=(folders,))
-    try:
+    with kit.worker_pool(folders, context) as pool:
         futures = {pool.submit(build_task, *task, grid, out, versions, generator): task for task in tasks}
         for done, future in enumerate(as_completed(futures), 1):
             path, seconds = future.result()
             written[futures[future]] = path
             progress(f"[{done}/{len(tasks)}] {path.name} ({seconds:.1f} s)")
-    except BaseException:
-        pool.shutdown(wait=True, cancel_futures=True)
-        folders.clear()
-        raise
-    pool.shutdown()
-    folders.clear()
 
     listing = [{"file": written[task].name, "device": task[0], "section": kit.mos_section(task[1]),
                 "temperature": task[2]} for task in tasks]
