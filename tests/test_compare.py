@@ -295,3 +295,14 @@ def test_offset_bench_prints_one_figure_a_seed(tmp_path, monkeypatch):
     assert sorted(samples) == [3, 4, 5]
     assert len(set(samples.values())) == 3
     assert all(-80 < value < -30 for value in samples.values())
+
+
+# ---------------------------------------------------------------- node files
+def test_a_node_file_of_the_gmc_cell_needs_its_own_nodes():
+    with pytest.raises(ngspice.SimulationError, match="holds no voltage of OUT, of IBIAS"):
+        compare.read_nodes(".ic v(out) = 0.6\n", "op_nodes.ic")
+
+
+def test_a_node_voltage_that_is_not_finite_fails():
+    with pytest.raises(ngspice.SimulationError, match="is not a finite voltage"):
+        compare.read_nodes(".ic v(out) = nan\n.ic v(ibias) = 0.3\n.ic v(xdut.xota.s1) = 0.4\n", "op_nodes.ic")

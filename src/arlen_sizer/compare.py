@@ -264,7 +264,8 @@ def figures(text, expected, where):
     return found
 
 
-def read_nodes(text, where):
+def read_nodes(text, where, gmc_cell=True):
+    """Node voltages of a wrnodev file; those of the gm-C cell must hold OUT, IBIAS and the OTA's own nodes."""
     nodes = {}
     for line in text.splitlines():
         if not line.strip() or line.startswith("*"):
@@ -273,10 +274,16 @@ def read_nodes(text, where):
         if not match:
             raise SimulationError(f"{where}: {line.strip()!r} is not a node voltage")
         try:
-            nodes[match.group(1)] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError:
             raise SimulationError(f"{where}: {line.strip()!r} has no number") from None
-    if "out" not in nodes or "ibias" not in nodes or not any(name.startswith("xdut.xota.") for name in nodes):
+        if not math.isfinite(value):
+            raise SimulationError(f"{where}: {line.strip()!r} is not a finite voltage")
+        nodes[match.group(1)] = value
+    if not nodes:
+        raise SimulationError(f"{where} holds no node voltage")
+    if gmc_cell and ("out" not in nodes or "ibias" not in nodes or
+                     not any(name.startswith("xdut.xota.") for name in nodes)):
         raise SimulationError(f"{where} holds no voltage of OUT, of IBIAS or of the OTA's own nodes")
     return nodes
 

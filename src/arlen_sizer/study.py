@@ -243,27 +243,8 @@ def bound_on_k(results):
 
 
 # ---------------------------------------------------------------- node files
-NODE_LINE = compare.NODE_LINE
-
-
 def read_nodes(text, where):
-    nodes = {}
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        match = NODE_LINE.match(line)
-        if not match:
-            raise SimulationError(f"{where}: {line.strip()!r} is not a node voltage")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SimulationError(f"{where}: {line.strip()!r} has no number") from None
-        if not math.isfinite(value):
-            raise SimulationError(f"{where}: {line.strip()!r} is not a finite voltage")
-        nodes[match.group(1)] = value
-    if not nodes:
-        raise SimulationError(f"{where} holds no node voltage")
-    return nodes
+    return compare.read_nodes(text, where, gmc_cell=False)
 
 
 def pick(nodes, names, where):
