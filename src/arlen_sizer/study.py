@@ -536,6 +536,7 @@ def solve(task, point, inputs, tables):
 
 def execute(task, point, inputs, identity, cache, tables):
     """(result, seconds, stored); a run's result is kept under its key, so that an unchanged run is read back."""
+    global WORKER_FOLDER
     started = time.perf_counter()
     path = Path(cache) / task.file
     key = cache_key(task, point, identity, inputs, tables)
@@ -545,7 +546,7 @@ def execute(task, point, inputs, identity, cache, tables):
     if task.step.startswith("model"):
         result = run_model(task, point, inputs, tables, None)
     else:
-        use_folder(kit.worker_run_folder())
+        WORKER_FOLDER = kit.worker_run_folder()
         result = solve(task, point, inputs, tables)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"key": key, "task": task.name, "result": result}, indent=1) + "\n")
