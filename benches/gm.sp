@@ -1,0 +1,76 @@
+gm bench of the low-gm OTA with OUT held at VDD/2
+* ----------------------------------------------------------------------------
+* gm.sp
+* gm, offset, output conductance and the gm window
+* ----------------------------------------------------------------------------
+
+* gm_nominal, the mismatch-free typical gm at VDD 1.2 V, and the typical node set
+.include $ROOT/benches/nominal.inc
+.include $ROOT/benches/nodeset.inc
+
+xdut  vdd 0 inp inn out ibias sel300 lowgm_ota
+vdd   vdd    0     {vdd}
+vmid  mid    0     {vdd/2}
+vsel  sel300 0     0
+
+* the bias source hangs on VDD, so the current from vdd already carries it
+ibias vdd    ibias 1u
+
+* ---------------------------------------------------------------- one sweep
+* A DC analysis finds its operating point from scratch, which takes up to half a minute
+* at the cold corners, so one sweep of s walks every input from a single one. The
+* differential input d steps to +10 mV and -10 mV for gm, then runs from 0 down to
+* -0.8 V, up to +0.8 V and back to 0 in 25 mV steps for the offset, which in a mismatch
+* sample can lie past 0.5 V. OUT then steps +50 mV (s 1.37) and -50 mV (s 1.47).
+vs    s      0     0
+bd    d      0     v = pwl(v(s), 0,0, 0.01,0.01, 0.02,0, 0.03,-0.01, 0.04,0, 0.36,-0.8, 1,0.8, 1.32,0, 1.52,0)
+bo    o      0     v = pwl(v(s), 0,0, 1.32,0, 1.37,0.05, 1.47,-0.05, 1.52,0)
+einp  inp    mid   d 0 0.5
+einn  inn    mid   d 0 -0.5
+eout  held   mid   o 0 1
+vout  out    held  0
+
+.control
+dc vs 0 1.52 0.01
+let drive = i(vout)
+
+* ---------------------------------------------------------------- gm and go
+* d = +10 mV at s 0.01 and -10 mV at s 0.03; OUT +50 mV at s 1.37 and -50 mV at s 1.47
+let gm_ps = 1e12 * (drive[1] - drive[3]) / 0.02
+let go_ps = -1e12 * (drive[137] - drive[147]) / 0.1
+
+* ---------------------------------------------------------------- gm window
+let gm_in_window = 0
+if gm_ps >= 0.5 * gm_nominal
+  if gm_ps <= 2 * gm_nominal
+    let gm_in_window = 1
+  end
+end
+print gm_ps go_ps gm_in_window
+
+* ---------------------------------------------------------------- offset
+* The rising part from -0.8 V (s 0.36) to +0.8 V (s 1) holds the sign change; the one
+* nearest zero input is interpolated, and none is printed without one.
+let nearest = 1
+let vos_mv = 0
+let k = 36
+while k < 100
+  let low = drive[k]
+  let high = drive[k + 1]
+  if low * high <= 0
+    if low ne high
+      let crossing = -0.8 + 0.025 * (k - 36 + low / (low - high))
+      if abs(crossing) < nearest
+        let nearest = abs(crossing)
+        let vos_mv = 1000 * crossing
+      end
+    end
+  end
+  let k = k + 1
+end
+if nearest < 1
+  print vos_mv
+end
+.endc
+
+.end
