@@ -10,7 +10,7 @@ CONFIG   := signoff/lowgm_ota.toml
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: views update-views pictures characterise tables compare-tables table-slice table-report compare model-corners study-tables study signoff check clean
+.PHONY: views update-views pictures characterise tables compare-tables table-slice table-report compare model-corners study-tables study nominal yield signoff check clean
 
 # ---------------------------------------------------------------- environment
 $(BIN)/arlen-sizer: pyproject.toml
@@ -65,6 +65,13 @@ study-tables: $(BIN)/arlen-sizer
 
 study: study-tables
 	$(BIN)/arlen-sizer study --tables build/study-tables --build build --out doc
+
+# ---------------------------------------------------------------- nominal and yield
+nominal: $(BIN)/arlen-sizer
+	$(BIN)/arlen-sizer nominal --build build --root .
+
+yield: $(BIN)/arlen-sizer
+	$(BIN)/arlen-sizer yield --samples 500 --build build --out doc
 
 # ---------------------------------------------------------------- sign-off
 signoff: views

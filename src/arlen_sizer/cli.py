@@ -22,6 +22,7 @@ from .model import ModelError
 from .ngspice import SimulationError
 from .study import StudyError
 from .tables import TableError
+from .yield_run import YieldError
 
 
 def views(args):
@@ -334,6 +335,26 @@ def study(args):
                         progress=lambda line: print(line, flush=True))
 
 
+def nominal(args):
+    check_kit(args.kit)
+    from . import benches
+
+    benches.nominal(args.root, args.build, progress=lambda line: print(line, flush=True))
+    return 0
+
+
+def mismatch_yield(args):
+    check_kit(args.kit)
+    from . import yield_run
+
+    tables = args.tables
+    if tables is None and (Path(args.build) / "compare-tables").is_dir():
+        tables = str(Path(args.build) / "compare-tables")
+    return yield_run.run(args.root, args.build, args.out, samples=args.samples, first_seed=args.first_seed,
+                         vdds=args.vdd or yield_run.VOLTAGES, workers=args.workers, scheduler=args.scheduler,
+                         tables=tables, design_path=args.design, progress=lambda line: print(line, flush=True))
+
+
 def corner_names():
     from . import compare as held
 
@@ -426,11 +447,33 @@ def main(argv=None):
     p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
     p.set_defaults(run=study)
 
+    p = commands.add_parser("nominal", help="write benches/nodeset.inc and benches/nominal.inc from a typical run")
+    p.add_argument("--build", default="build", help="run folder under BUILD/nominal (default build)")
+    p.add_argument("--root", default=".", help="the project root that holds benches/ and views/ (default .)")
+    p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
+    p.set_defaults(run=nominal)
+
+    p = commands.add_parser("yield", help="mismatch samples of the gm bench, judged against the gm window")
+    p.add_argument("--samples", type=int, default=500, help="samples at each VDD (default 500)")
+    p.add_argument("--first-seed", type=int, default=1, help="the first mismatch seed (default 1)")
+    p.add_argument("--vdd", type=float, action="append",
+                   help="supply in V, 1.08 or 1.0 (repeatable; default both)")
+    p.add_argument("--workers", type=int, help="local dask workers, one ngspice thread each (default every core)")
+    p.add_argument("--scheduler", metavar="ADDRESS", help="send the samples to the dask scheduler at ADDRESS instead")
+    p.add_argument("--tables", help="device tables of the model check (default BUILD/compare-tables when it exists)")
+    p.add_argument("--design", default=str(design.DEFAULT), help=f"design point of the model check "
+                                                                 f"(default {design.DEFAULT})")
+    p.add_argument("--build", default="build", help="samples, summary and run folders under BUILD/yield (default build)")
+    p.add_argument("--out", default="doc", help="where yield.csv and yield.png go (default doc)")
+    p.add_argument("--root", default=".", help="the project root that holds benches/ and views/ (default .)")
+    p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
+    p.set_defaults(run=mismatch_yield)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
     except (CompareError, DesignError, KitError, LayoutError, ModelError, SimulationError, StudyError,
-            TableError) as error:
+            TableError, YieldError) as error:
         print(f"arlen-sizer: {error}", file=sys.stderr)
         return 2
     except Exception as error:
