@@ -130,8 +130,9 @@ The next table gives each with its fix and its cover.
        ``tests/test_model_checks.py::test_the_linear_range_matches_the_probe``
        holds its range at typical, 0.72 V, against the 0.76 V of the ngspice
        sweep ``tests/cases/probe_linear_range.sp`` (equation model datasheet,
-       section 3). The ``linear_range`` row at every corner stands as
-       ``lowgm_ota:spec:linear_range``.
+       section 3). On the schematic the ``linear_range`` row is met at every
+       corner, least 0.61 V at ff_cold (OTA bench datasheet, section 3), and
+       its layout item stands as ``lowgm_ota:spec:linear_range``.
    * - 1.2
      - Overlap tunnelling from 60 M2b drains at VDD puts 2.5 to 19 pA onto
        INN, and the gm-C cell settles near 1.11 V.
@@ -171,8 +172,9 @@ The next table gives each with its fix and its cover.
        sign-off run on commit 24325a9. The model carries the tail's
        conductance and the ratios' Vds dependence, and ``arlen-sizer
        compare`` holds its gm within 25 % of fresh runs at every corner,
-       at 0.812 to 1.023 of them in the CI run at commit 515ea39. The ``gm``
-       row stands as ``lowgm_ota:spec:gm``.
+       at 0.812 to 1.023 of them in the CI run at commit 515ea39. On the
+       schematic the ``gm`` row is met at 5.10 pS, and its layout item
+       stands as ``lowgm_ota:spec:gm``.
    * - 1.4
      - Flicker noise of the single split unit reaches the output undivided
        and, with the output path, gives 2.88 mV at 500 fF against the 1.5 mV
@@ -204,10 +206,12 @@ The next table gives each with its fix and its cover.
      - The optimiser targets σ(ln gm) ≤ 0.35 at VDD 1.08 V, including the
        shift of the median from 1.2 V. ``make yield`` prints the pass
        probability of the 40-sample row beside the Wilson bound.
-     - Not built yet. The ``gm_yield`` row stands as
-       ``lowgm_ota:spec:gm_yield`` and the target as ``unbuilt:optimiser``.
-       ``make yield`` and its unit tests of the Wilson bound and the pass
-       probability stand as ``unbuilt:yield_run``.
+     - Built for the measurement. ``gm_yield`` is met on the schematic with
+       40 of 40 samples at 1.08 V, and its layout item stands as
+       ``lowgm_ota:spec:gm_yield``. ``make yield`` prints the Wilson bound of
+       500 samples beside the pass probability of the 40-sample row (yield
+       datasheet), and ``tests/test_yield.py`` holds both against hand
+       values. The optimiser's target stands as ``unbuilt:optimiser``.
    * - 1.6
      - At ff, 85 °C leakage starves a wide mirror diode, inflates a long
        NMOS output mirror and, through a switch across the output stack,
@@ -243,8 +247,9 @@ The next table gives each with its fix and its cover.
      - Built for the mirror.
        ``tests/test_ngspice.py::test_ratio_moves_less_than_one_percent_between_abstol_1e15_and_1e16``
        runs the ``mirror`` bench at both tolerances at tt, -20 °C and
-       compares ``ratio_900``. The test on
-       the OTA's gm waits for the OTA under ``lowgm_ota:spec:gm``.
+       compares ``ratio_900``, and
+       ``tests/test_ota_benches.py::test_the_ota_gm_moves_less_than_one_percent_between_abstol_1e15_and_1e16``
+       does the same for the OTA's gm by the bench's ±10 mV slope.
    * - 1.8
      - ``make check`` built no tables, so ``arlen-sizer compare`` had nothing
        to read in a fresh checkout and the swapped-tables fault could not
@@ -370,10 +375,12 @@ S3 were checked by reading and arithmetic. The next table gives each case.
        because the drawing gives the VSS gate a label of its own off the
        ring, so in this cell the review's premise that LVS passes does not
        hold.
-     - For the OTA and the gm-C cell, not built yet. ``gm_scale_ratio``, gm
-       at SEL300 high over gm at SEL300 low within 2.7 to 3.3, stands as
-       ``lowgm_ota:spec:gm_scale_ratio``. ``gmc_offset_sel300``, ±200 mV with
-       SEL300 high, stands as ``lowgm_ota:spec:gmc_offset_sel300``.
+     - Built for the OTA. ``gm_scale_ratio``, gm at SEL300 high over gm at
+       SEL300 low within 2.7 to 3.3, is met on the schematic at 2.94 by the
+       ``gm_scale`` bench, and its layout item stands as
+       ``lowgm_ota:spec:gm_scale_ratio``. For the gm-C cell not built yet,
+       ``gmc_offset_sel300``, ±200 mV with SEL300 high, stands as
+       ``lowgm_ota:spec:gmc_offset_sel300``.
 
 The reference, Section 4, finds the splitter's share of gm and offset spread
 small and credits its operation above threshold. The plan's split unit runs
@@ -462,9 +469,11 @@ of its findings with its cover. The study figures come from the run of
      - Built as the study's offset and range parts (sizing study, section
        3). In form splitter the range holds 0.66 V or more down to k = 0.08
        and falls to 0.34 V at k = 0.04, while all 40 front-end samples lie
-       within ±200 mV only at k = 0.08 with the 1/1 µm unit. The rows
-       ``linear_range`` and ``gmc_offset_mismatch`` stand as
-       ``lowgm_ota:spec:linear_range`` and
+       within ±200 mV only at k = 0.08 with the 1/1 µm unit. At the design
+       point's k = 0.12 the ``linear_range`` row is met on the schematic,
+       least 0.61 V at ff_cold, and the OTA's open-loop offset σ is 175 mV
+       over 40 samples (OTA bench datasheet, section 3).
+       ``gmc_offset_mismatch`` stands as
        ``lowgm_ota:spec:gmc_offset_mismatch``.
    * - 3.2
      - Dump diodes at the mirror's density put the M2b drains near VDD, and
@@ -515,7 +524,111 @@ of its findings with its cover. The study figures come from the run of
        section 4). ``gmc_offset`` and ``gmc_offset_buffer`` stand as
        ``lowgm_ota:spec:gmc_offset`` and ``lowgm_ota:spec:gmc_offset_buffer``.
 
-6 Open points
+6 Findings of the gm-C node review
+==================================
+
+The design review, section 4, read the plan's answer to the gate current on
+the gm-C node. The next table gives each of its findings with its cover. The
+sign-off figures come from the run named in the OTA bench datasheet, section 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 4.1
+     - The tau row at ff 85 °C needs about a ninth of the INN gate area, and
+       with the split unit in the pair its mismatch then pushes the offset
+       σ near 300 mV and σ(ln gm) past 0.35.
+     - blocking
+     - The gate is shrunk only with the split in the cascode, whose units are
+       sized for matching off INN.
+     - Built as the study's comparison of the two forms with the INN current
+       at every corner (sizing study, sections 3 and 6), and the design point
+       carries the split in the cascode. The tau row of the gm-C cell is not
+       built yet and stands with the cell as ``unbuilt:gmc_cell``.
+   * - 4.2
+     - The closed-loop offset shrinks the random part by gm/(gm + g_node) and
+       hides the node current's own term, so the two offsets were taken as
+       one.
+     - serious
+     - The cell's rows are budgeted on the open-loop σ.
+     - Built for the open loop. The ``gm`` bench prints ``vos_mv`` in each of
+       40 mismatch samples at typical, and the stretch row ``offset_sigma``
+       prints their σ in every CI run. ``gmc_offset_mismatch`` stands as
+       ``lowgm_ota:spec:gmc_offset_mismatch``.
+   * - 4.3
+     - Moving the locked rows to a cell with the buffer inside the loop would
+       judge another circuit than the specified OTA with OUT on INN.
+     - serious
+     - Every locked row stays on the plain ``gmc_cell``, and a buffered cell
+       gets rows of its own.
+     - Read in the sign-off configuration. Every row of the gm-C cell names
+       ``cell = "gmc_cell"``, whose netlist is the OTA with OUT on INN and
+       the capacitor. No buffered cell exists yet, and the buffer stands as
+       ``unbuilt:buffer_sizing``.
+   * - 4.4
+     - At VDD 1.0 V and ss −20 °C a single-type buffer pair loses gain, tau
+       becomes C/(A · gm), and a step past its input range opens the loop.
+     - serious
+     - The buffer's draft rows gain a gain of at least 0.99 and an input
+       range of VDD/2 ± 0.3 V at that crossing.
+     - Not built yet. The buffer rows stand with ``unbuilt:buffer_sizing``
+       and the step at the crossing with ``unbuilt:crossing_runs``.
+   * - 4.5
+     - The gate current halves over 50 mV, so a fitted tau depended on the
+       step's size and direction, and the ff 85 °C capacitance is 1.80 pF.
+     - serious
+     - Tau within 25 % of C/gm at every corner with each corner's
+       capacitance, fitted on ±20 mV steps in both directions.
+     - Not built yet. The decay bench of the gm-C cell stands with
+       ``unbuilt:gmc_cell``.
+
+7 Benches and faults of the OTA
+===============================
+
+The OTA's rows are judged on its schematic netlist until the OTA is laid out
+whole. The next table gives each bench and planted fault that judges the
+OTA, with what covers it. The benches and their rule are described in the
+OTA bench datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - Bench or fault
+     - What it judges
+     - Cover
+   * - ``gm`` bench
+     - ``gm``, ``gm_corners``, ``gm_yield``, ``gm_yield_1v0`` and
+       ``offset_sigma``
+     - ``signoff run`` at every corner and with 40 mismatch samples at
+       VDD 1.2, 1.08 and 1.0 V. ``benches/nominal.inc`` is held within 1 %
+       of a fresh run by ``tests/test_benches.py``, and ``make yield``
+       repeats the gm window on 500 samples (yield datasheet).
+   * - ``linearity`` bench
+     - ``linear_range``
+     - ``signoff run`` at every corner. ``arlen-sizer compare`` runs the same
+       sweep and rule on its own bench and gave the same figure at every
+       corner (OTA bench datasheet, section 3).
+   * - ``supply`` bench
+     - ``supply_current``
+     - ``signoff run`` at every corner.
+   * - ``gm_scale`` bench
+     - ``gm_scale_ratio``
+     - ``signoff run`` at typical.
+   * - ``split_ratio_1_16``
+     - the pair and its splitter drawn with 16 units, one split
+     - must fail ``spec:gm``, in the ``faults`` check of every sign-off run.
+   * - ``degeneration_wide_4x``
+     - the degeneration resistor drawn from 4x wider units
+     - must fail ``spec:gm``, in the ``faults`` check of every sign-off run.
+
+8 Open points
 =============
 
 Three points in the plan came up while this table was written.

@@ -15,7 +15,7 @@ The cells drawn so far are listed below, with their datasheets.
 | `degeneration_resistor`, `degeneration_triode` | the two degeneration candidates for M3, M4 | `doc/blocks.rst` |
 | `output_mirror` | output mirror M16, M17 with lifted source | `doc/blocks.rst` |
 | `cascode_pair`, `cascode_splitter` | the pair-drain cascode MC1, MC2 with its bias diode MCB, over the split pair or carrying the split | `doc/blocks.rst` |
-| `lowgm_ota` | the low-gm OTA, netlist of the blocks | layout not drawn yet |
+| `lowgm_ota` | the low-gm OTA, netlist of the blocks, judged on its schematic until laid out | `doc/ota.rst`, `doc/yield.rst` |
 | `gmc_cell` | the gm-C decay cell, netlist | layout not drawn yet |
 
 Every cell is built from the design point `designs/lowgm_ota.toml`, whose lengths, currents and capacitances carry their units. `arlen-sizer show` prints the point, the units and gate area of each cell, and the OTA's totals, which count each cell once for each of its instances in the OTA.
@@ -40,6 +40,8 @@ make check
 `make compare-tables` builds the compare table set, the tables of both devices at the unit sizes of the design point, under `build/compare-tables/`. `make compare` holds the equation model on those tables against fresh ngspice runs of the OTA and the gm-C cell at the 11 corners of the specification and ends with one PASS or FAIL line. `make check` runs both after the tests and the views and before the sign-off, whose planted fault of swapped ff and ss tables runs the compare again on the stored ngspice figures. `arlen-sizer model --corner NAME` prints every figure of the model at one corner, and `--corner all` (`make model-corners`, also part of `make check`) at every corner. A figure that the model can't find is printed as not found with its reason, and the command then exits 1.
 
 `make study` runs the sizing study of the tail ratio k, the place of the split and the unit area of the split unit, model and ngspice side by side, on one ngspice thread per core. It writes its tables and plots beside `doc/study.rst`, which ends with the decision that bounds the optimiser's search.
+
+`make nominal` runs the OTA at typical without mismatch and writes the two files that the benches include, the node set `benches/nodeset.inc` and the nominal gm `benches/nominal.inc`. Run it after every change of `views/spice/lowgm_ota.spice`. `make yield` runs 500 fixed-seed mismatch samples of the gm bench at VDD 1.08 V and 1.0 V on a dask cluster, one ngspice thread a worker, and prints the yield of the 0.5x to 2x gm window with its Wilson 95 % lower bound. A rerun skips the samples already done, and `--scheduler ADDRESS` sends the samples to a cluster of other machines. `doc/yield.rst` describes the run and its judge.
 
 `make tables` builds the gm/ID, noise, gate-current and off-current tables of both devices at the five processes and three temperatures under `build/tables/`, with one ngspice run per core. `make table-report` plots them and compares them with the plan's figures and with direct probes, and `make table-slice` rewrites the small slice in `tests/cases/tables/` that the tests read.
 
