@@ -12,8 +12,8 @@ from pathlib import Path
 from . import compare, kit, ngspice
 from .ngspice import SimulationError
 
-# sign-off's [spice] options in signoff/lowgm_ota.toml
-OPTIONS   = "gmin=1e-18 abstol=1e-15 reltol=1e-4"
+# sign-off's [spice] options in signoff/lowgm_ota.toml, which the compare runs with too
+OPTIONS   = compare.OPTIONS
 GENERATOR = "arlen-sizer nominal (make nominal)"
 
 OTA       = "views/spice/lowgm_ota.spice"

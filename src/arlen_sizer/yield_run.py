@@ -18,7 +18,7 @@ import uuid
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import benches, kit, model, ngspice
+from . import benches, compare, kit, model, ngspice
 from .kit import KitError
 from .ngspice import SimulationError
 
@@ -292,10 +292,6 @@ def sample_task(deck, vdd, seed, base):
 
 
 # ---------------------------------------------------------------- cluster
-def default_workers():
-    return len(os.sched_getaffinity(0))
-
-
 @contextlib.contextmanager
 def cluster(workers, scheduler):
     """A dask client of a local cluster of one-thread worker processes, or of the cluster at scheduler."""
@@ -593,7 +589,7 @@ def run(root, build, out, samples=SAMPLES, first_seed=FIRST_SEED, vdds=VOLTAGES,
     if todo:
         started = time.perf_counter()
         failures, seconds = simulate(todo, found, (folder / "run").resolve(), path,
-                                     workers or default_workers(), scheduler, progress)
+                                     workers or compare.default_jobs(), scheduler, progress)
         wall = time.perf_counter() - started
         progress(f"{count(len(todo))} in {wall:.0f} s, {wall / len(todo):.2f} s of wall time a sample, "
                  f"{statistics.mean(seconds):.1f} s of ngspice a sample")
