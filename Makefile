@@ -10,7 +10,7 @@ CONFIG   := signoff/lowgm_ota.toml
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: views update-views pictures characterise tables compare-tables table-slice table-report compare model-corners study-tables study nominal yield signoff check clean
+.PHONY: views update-views pictures characterise tables compare-tables table-slice table-report compare model-corners model-bench study-tables study nominal yield signoff check clean
 
 # ---------------------------------------------------------------- environment
 $(BIN)/arlen-sizer: pyproject.toml
@@ -57,6 +57,18 @@ compare: $(BIN)/arlen-sizer
 
 model-corners: $(BIN)/arlen-sizer
 	$(BIN)/arlen-sizer model --corner all --build build
+
+# the model before it became a package, timed by the same bench copied into its tree
+MODEL_BEFORE := 58b7615
+
+model-bench: $(BIN)/arlen-sizer
+	rm -rf build/model-before && mkdir -p build/model-before
+	git archive $(MODEL_BEFORE) src | tar -x -C build/model-before
+	cp src/arlen_sizer/model_bench.py build/model-before/src/arlen_sizer/
+	PYTHONPATH=build/model-before/src $(BIN)/python -m arlen_sizer.model_bench --label "before, $(MODEL_BEFORE)" \
+		--repeats 3 --out build/model-bench/before.txt
+	$(BIN)/python -m arlen_sizer.model_bench --label "after, $$(git rev-parse --short HEAD)" \
+		--out build/model-bench/after.txt
 
 # ---------------------------------------------------------------- sizing study
 # the study's larger units are 1 um wide, which the design grid does not hold

@@ -11,7 +11,7 @@ Model compare of the low-gm OTA and the gm-C cell
 1 Design
 ========
 
-``arlen-sizer compare`` holds the equation model of ``model.py`` against
+``arlen-sizer compare`` holds the equation model of the ``model`` package against
 fresh ngspice runs of the committed netlists ``views/spice/lowgm_ota.spice``
 and ``views/spice/gmc_cell.spice``, at every ``[[corner]]`` of
 ``signoff/lowgm_ota.limits.toml``. The model reads the design point and the

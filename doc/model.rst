@@ -11,7 +11,7 @@ Equation model of the low-gm OTA and the gm-C cell
 1 Design
 ========
 
-``src/arlen_sizer/model.py`` predicts the figures of one design point of
+The package ``src/arlen_sizer/model/`` predicts the figures of one design point of
 ``designs/lowgm_ota.toml`` at one corner, temperature and supply. It reads
 the block dataclasses for the sizes and counts and the device tables for
 every device value, and it holds no device constant of its own. The
@@ -26,7 +26,50 @@ the pair, the tail conductance, the Vds dependence of the split and mirror
 ratios and the stacks' leakage all come from the tables through the same
 solution.
 
-1.1 Tables
+1.1 Modules
+-----------
+
+The package holds one concern in each module, as the next table lists.
+``cli.py``, ``compare.py``, the study and the yield run import only the names
+that ``model/__init__.py`` gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Module
+     - Concern
+   * - ``settings``
+     - the model's constants, ``Corner`` and ``ModelError``
+   * - ``solvers``
+     - root searches, by bisection and Illinois steps and by secant steps
+       from the last solution
+   * - ``lookup``
+     - one unit size at one corner, read from the tables (section 1.2)
+   * - ``stacks``
+     - series stacks of units and their leakage (sections 2.1 and 2.2)
+   * - ``frontend``
+     - the bias, the cascode and the split loads of the OTA's first stage
+   * - ``pair``
+     - the pair's source nodes and side currents
+   * - ``mirrors``
+     - the series-parallel mirrors and the lifted output mirror
+   * - ``circuit``
+     - the whole circuit, its operating point, the settling of the gm-C
+       node and the small-signal figures
+   * - ``ranges``
+     - the span of a swept output where its slope holds, and the join of
+       the two half sweeps
+   * - ``noise``
+     - the output noise and its spectrum (section 2.6)
+   * - ``mismatch``
+     - offset sigma and sigma(ln gm) (section 2.7)
+   * - ``budget``
+     - the node budget and the area
+   * - ``figures``
+     - the printed report of one corner
+
+1.2 Tables
 ----------
 
 The model reads the compare table set, which ``make compare-tables`` builds
@@ -161,16 +204,19 @@ The nodes are solved in the order of the circuit.
    * - S1, S2
      - Kirchhoff's law at each source node: the side's units, the tail, the
        degeneration's current and the degeneration's gate current into the
-       node, by Newton's method in two dimensions
+       node, by Newton's method in two dimensions from the nearest input
+       solved before, or from the common-mode solution where that fails
    * - mirror outputs
      - M10 at the split current less the stack's gate current, M14 from the
        diode's VSG with its leakage
    * - LIFT, G, MO2
      - ML carries MB, M16 and M17, MF carries what MB sinks, and M16 carries
-       the second mirror's output plus MF's gate current, iterated in turn.
-       Passes that do not settle in 40, as near the off state of M16, go on
-       with G solved inside the LIFT balance and only the stacks' leakage
-       a pass behind
+       the second mirror's output plus MF's gate current. Newton's method
+       solves LIFT and G together from the last solution, on the log of each
+       node's current in over its current out. Where it does not settle,
+       M16 may be off with G held 1 mV above LIFT (section 5). Where that
+       does not hold either, LIFT is solved with the G balance inside it,
+       and then in passes of one node at a time, for at most 40 passes
 
 The fixed-gate resistor's gate current reaches nanoamperes at VGS near
 0.65 V, 2.75 nA at the typical corner and 7.8 nA at ``ff_hot``, and it flows
@@ -235,8 +281,9 @@ The figures follow from the operating point as listed in the next table.
        their solved VGS and VGD, the drain being the cascode's source X2
    * - offset, tau
      - the gm-C node settles where the OTA's output equals the INN gate
-       current, by Newton steps in the node voltage. The node's conductance
-       G there is gm + go + the INN current's slope, and tau = C / G
+       current, by chord steps in the node voltage with the conductance at
+       VDD/2. The node's conductance G there is gm + go + the INN current's
+       slope, and tau = C / G
    * - linear range
      - the output over a ±0.5 V differential sweep in 10 mV steps with
        INP = VDD/2 + vd/2 and INN = VDD/2 - vd/2, and the span about zero
@@ -575,7 +622,7 @@ of each kind is therefore gm at ``ff_hot`` (0.778 against 0.75), tau at
 1.3), the INN current at ``fs_hot`` (1.237 against 1.5) and the offset sigma
 (0.753 against 0.667).
 
-Before the interpolation of section 1.1 took out the 1 - exp(-VDS/UT) rise,
+Before the interpolation of section 1.2 took out the 1 - exp(-VDS/UT) rise,
 the same simulated figures gave gm at ``sf_hot`` 0.749, outside its 25 %,
 and at ``ff_hot`` 0.840. The change brings ``sf_hot`` to 0.794 and moves
 ``ff_hot`` to 0.778 and ``tt_hot`` from 0.849 to 0.794.

@@ -91,6 +91,42 @@ def test_a_source_voltage_past_the_grid_is_refused():
         synthetic_unit().current(0.2, 0.6, 0.85)
 
 
+def test_a_unit_between_grid_points_follows_the_exponential_exactly():
+    # the log-scale interpolation is exact for a current that is exponential in VGS and VSB
+    unit = synthetic_unit()
+    expected = SPECIFIC * math.exp((0.2137 - (SLOPE / UT - 1) * 0.31) / SLOPE) * (1 - math.exp(-0.6 / UT))
+    assert within(unit.current(0.2137, 0.6, 0.31), expected, 1e-9)
+
+
+@pytest.mark.parametrize("point, axis", [((1.2 + 1e-9, 0.6, 0.0), "VGS"), ((0.2, 1.2 + 1e-9, 0.0), "VDS"),
+                                         ((0.2, 0.6, 0.8 + 1e-9), "VSB"), ((-0.6 - 1e-9, 0.6, 0.0), "VGS"),
+                                         ((0.2, 0.6, -1e-9), "VSB")])
+def test_a_point_just_past_the_grid_edge_is_refused_naming_its_axis(point, axis):
+    with pytest.raises(TableRangeError, match=f"{axis} = .* is outside the grid"):
+        synthetic_unit().value("id", *point)
+
+
+def test_a_point_on_the_grid_edge_is_read():
+    unit = synthetic_unit()
+    assert unit.current(1.2, 1.2, 0.8) > unit.current(1.15, 1.2, 0.8) > 0
+
+
+def test_a_table_with_a_value_that_is_not_a_number_is_refused():
+    head = {"device": NMOS, "section": "mos_tt", "process": "tt", "temperature": 27, "grid": asdict(GRID)}
+    data = {name: np.full(GRID.shape(), 1e-12) for name in tables.QUANTITIES}
+    data["igc"][0, 0, 1, 2, 3] = np.nan
+    with pytest.raises(ModelError, match="igc holds a value that is not a finite number"):
+        Unit(DeviceTable(head, data, None), UNIT)
+
+
+def test_a_truncated_table_file_is_refused(tmp_path):
+    for path in SLICE.iterdir():
+        text = path.read_text()
+        (tmp_path / path.name).write_text(text[: len(text) // 2] if path.name == "sg13_lv_nmos_tt_27C.json" else text)
+    with pytest.raises(TableError, match="truncated or garbled"):
+        model.unit_current(TableSet(tmp_path), model.TYPICAL, NMOS, 0.3, 0.6)
+
+
 def test_the_channel_current_below_the_grid_follows_the_subthreshold_slope():
     unit = synthetic_unit()
     expected = SPECIFIC * math.exp(-0.7 / SLOPE) * (1 - math.exp(-0.2 / UT))
@@ -145,6 +181,33 @@ def test_a_diode_stack_carries_the_current_asked_for():
 def test_the_root_finder_needs_a_sign_change():
     with pytest.raises(ModelError, match="no solution between 0 and 1"):
         model.root(lambda x: x + 1, 0.0, 1.0, "test")
+
+
+@pytest.mark.parametrize("guess", [0.031, 0.9, 0.001, 0.5, None])
+def test_a_search_from_a_guess_finds_the_root_of_the_whole_interval(guess):
+    # near, far above, far below, on the flat side of the exponential, and none
+    function = lambda x: math.exp(x / 0.03) - 10  # noqa: E731
+    found = model.root_near(function, guess, 0.0, 1.0, "test")
+    assert found == pytest.approx(0.03 * math.log(10), abs=1e-8)
+
+
+def test_a_search_from_a_guess_keeps_a_slope_for_the_next_search():
+    memory = {}
+    model.root_near(lambda x: x - 0.3, 0.2, 0.0, 1.0, "test", memory=memory)
+    assert memory["slope"] == pytest.approx(1.0)
+    calls = []
+
+    def counted(x):
+        calls.append(x)
+        return x - 0.31
+
+    assert model.root_near(counted, 0.3, 0.0, 1.0, "test", memory=memory) == pytest.approx(0.31, abs=1e-12)
+    assert len(calls) <= 3
+
+
+def test_a_search_from_a_guess_without_a_root_fails_naming_what_it_sought():
+    with pytest.raises(ModelError, match="test node: no solution between 0 and 1"):
+        model.root_near(lambda x: x + 1, 0.5, 0.0, 1.0, "test node")
 
 
 def test_the_root_finder_finds_an_exponential_root():

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from arlen_sizer import design, kit, model, tables
+from arlen_sizer import design, model
 from arlen_sizer.model import Circuit, Corner
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -44,15 +44,6 @@ def within(actual, expected, rel):
 @pytest.fixture(scope="module")
 def point():
     return design.load(ROOT / "designs" / "lowgm_ota.toml")
-
-
-@pytest.fixture(scope="module")
-def typical_tables(point, tmp_path_factory):
-    """The design grid at tt, 27 C only, built here since the compare set comes later in make check."""
-    folder = tmp_path_factory.mktemp("design_tables")
-    tables.generate(folder / "tables", folder / "runs", processes=("tt",), temperatures=(27,),
-                    grid=tables.design_grid(point), jobs=2, progress=lambda line: None)
-    return tables.TableSet(folder / "tables")
 
 
 @pytest.fixture(scope="module")

@@ -504,7 +504,8 @@ def cache_key(task, point, identity, inputs, tables):
         digest.update(part.encode())
     if task.step.startswith("model"):
         digest.update(repr(variant(point, task.config, task.detail[0] if task.detail else None)).encode())
-        digest.update((ROOT / "src" / "arlen_sizer" / "model.py").read_bytes())
+        for source in sorted((ROOT / "src" / "arlen_sizer" / "model").glob("*.py")):
+            digest.update(source.read_bytes())
         digest.update((Path(tables) / "manifest.json").read_bytes())
     else:
         digest.update(netlist(task, point)[1].encode())

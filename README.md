@@ -37,7 +37,7 @@ make check
 
 `make characterise` sweeps the mirror ratio against input current over corners and compares unit sizings of the mirror, and `make pictures` draws each cell's layout. Both write generated files beside the datasheets in `doc/`.
 
-`make compare-tables` builds the compare table set, the tables of both devices at the unit sizes of the design point, under `build/compare-tables/`. `make compare` holds the equation model on those tables against fresh ngspice runs of the OTA and the gm-C cell at the 11 corners of the specification and ends with one PASS or FAIL line. `make check` runs both after the tests and the views and before the sign-off, whose planted fault of swapped ff and ss tables runs the compare again on the stored ngspice figures. `arlen-sizer model --corner NAME` prints every figure of the model at one corner, and `--corner all` (`make model-corners`, also part of `make check`) at every corner. A figure that the model can't find is printed as not found with its reason, and the command then exits 1.
+`make compare-tables` builds the compare table set, the tables of both devices at the unit sizes of the design point, under `build/compare-tables/`. `make compare` holds the equation model on those tables against fresh ngspice runs of the OTA and the gm-C cell at the 11 corners of the specification and ends with one PASS or FAIL line. `make check` runs both after the tests and the views and before the sign-off, whose planted fault of swapped ff and ss tables runs the compare again on the stored ngspice figures. `arlen-sizer model --corner NAME` prints every figure of the model at one corner, and `--corner all` (`make model-corners`, also part of `make check`) at every corner. A figure that the model can't find is printed as not found with its reason, and the command then exits 1. `make model-bench` times the model at one corner, at every corner and with `--range --mismatch`, on one core and on all cores, against the model of the commit before it became a package, and writes both tables under `build/model-bench/`.
 
 `make study` runs the sizing study of the tail ratio k, the place of the split and the unit area of the split unit, model and ngspice side by side, on one ngspice thread per core. It writes its tables and plots beside `doc/study.rst`, which ends with the decision that bounds the optimiser's search.
 
