@@ -63,7 +63,7 @@ MODEL_BEFORE := 58b7615
 
 model-bench: $(BIN)/arlen-sizer
 	rm -rf build/model-before && mkdir -p build/model-before
-	git archive $(MODEL_BEFORE) src | tar -x -C build/model-before
+	git archive $(MODEL_BEFORE) src signoff | tar -x -C build/model-before
 	cp src/arlen_sizer/model_bench.py build/model-before/src/arlen_sizer/
 	PYTHONPATH=build/model-before/src $(BIN)/python -m arlen_sizer.model_bench --label "before, $(MODEL_BEFORE)" \
 		--repeats 3 --out build/model-bench/before.txt

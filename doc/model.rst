@@ -695,7 +695,67 @@ table-slice`` with that reason. A unit size outside the tables, such as a
 design point that the tables were not built for, is refused with the
 command that builds tables for it, ``arlen-sizer tables --design FILE``.
 
-On one core of the shared 8-core machine, ``predict`` takes 5 to 9 s a
-corner, ``Circuit.linear_range`` 6 to 8 s, ``offset_sigma`` about 16 s and
-``gm_spread`` about 42 s at typical. ``--corner all`` took 17 s of wall time
-on 6 workers in the run of this change, with every figure found.
+6.1 Benchmark
+-------------
+
+``make model-bench`` times the model of the checkout against the model of
+commit 58b7615, the last before it became a package, on the same compare
+tables and design point. Each figure of ``model --corner NAME`` is computed,
+without ``--range`` and ``--mismatch`` unless the row names them, and a run
+with a figure not found is refused. The one-core rows run in one process
+pinned to one core, after every corner's tables are loaded and its units
+built once. The next table gives the run of 2026-12-25 on the 8-core
+machine of this project, with the model of commit 6843be2, seven repeats
+after the change and three before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 10 22 22
+
+   * - Run
+     - Cores
+     - Before, median
+     - After, median
+   * - tables of one corner, loaded
+     - 1
+     - 0.70 s
+     - 0.81 s
+   * - one corner, typical
+     - 1
+     - 4.90 s
+     - 0.129 s
+   * - 11 corners, one after another
+     - 1
+     - 52.1 s
+     - 1.33 s
+   * - slowest corner, ``ff_cold``
+     - 1
+     - 7.71 s
+     - 0.171 s
+   * - 11 corners on a pool of workers
+     - 8
+     - 9.85 s
+     - 0.52 s
+   * - typical with ``--range --mismatch``
+     - 1
+     - 36.0 s
+     - 1.65 s
+
+Every corner took at most 0.2 s on one core in this run. Earlier runs of the
+same bench while other jobs shared the machine gave 0.17 to 0.22 s as the
+median at typical and up to 0.4 s at ``ff_cold``, so the 0.2 s holds only on
+a quiet core. The gain comes from scalar look-ups that read flat tuples of the
+grid's values, logs and signs, from units sliced out of the tables once per
+process, from solved curves that the mismatch's shifted circuits share, and
+from root searches that start at the last solution. Array
+look-ups over the whole grid were tried and measured slower at the 24 to 61
+points a solve asks for, so the model does not use them. A pool of workers
+adds about 0.3 s of start-up, which ``--corner all`` pays once.
+
+The compare of the same commit (``make compare``) ended with ``compare
+PASS: 78 figures at 11 corners within tolerance``. Run again on the same
+simulated figures with the model of 58b7615, its largest change of a
+printed model figure was 0.037 %, the gm-C time constant at ``tt_cold``
+(266.7 ms before, 266.8 ms after). At full precision over the 135 figures
+that ``model`` prints at the 11 corners the largest change was 0.050 %, the
+same time constant at ``tt_hot`` (0.31811 s before, 0.31795 s after).
