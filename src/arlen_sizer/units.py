@@ -72,4 +72,5 @@ def allowed(unit, low, high):
 def show(value, unit, digits=4):
     """A value in SI as text with the nearest engineering prefix, e.g. 1.64e-8 A as '16.4 nA'."""
     quantity = REGISTRY.Quantity(value, DIMENSIONS[unit]).to_compact()
-    return f"{quantity.magnitude:.{digits}g} {quantity.units:~}"
+    # Pint 0.26 writes micro as the Greek mu where 0.25 wrote the micro sign, so the micro sign is kept
+    return f"{quantity.magnitude:.{digits}g} {quantity.units:~}".replace("\u03bc", "\u00b5")
