@@ -5,6 +5,7 @@
 
 import json
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -98,6 +99,25 @@ def test_draw_without_klayout_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(LayoutError, match="klayout is not on PATH"):
         draw(path, tmp_path / "out.gds", tmp_path / "run")
+
+
+def test_draw_in_a_relative_folder_gives_klayout_absolute_home_and_temporary_folders(tmp_path, monkeypatch):
+    # a relative TMPDIR makes the kit's PCells fall back to /tmp, where parallel draws remove each other's files
+    monkeypatch.chdir(tmp_path)
+    Path("plan.json").write_text(json.dumps(small_plan(["IN", "VDD", "VSS"])))
+    seen = {}
+
+    def run(command, cwd, env, **kwargs):
+        seen.update(cwd=cwd, home=env["KLAYOUT_HOME"], temporary=env["TMPDIR"])
+        Path(cwd, "..", "out.gds").resolve().write_bytes(b"")
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(shutil, "which", lambda name: "/usr/bin/klayout")
+    monkeypatch.setattr(subprocess, "run", run)
+    draw(Path("plan.json"), Path("out.gds"), Path("run"))
+    for name in ("home", "temporary"):
+        assert Path(seen[name]).is_absolute() and Path(seen[name]).is_dir()
+        assert Path(seen[name]).parent == tmp_path / "run"
 
 
 @pytest.mark.klayout

@@ -56,11 +56,12 @@ def draw(plan_path: Path, gds: Path, workdir: Path) -> None:
     gds.unlink(missing_ok=True)
 
     # own KLAYOUT_HOME, so that no user macro or setting takes part
-    home = workdir / "klayout_home"
+    home = (workdir / "klayout_home").resolve()
     home.mkdir(exist_ok=True)
     # Own TMPDIR too: the kit's PCell library writes and deletes fixed names such as
     # via_stack_code_pre.py in the temporary folder, so two draws at once break each other.
-    temporary = workdir / "tmp"
+    # Both are absolute, since klayout starts in workdir and Python takes /tmp for a TMPDIR it can't find.
+    temporary = (workdir / "tmp").resolve()
     temporary.mkdir(exist_ok=True)
     env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), KLAYOUT_HOME=str(home), TMPDIR=str(temporary))
     command = ["klayout", "-zz", "-r", str(script), "-rd", f"plan={plan_path.resolve()}", "-rd", f"gds={gds.resolve()}"]
