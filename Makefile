@@ -89,19 +89,17 @@ yield: $(BIN)/arlen-sizer
 signoff: views
 	signoff run $(CONFIG)
 
+# each step prints its time, and the sign-off's bench times follow its verdict whatever it is
+TIMED := sh scripts/timed.sh
+
 check: $(BIN)/arlen-sizer
-	@echo "==== tests at $$(date +%T)"
-	$(BIN)/pytest -q
-	@echo "==== views at $$(date +%T)"
-	$(MAKE) views
-	@echo "==== compare tables at $$(date +%T)"
-	$(MAKE) compare-tables
-	@echo "==== compare at $$(date +%T)"
-	$(MAKE) compare
-	@echo "==== model at every corner at $$(date +%T)"
-	$(MAKE) model-corners
-	@echo "==== signoff at $$(date +%T)"
-	signoff run $(CONFIG)
+	@$(TIMED) tests $(BIN)/pytest -q
+	@$(TIMED) views $(MAKE) views
+	@$(TIMED) "compare tables" $(MAKE) compare-tables
+	@$(TIMED) compare $(MAKE) compare
+	@$(TIMED) "model at every corner" $(MAKE) model-corners
+	@$(TIMED) signoff sh -c 'signoff run $(CONFIG); status=$$?; \
+		$(BIN)/arlen-sizer bench-times --signoff build/signoff/$(notdir $(basename $(CONFIG))) || status=1; exit $$status'
 	@echo "==== check done at $$(date +%T)"
 
 clean:

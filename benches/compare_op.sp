@@ -1,4 +1,4 @@
-compare bench of the gm-C cell, operating point from scratch with OUT held
+compare bench of the gm-C cell, operating point from the typical node set with OUT held
 * ----------------------------------------------------------------------------
 * compare_op.sp
 * Operating point of the gm-C cell as node voltages

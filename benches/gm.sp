@@ -19,25 +19,26 @@ ibias vdd    ibias 1u
 * ---------------------------------------------------------------- one sweep
 * A DC analysis finds its operating point from scratch, which takes up to half a minute
 * at the cold corners, so one sweep of s walks every input from a single one. The
-* differential input d steps to +10 mV and -10 mV for gm, then runs from 0 down to
-* -0.8 V, up to +0.8 V and back to 0 in 25 mV steps for the offset, which in a mismatch
-* sample can lie past 0.5 V. OUT then steps +50 mV (s 1.37) and -50 mV (s 1.47).
+* differential input d steps to +10 mV and -10 mV for gm, and OUT then steps +50 mV
+* (s 0.09) and -50 mV (s 0.14) at zero input. Last, d runs from 0 down to -0.8 V and up
+* to +0.8 V in 25 mV steps for the offset, which in a mismatch sample can lie past
+* 0.5 V. The sweep ends there, since a walk back to zero cost a third of a cold run.
 vs    s      0     0
-bd    d      0     v = pwl(v(s), 0,0, 0.01,0.01, 0.02,0, 0.03,-0.01, 0.04,0, 0.36,-0.8, 1,0.8, 1.32,0, 1.52,0)
-bo    o      0     v = pwl(v(s), 0,0, 1.32,0, 1.37,0.05, 1.47,-0.05, 1.52,0)
+bd    d      0     v = pwl(v(s), 0,0, 0.01,0.01, 0.02,0, 0.03,-0.01, 0.04,0, 0.19,0, 0.51,-0.8, 1.15,0.8)
+bo    o      0     v = pwl(v(s), 0,0, 0.04,0, 0.09,0.05, 0.14,-0.05, 0.19,0, 1.15,0)
 einp  inp    mid   d 0 0.5
 einn  inn    mid   d 0 -0.5
 eout  held   mid   o 0 1
 vout  out    held  0
 
 .control
-dc vs 0 1.52 0.01
+dc vs 0 1.15 0.01
 let drive = i(vout)
 
 * ---------------------------------------------------------------- gm and go
-* d = +10 mV at s 0.01 and -10 mV at s 0.03; OUT +50 mV at s 1.37 and -50 mV at s 1.47
+* d = +10 mV at s 0.01 and -10 mV at s 0.03; OUT +50 mV at s 0.09 and -50 mV at s 0.14
 let gm_ps = 1e12 * (drive[1] - drive[3]) / 0.02
-let go_ps = -1e12 * (drive[137] - drive[147]) / 0.1
+let go_ps = -1e12 * (drive[9] - drive[14]) / 0.1
 
 * ---------------------------------------------------------------- gm window
 let gm_in_window = 0
@@ -49,17 +50,17 @@ end
 print gm_ps go_ps gm_in_window
 
 * ---------------------------------------------------------------- offset
-* The rising part from -0.8 V (s 0.36) to +0.8 V (s 1) holds the sign change; the one
+* The rising part from -0.8 V (s 0.51) to +0.8 V (s 1.15) holds the sign change; the one
 * nearest zero input is interpolated, and none is printed without one.
 let nearest = 1
 let vos_mv = 0
-let k = 36
-while k < 100
+let k = 51
+while k < 115
   let low = drive[k]
   let high = drive[k + 1]
   if low * high <= 0
     if low ne high
-      let crossing = -0.8 + 0.025 * (k - 36 + low / (low - high))
+      let crossing = -0.8 + 0.025 * (k - 51 + low / (low - high))
       if abs(crossing) < nearest
         let nearest = abs(crossing)
         let vos_mv = 1000 * crossing

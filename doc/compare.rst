@@ -44,6 +44,11 @@ at all 11 corners, the offset sigma at ``typical`` only.
        of the current out of OUT stays within 20 % of its value at zero, over
        a differential input of ±0.5 V in 10 mV steps with OUT held at VDD/2
      - V
+   * - full scale
+     - ``compare_ota.sp``
+     - the lesser change of the current out of OUT from zero input to either
+       end of the same sweep, at ±0.5 V
+     - pA
    * - tau
      - ``compare_gmc.sp``
      - -tan(phase) / (2 π f) of v(out) over v(inp), interpolated where the
@@ -94,7 +99,8 @@ thread.
      - 11
      - operating point of the gm-C cell with OUT held at INP, written with
        ``wrnodev``
-     - from scratch, 10 to 200 s
+     - the typical node set of ``benches/nodeset.inc``, read as nodes of the
+       gm-C cell, 2 to 18 s
    * - ``compare_gmc.sp``
      - 11
      - offset, tau and noise of the gm-C cell
@@ -111,7 +117,9 @@ thread.
 
 Every analysis of an ngspice session finds its operating point from scratch.
 A node set of the corner brings that from about 3100 Newton iterations to
-four. The compare therefore starts the 11 operating points first, the
+four. The operating point itself starts from the OTA bench's typical node
+set, which took the one at ``ss_cold`` from 102 s to 17 s on one core with
+the same node voltages to the six digits that ``wrnodev`` writes. The compare therefore starts the 11 operating points first, the
 typical one ahead and then the cold ones, and each finished operating point
 releases the other two benches of its corner. The finished typical one also
 releases the offset runs, whose 40 seeds are split into one range a worker.
@@ -145,7 +153,7 @@ the two verdicts below.
 
 .. code-block:: text
 
-   compare PASS: 78 figures at 11 corners within tolerance
+   compare PASS: 89 figures at 11 corners within tolerance
    compare FAIL: <figure> at <corner>, predicted X, simulated Y, outside <limit>
 
 A FAIL names the row with the largest error over its tolerance. On a tie it
@@ -325,6 +333,70 @@ sweep, so both sides reach its end there.
 The range takes a relative tolerance of 25 %, which a halved range fails
 with an error of twice the tolerance. The widest disagreement, at
 ``ff_cold``, uses two thirds of it.
+
+3.2 Full scale
+--------------
+
+The full-scale current is given in the next table, from the compare run of
+25 December 2026 at the commit that added it. It ran on 6 workers and ended
+in ``compare PASS: 89 figures at 11 corners within tolerance``. The model
+holds the current within 1.5 % at the cold corners and at typical, and it is
+10 to 25 % low at the hot corners, where its gm is low by about as much. At
+``ff_hot`` the ratio 0.751 stands at the edge of the 25 % tolerance, which
+the issue of the model at any supply is to mend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - ngspice (pA)
+     - model (pA)
+     - ratio
+   * - ``typical``
+     - 2.473
+     - 2.467
+     - 0.998
+   * - ``tt_cold``
+     - 3.252
+     - 3.244
+     - 0.998
+   * - ``tt_hot``
+     - 2.059
+     - 1.739
+     - 0.844
+   * - ``ss_cold``
+     - 3.515
+     - 3.51
+     - 0.999
+   * - ``ss_hot``
+     - 2.281
+     - 2.064
+     - 0.905
+   * - ``ff_cold``
+     - 2.567
+     - 2.576
+     - 1.003
+   * - ``ff_hot``
+     - 1.605
+     - 1.205
+     - 0.751
+   * - ``sf_cold``
+     - 3.126
+     - 3.173
+     - 1.015
+   * - ``sf_hot``
+     - 1.951
+     - 1.577
+     - 0.808
+   * - ``fs_cold``
+     - 3.302
+     - 3.282
+     - 0.994
+   * - ``fs_hot``
+     - 2.076
+     - 1.782
+     - 0.858
 
 4 Stored figures
 ================

@@ -588,7 +588,77 @@ sign-off figures come from the run named in the OTA bench datasheet, section 3.
      - Not built yet. The decay bench of the gm-C cell stands with
        ``unbuilt:gmc_cell``.
 
-7 Benches and faults of the OTA
+7 Findings of the supply, mismatch and tau review
+=================================================
+
+The design review, section 5, read the architecture's new constraints for the
+optimiser against the OTA benches at the hand-sized point. The next table
+gives each of its findings with its cover or with the issue that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 5.1
+     - No pair-drain voltage X fixed from VSS serves both supplies. M1 at the
+       range edge at 1.2 V needs X near 0.728 V, and DB − 4 UT at 1.0 V
+       allows at most 0.609 V, a window of −34 to −211 mV over the 11
+       corners.
+     - blocking
+     - VCAS follows the supply, and rows hold X − S1 and DB − X, DA − X of
+       at least 4 UT at both supplies and every corner.
+     - Not built yet. The supply-following bias and the headroom rows are
+       the issue of the pair-drain bias and drain ends at OUT, and the
+       model's node voltages at 1.0 and 1.08 V are the issue of the model at
+       any supply.
+   * - 5.2
+     - A longer output stack does not lower go at ff 85 °C. go stays near
+       4 pS from 30 to 3600 units and falls to 1.05 pS only with a 0.15 µm
+       wide drain-end unit, and the bench's 1.52 pS exceeds gm/3 there.
+     - blocking
+     - go is modelled per width of the drain-end devices of M15 and M17, and
+       the optimiser sizes them.
+     - Not built yet. The drain-end units are the issue of the pair-drain
+       bias and drain ends at OUT, and go in the compare at every corner is
+       the issue of the model at any supply. The ``gm`` bench prints
+       ``go_ps`` at every corner today (OTA bench datasheet, section 3).
+   * - 5.3
+     - The optimiser had no offset constraint. At 175 mV of σ all 40
+       samples lie within ±200 mV with a probability near 1e-5.
+     - serious
+     - The sampled open-loop offset σ is a constraint at 66 mV.
+     - Not built yet. It belongs to the optimiser (``unbuilt:optimiser``),
+       and the stretch row ``offset_sigma`` stands as
+       ``stretch:offset_sigma`` with its best figure.
+   * - 5.4
+     - Sampling noise would decide the compare of a sampled model. A
+       40-sample median of ln gm has a standard error near 0.040 against a
+       band of 0.052.
+     - serious
+     - The compare holds the model on each seed's own drawn instance values,
+       sample by sample at 1.2, 1.08 and 1.0 V.
+     - Not built yet. It is the issue of the sampled mismatch in the model.
+       ``make yield`` holds the median shift on 500 samples today (yield
+       datasheet).
+   * - 5.5
+     - CI was past its rule before extraction, about 40 minutes on 2 cores
+       for the schematic benches.
+     - serious
+     - The slowest benches are shortened first, and the CI log gives each
+       step's time against 35 minutes on 2 cores.
+     - Built in the repairs of this review. ``make check`` prints each
+       step's time and, after the sign-off, the ngspice time of each bench
+       (``arlen-sizer bench-times``). The ``gm`` bench no longer walks back
+       to zero input, and the compare's operating points start from the
+       typical node set. The times before and after are in the OTA bench
+       datasheet, section 2.4.
+
+8 Benches and faults of the OTA
 ===============================
 
 The OTA's rows are judged on its schematic netlist until the OTA is laid out
@@ -628,7 +698,7 @@ OTA bench datasheet.
      - the degeneration resistor drawn from 4x wider units
      - must fail ``spec:gm``, in the ``faults`` check of every sign-off run.
 
-8 Open points
+9 Open points
 =============
 
 Three points in the plan came up while this table was written.

@@ -190,7 +190,9 @@ the stretch row's. The exit codes are given in the next table.
    * - 2
      - the run could not finish, for a failed sample, a missing or garbled
        ``nominal.inc``, a garbled samples file, ngspice not on PATH, an
-       unreachable scheduler or a wrong kit
+       unreachable scheduler or a wrong kit. An output folder that can't be
+       made or written and a ``--workers`` count below 1 are refused in one
+       line before the first sample
 
 3 Running
 =========

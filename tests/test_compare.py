@@ -24,9 +24,10 @@ CHECK  = {check.figure: check for check in CHECKS}
 PRINTED = {"hold_pa": 0.017, "offset_mv": 1.5, "path_fa": -1.3, "tau_ms": 215.0, "noise_mv": 0.2377,
            "own_noise_mv": 0.2386, "gm_ps": 8.2, "inn_pa": 0.026, "idd_ua": 1.25, "nmos_na": 524.0,
            "pmos_na": 19.4, "go_ps": 0.084}
-# the range sweep of an OTA that stays linear over the whole sweep, 8.2 pS
-PRINTED.update({f"range_{half}_{k}": sign * k * model.RANGE_STEP * 8.2 for half, sign in (("up", 1), ("down", -1))
+# the range sweep of an OTA that stays linear over the whole sweep, 8.2 pS, in amperes
+PRINTED.update({f"range_{half}_{k}": sign * k * model.RANGE_STEP * 8.2e-12 for half, sign in (("up", 1), ("down", -1))
                 for k in range(compare.RANGE_POINTS + 1)})
+FULL_SCALE = compare.RANGE_POINTS * model.RANGE_STEP * 8.2e-12
 OFFSETS = {seed: 0.5 * seed - 10 for seed in compare.SEEDS}
 
 
@@ -37,7 +38,7 @@ def printed(names, garble=None):
 def fake_batch(garble=None):
     def batch(text, folder, name="run", limit=600):
         title = text.splitlines()[0]
-        if "from scratch" in title:
+        if "operating point" in title:
             Path(folder).mkdir(parents=True, exist_ok=True)
             lines = [".ic v(xdut.xota.da1) = 0.31", ".ic v(ibias) = 0.29", ".ic v(out) = 0.6015"]
             (Path(folder) / compare.NODE_FILE).write_text("* Circuit: fake\n" + "\n".join(lines) + "\n")
@@ -63,6 +64,7 @@ def fake_model(monkeypatch):
     monkeypatch.setattr(model, "unit_current", unit_current)
     monkeypatch.setattr(model, "offset_sigma", lambda point, tables, corner: statistics.stdev(OFFSETS.values()) * 1e-3)
     monkeypatch.setattr(model, "linear_range", lambda point, tables, corner: 1.0)
+    monkeypatch.setattr(model, "full_scale_current", lambda point, tables, corner: FULL_SCALE)
     return monkeypatch
 
 
@@ -135,7 +137,7 @@ def test_worst_figure_and_corner(failures, named):
 
 
 def test_all_within_tolerance_pass():
-    assert compare.verdict(table_with([]), 2) == "compare PASS: 15 figures at 2 corners within tolerance"
+    assert compare.verdict(table_with([]), 2) == "compare PASS: 17 figures at 2 corners within tolerance"
 
 
 # ---------------------------------------------------------------- whole command on the fakes
@@ -143,8 +145,9 @@ def test_command_passes_and_rereads_its_simulated_figures(fakes, tmp_path, capsy
     assert run(tmp_path) == 0
     out = capsys.readouterr().out
     assert "[35/35]" in out
-    assert out.rstrip().endswith("compare PASS: 78 figures at 11 corners within tolerance")
-    assert (tmp_path / "compare" / "compare.csv").read_text().count("\n") == 79
+    assert "[34/34] model" in out
+    assert out.rstrip().endswith("compare PASS: 89 figures at 11 corners within tolerance")
+    assert (tmp_path / "compare" / "compare.csv").read_text().count("\n") == 90
     assert run(tmp_path, "--simulated", str(tmp_path / "compare" / "simulated.json")) == 0
 
 
@@ -171,6 +174,20 @@ def test_a_halved_model_range_fails(fakes, tmp_path, capsys):
     assert "compare FAIL: range at typical, predicted 0.5 V, simulated 1 V, outside 25 %" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("factor", [2.0, 0.5, -1.0])
+def test_a_doubled_halved_or_negated_full_scale_fails(fakes, tmp_path, capsys, factor):
+    fakes.setattr(model, "full_scale_current", lambda point, tables, corner: factor * FULL_SCALE)
+    assert run(tmp_path) == 1
+    assert "compare FAIL: full scale at typical" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("share, passed", [(0.99, True), (1.01, False)])
+def test_full_scale_just_inside_and_past_its_tolerance(fakes, tmp_path, capsys, share, passed):
+    low = FULL_SCALE * (1 - share * CHECK["full scale"].limit)
+    fakes.setattr(model, "full_scale_current", lambda point, tables, corner: low)
+    assert run(tmp_path) == (0 if passed else 1)
+
+
 def test_a_garbled_range_point_fails(fakes, tmp_path, capsys):
     fakes.setattr(ngspice, "batch", fake_batch(garble="range_down_7"))
     assert run(tmp_path) == 2
@@ -184,6 +201,52 @@ def test_the_range_of_a_bench_sweep_by_hand():
         for k in range(compare.RANGE_POINTS + 1):
             found[f"range_{half}_{k}"] = sign * min(k, 30) * 1e-13
     assert compare.range_figure(found, "hand") == pytest.approx(0.58)
+
+
+@pytest.mark.parametrize("up_end, down_end, least", [(3e-12, -2e-12, 2.043e-12), (2e-12, -3e-12, 1.957e-12)])
+def test_the_full_scale_of_a_bench_sweep_by_hand(up_end, down_end, least):
+    """Both halves start at 43 fA, so each end is measured from there and the lesser change is taken."""
+    found = {}
+    for half, end in (("up", up_end), ("down", down_end)):
+        for k in range(compare.RANGE_POINTS + 1):
+            found[f"range_{half}_{k}"] = 43e-15 + (end - 43e-15) * k / compare.RANGE_POINTS
+    assert compare.full_scale_figure(found, "hand") == pytest.approx(least * 1e12)
+
+
+def test_full_scale_of_halves_that_disagree_at_zero_fails():
+    found = {f"range_{half}_{k}": k * 1e-13 for half in ("up", "down") for k in range(compare.RANGE_POINTS + 1)}
+    found["range_down_0"] = 1e-13
+    with pytest.raises(ngspice.SimulationError, match="hand: full scale: the two halves of a sweep start at 0"):
+        compare.full_scale_figure(found, "hand")
+
+
+def test_simulated_figures_without_a_full_scale_are_refused(fakes, tmp_path, capsys):
+    assert run(tmp_path) == 0
+    path = tmp_path / "compare" / "simulated.json"
+    record = json.loads(path.read_text())
+    del record["figures"]["ff_hot"]["full_scale_pa"]
+    path.write_text(json.dumps(record))
+    assert run(tmp_path, "--simulated", str(path)) == 2
+    assert "holds no figure full_scale_pa at ff_hot" in capsys.readouterr().err
+
+
+def test_the_typical_node_set_is_read_as_nodes_of_the_gmc_cell(tmp_path):
+    path = tmp_path / "nodeset.inc"
+    path.write_text("* generated\n.nodeset v(xdut.s1) = {0.43 + 0 * (vdd - 1.2)}\n.nodeset v(mid) = {0.6}\n")
+    assert compare.cell_nodeset(path) == ".nodeset v(xdut.xota.s1) = {0.43 + 0 * (vdd - 1.2)}"
+
+
+def test_a_node_set_without_nodes_of_the_ota_fails(tmp_path):
+    path = tmp_path / "nodeset.inc"
+    path.write_text(".nodeset v(mid) = {0.6}\n")
+    with pytest.raises(CompareError, match="holds no node of the OTA"):
+        compare.cell_nodeset(path)
+
+
+def test_a_missing_node_set_fails_naming_its_writer(fakes, tmp_path, capsys):
+    fakes.setattr(compare, "TYPICAL_NODES", tmp_path / "absent.inc")
+    assert run(tmp_path) == 2
+    assert "absent.inc is missing; arlen-sizer nominal (make nominal) writes it" in capsys.readouterr().err
 
 
 def test_range_halves_that_disagree_at_zero_fail():

@@ -247,6 +247,28 @@ def test_a_garbled_sweep_fails():
         model.span([0.0], [0.0])
 
 
+def test_joined_halves_that_start_at_an_output_offset_keep_it_at_the_centre():
+    # 43 fA, the typical bench's output current at balance
+    up = [43e-15 + k * 1e-13 for k in range(6)]
+    down = [43e-15 - k * 1e-13 for k in range(6)]
+    inputs, outputs = model.join_halves(up, down, 0.01)
+    assert inputs[5] == 0.0
+    assert outputs[5] == pytest.approx(43e-15, rel=1e-12)
+    assert outputs[0] == pytest.approx(down[-1]) and outputs[-1] == pytest.approx(up[-1])
+
+
+@pytest.mark.parametrize("up_start, down_start", [(43e-15, 43.2e-15), (43.2e-15, 43e-15)])
+def test_joined_halves_take_the_mean_of_two_starts_that_agree(up_start, down_start):
+    up = [up_start + k * 1e-13 for k in range(6)]
+    down = [down_start - k * 1e-13 for k in range(6)]
+    assert model.join_halves(up, down, 0.01)[1][5] == pytest.approx(43.1e-15, rel=1e-12)
+
+
+def test_halves_of_unequal_length_are_refused():
+    with pytest.raises(ModelError, match="hold 3 and 2 points"):
+        model.join_halves([0.0, 1.0, 2.0], [0.0, -1.0], 0.01)
+
+
 # ---------------------------------------------------------------- kit figures
 def test_mismatch_of_a_group_follows_its_gate_area():
     vt, factor = kit.mismatch(NMOS)

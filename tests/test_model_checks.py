@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from arlen_sizer import design, model
+from arlen_sizer import design, model, units
+from arlen_sizer.devices import DesignError
 from arlen_sizer.model import Circuit, Corner
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -185,6 +186,52 @@ def test_the_full_scale_current_of_a_pair_linear_over_the_sweep(circuit, predict
     assert within(circuit.linear_range()[0], 2 * model.RANGE_SPAN, 1e-9)
     budget = model.node_budget(circuit, prediction.gm)
     assert within(budget["full_scale"], prediction.gm * model.RANGE_SPAN, 0.2)
+
+
+# ---------------------------------------------------------------- node budget by hand
+PRINTED_UNITS = {"gm": "S", "INN current": "A", "OUT leakage": "A", "INN current over gm": "V",
+                 "OUT leakage over gm": "V", "full scale": "A"}
+
+
+@pytest.fixture(scope="module")
+def printed(point, typical_tables):
+    """The figures of the typical report as printed, read back from their text."""
+    figures = {figure.name: figure.text for figure in model.report(point, typical_tables, TYPICAL)[1]}
+    values = {name: units.parse(name, figures[name], unit) for name, unit in PRINTED_UNITS.items()}
+    values["full scale over node"] = float(figures["full scale over node"])
+    return values
+
+
+def test_the_printed_currents_over_gm_are_the_currents_divided_by_gm(printed):
+    # 19.03 fA / 5.057 pS = 3.763 mV and 48.55 fA / 5.057 pS = 9.601 mV at this design point
+    assert within(printed["INN current over gm"], printed["INN current"] / printed["gm"], 0.002)
+    assert within(printed["OUT leakage over gm"], printed["OUT leakage"] / printed["gm"], 0.002)
+
+
+def test_the_printed_full_scale_over_node_adds_both_node_currents(printed):
+    # 2.467 pA / (19.03 fA + 48.55 fA) = 36.5, both currents taken by size
+    node = abs(printed["INN current"]) + abs(printed["OUT leakage"])
+    assert within(printed["full scale over node"], printed["full scale"] / node, 0.003)
+
+
+def test_the_printed_full_scale_is_gm_times_half_a_volt(printed):
+    # the pair stays linear over the +-0.5 V sweep at typical: 5.057 pS x 0.5 V = 2.53 pA against 2.467 pA
+    assert within(printed["full scale"], printed["gm"] * model.RANGE_SPAN, 0.05)
+
+
+def test_the_study_budget_holds_the_printed_figures(circuit, printed):
+    budget = model.node_budget(circuit, printed["gm"])
+    assert within(budget["inn_v"], printed["INN current over gm"], 0.002)
+    assert within(budget["leakage_v"], printed["OUT leakage over gm"], 0.002)
+    assert within(budget["node_v"], printed["INN current over gm"] + printed["OUT leakage over gm"], 0.003)
+    assert within(budget["full_scale"], printed["full scale"], 0.002)
+    assert within(budget["full_scale_over_node"], printed["full scale over node"], 0.003)
+
+
+@pytest.mark.parametrize("text", ["", "5.057 pA", "5.057"])
+def test_a_printed_gm_that_is_missing_or_garbled_does_not_read_back(text):
+    with pytest.raises(DesignError):
+        units.parse("gm", text, "S")
 
 
 # ---------------------------------------------------------------- mismatch

@@ -266,6 +266,40 @@ def test_a_missing_nominal_fails_the_command_in_one_line(tmp_path, capsys):
     assert error.count("\n") == 1 and "make nominal" in error
 
 
+def no_sample(*args, **kwargs):
+    raise AssertionError("a sample ran before the run was refused")
+
+
+@pytest.mark.parametrize("place", ["under a file", "a file"])
+def test_an_output_folder_that_cannot_be_made_is_refused_before_any_sample(tmp_path, monkeypatch, capsys, place):
+    monkeypatch.setattr(ngspice, "batch", no_sample)
+    blocker = tmp_path / "blocker"
+    blocker.write_text("")
+    out = blocker / "doc" if place == "under a file" else blocker
+    assert cli.main(["yield", "--root", str(ROOT), "--build", str(tmp_path / "build"), "--samples", "2",
+                     "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and f"the output folder {out} can't be written" in error
+    assert not (tmp_path / "build" / "yield" / "samples.csv").exists()
+
+
+@pytest.mark.parametrize("workers", ["0", "-1"])
+def test_a_worker_count_below_one_is_refused_before_any_sample(tmp_path, monkeypatch, capsys, workers):
+    monkeypatch.setattr(ngspice, "batch", no_sample)
+    assert cli.main(["yield", "--root", str(ROOT), "--build", str(tmp_path / "build"), "--samples", "2",
+                     "--out", str(tmp_path / "doc"), "--workers", workers]) == 2
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and f"--workers {workers} is below 1" in error
+
+
+def test_one_worker_is_taken(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(yield_run, "cluster", threads)
+    monkeypatch.setattr(ngspice, "require", lambda: None)
+    monkeypatch.setattr(ngspice, "batch", fake_batch())
+    assert yield_run.run(ROOT, tmp_path / "build", tmp_path / "doc", samples=2, workers=1) == 1
+    assert "4 samples on 2 threads" in capsys.readouterr().out
+
+
 # ---------------------------------------------------------------- ngspice output of a sample
 GOOD = "gm_ps = 4.96e+00\ngo_ps = 7.6e-02\ngm_in_window = 1.000000e+00\n"
 

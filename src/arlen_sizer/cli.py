@@ -13,6 +13,7 @@ import traceback
 from pathlib import Path
 
 from . import __version__, design, kit, units
+from .bench_times import BenchTimeError
 from .blocks.spmirror import SeriesParallelMirror
 from .compare import CompareError
 from .devices import DesignError
@@ -355,6 +356,15 @@ def mismatch_yield(args):
                          tables=tables, design_path=args.design, progress=lambda line: print(line, flush=True))
 
 
+def bench_times(args):
+    from . import bench_times as times
+
+    text = times.report(args.signoff)
+    print(f"sign-off bench times from {Path(args.signoff) / 'spec'}")
+    print(text)
+    return 0
+
+
 def corner_names():
     from . import compare as held
 
@@ -429,8 +439,8 @@ def main(argv=None):
     p.add_argument("--design", default=str(design.DEFAULT), help=f"design point (default {design.DEFAULT})")
     p.add_argument("--tables", default="build/compare-tables", help="the tables (default build/compare-tables)")
     p.add_argument("--build", default="build", help="where views put the GDS (default build)")
-    p.add_argument("--range", action="store_true", help="also sweep the linear range, about 20 s")
-    p.add_argument("--mismatch", action="store_true", help="also the offset sigma and sigma(ln gm), about 2 min")
+    p.add_argument("--range", action="store_true", help="also sweep the linear range, under a second")
+    p.add_argument("--mismatch", action="store_true", help="also the offset sigma and sigma(ln gm), about a second")
     p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
     p.set_defaults(run=model_report)
 
@@ -469,11 +479,16 @@ def main(argv=None):
     p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
     p.set_defaults(run=mismatch_yield)
 
+    p = commands.add_parser("bench-times", help="print the ngspice time of each bench of the last sign-off run")
+    p.add_argument("--signoff", default="build/signoff/lowgm_ota",
+                   help="the sign-off run's folder (default build/signoff/lowgm_ota)")
+    p.set_defaults(run=bench_times)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (CompareError, DesignError, KitError, LayoutError, ModelError, SimulationError, StudyError,
-            TableError, YieldError) as error:
+    except (BenchTimeError, CompareError, DesignError, KitError, LayoutError, ModelError, SimulationError,
+            StudyError, TableError, YieldError) as error:
         print(f"arlen-sizer: {error}", file=sys.stderr)
         return 2
     except Exception as error:

@@ -26,6 +26,8 @@ ROOT    = Path(__file__).resolve().parents[2]
 LIMITS  = ROOT / "signoff" / "lowgm_ota.limits.toml"
 BENCHES = ROOT / "benches"
 VIEWS   = ROOT / "views" / "spice"
+# the OTA bench's typical node set, which takes a cold operating point from minutes to seconds
+TYPICAL_NODES = BENCHES / "nodeset.inc"
 
 FORMAT    = "arlen-sizer compare simulated 2"
 OPTIONS   = "gmin=1e-18 abstol=1e-15 reltol=1e-4"
@@ -69,26 +71,29 @@ class Check:
 # 1/f <= predicted / simulated <= f. Two values below the floor agree whatever their sign.
 # The bench prints its figure in the unit shown.
 CHECKS = (
-    #     figure          unit  SI per unit  bench       rule        limit  floor   typical only
-    Check("gm",           "pS", 1e-12,       "gm_ps",    "relative", 0.25,  0,      False,
+    #     figure          unit  SI per unit  bench            rule        limit  floor   typical only
+    Check("gm",           "pS", 1e-12,       "gm_ps",         "relative", 0.25,  0,      False,
           "a sizing aims at the middle of the 3 to 10 pS window, a factor 1.8 from either edge, "
           "and 25 % leaves most of that margin to process and mismatch"),
-    Check("range",        "V",  1.0,         "range_v",  "relative", 0.25,  0,      False,
+    Check("range",        "V",  1.0,         "range_v",       "relative", 0.25,  0,      False,
           "the span moves in steps of 20 mV and ends where the sweep does at 1 V; 25 % fails a halved "
           "range while it leaves room for the 10 mV steps at either edge of a narrow one"),
-    Check("tau",          "ms", 1e-3,        "tau_ms",   "relative", 0.25,  0,      False,
+    Check("full scale",   "pA", 1e-12,       "full_scale_pa", "relative", 0.25,  0,      False,
+          "the output current's change at either end of the +-0.5 V sweep is about gm times 0.5 V, "
+          "so it takes gm's limit, and a halved or doubled current fails"),
+    Check("tau",          "ms", 1e-3,        "tau_ms",        "relative", 0.25,  0,      False,
           "tau is C over gm with the same capacitor corner on both sides, so it takes gm's limit"),
-    Check("noise",        "mV", 1e-3,        "noise_mv", "relative", 0.30,  0,      False,
+    Check("noise",        "mV", 1e-3,        "noise_mv",      "relative", 0.30,  0,      False,
           "the model integrates flicker noise that the tables hold at 1, 10 and 100 Hz only "
           "through the cell's pole"),
-    Check("INN current",  "pA", 1e-12,       "inn_pa",   "factor",   1.5,   10e-15, False,
+    Check("INN current",  "pA", 1e-12,       "inn_pa",        "factor",   1.5,   10e-15, False,
           "catches a factor of 2 while the gate current moves exponentially with the node voltages. "
           "Below the floor, abstol 1e-15 A limits the bench's branch current"),
-    Check("NMOS unit",    "nA", 1e-9,        "nmos_na",  "relative", 0.05,  0,      False,
+    Check("NMOS unit",    "nA", 1e-9,        "nmos_na",       "relative", 0.05,  0,      False,
           "the bias lies on the table grid, so only the tables' looser abstol parts the two"),
-    Check("PMOS unit",    "nA", 1e-9,        "pmos_na",  "relative", 0.05,  0,      False,
+    Check("PMOS unit",    "nA", 1e-9,        "pmos_na",       "relative", 0.05,  0,      False,
           "the bias lies on the table grid, so only the tables' looser abstol parts the two"),
-    Check("offset sigma", "mV", 1e-3,        "",         "factor",   1.5,   0,      True,
+    Check("offset sigma", "mV", 1e-3,        "",              "factor",   1.5,   0,      True,
           "the sample sigma of 40 has a relative standard error near 11 %, so 1.5 leaves room "
           "for sampling while a factor of 2 fails"),
 )
@@ -161,6 +166,9 @@ def sources(point):
     for path in files.values():
         if not path.is_file():
             raise CompareError(f"bench {path} is missing")
+    if not TYPICAL_NODES.is_file():
+        raise CompareError(f"node set {TYPICAL_NODES} is missing; arlen-sizer nominal (make nominal) writes it")
+    files["nodeset"] = TYPICAL_NODES
     for cell in (point.gmc, point.ota):
         path = VIEWS / f"{cell.name}.spice"
         if not path.is_file():
@@ -202,6 +210,8 @@ def prediction_task(kind, point, tables, corner):
         return call(model.offset_sigma, f"model.offset_sigma at {corner.name}", point, tables, corner)
     if kind == "range":
         return call(model.linear_range, f"model.linear_range at {corner.name}", point, tables, corner)
+    if kind == "full scale":
+        return call(model.full_scale_current, f"model.full_scale_current at {corner.name}", point, tables, corner)
     where = f"model.predict at {corner.name}"
     result = call(model.predict, where, point, tables, corner)
     if not isinstance(result, model.Prediction):
@@ -212,7 +222,7 @@ def prediction_task(kind, point, tables, corner):
 def predictions(point, tables, found, jobs=1, progress=print):
     """{corner name: {figure: predicted value in SI}}, the corners and the offset sigma on parallel workers."""
     tasks = [("sigma", corner) for corner in found if corner.name == TYPICAL]
-    tasks += [(kind, corner) for corner in found for kind in ("predict", "range")]
+    tasks += [(kind, corner) for corner in found for kind in ("predict", "range", "full scale")]
     results = {}
     started = time.perf_counter()
     # fork, so that every worker has the same model functions as this process
@@ -222,15 +232,16 @@ def predictions(point, tables, found, jobs=1, progress=print):
         for done, future in enumerate(as_completed(futures), 1):
             results[futures[future]] = future.result()
             kind, corner = futures[future]
-            label = {"sigma": "offset sigma", "range": "linear range", "predict": "figures"}[kind]
+            label = {"sigma": "offset sigma", "range": "linear range", "full scale": "full scale",
+                     "predict": "figures"}[kind]
             progress(f"[{done}/{len(tasks)}] model {label} at {corner.name} "
                      f"({time.perf_counter() - started:.1f} s)")
 
     predicted = {}
     for corner in found:
         result = results[("predict", corner)]
-        values = {"gm": result.gm, "range": results[("range", corner)], "tau": result.tau, "noise": result.noise,
-                  "INN current": result.inn_current}
+        values = {"gm": result.gm, "range": results[("range", corner)], "full scale": results[("full scale", corner)],
+                  "tau": result.tau, "noise": result.noise, "INN current": result.inn_current}
         for figure, device in (("NMOS unit", NMOS), ("PMOS unit", PMOS)):
             values[figure] = call(model.unit_current, f"model.unit_current of {device} at {corner.name}",
                                   tables, corner, device, UNIT_VGS, UNIT_VDS)
@@ -298,6 +309,15 @@ def nodeset(nodes, ota=False):
     return "\n".join([*lines, f".nodeset v(ibias) = {nodes['ibias']:.9g}"])
 
 
+def cell_nodeset(path):
+    """The typical node set of the OTA bench as .nodeset lines of the same nodes in the gm-C cell."""
+    lines = [line.replace("v(xdut.", "v(xdut.xota.", 1) for line in Path(path).read_text().splitlines()
+             if line.startswith(".nodeset v(xdut.")]
+    if not lines:
+        raise CompareError(f"node set {path} holds no node of the OTA")
+    return "\n".join(lines)
+
+
 def noise_disagreement(found):
     return abs(found["own_noise_mv"] / found["noise_mv"] - 1)
 
@@ -322,7 +342,7 @@ def operating_point(corner, files):
     written = folder / NODE_FILE
     # an earlier corner's file must not pass for this one
     written.unlink(missing_ok=True)
-    text = corner_deck(files["compare_op"], files["gmc_cell"], corner)
+    text = corner_deck(files["compare_op"], files["gmc_cell"], corner, extra=[cell_nodeset(files["nodeset"])])
     where = f"{corner.name} compare_op"
     found = figures(ngspice.batch(text, folder, f"{corner.name}_op"), OP_FIGURES, where)
     if not written.is_file():
@@ -354,6 +374,18 @@ def range_figure(found, where):
         raise SimulationError(f"{where}: range: {error}") from None
 
 
+def full_scale_figure(found, where):
+    """The lesser change of the output current from the centre to either end of the range sweep, in pA."""
+    up = [found[f"range_up_{k}"] for k in range(RANGE_POINTS + 1)]
+    down = [found[f"range_down_{k}"] for k in range(RANGE_POINTS + 1)]
+    try:
+        outputs = model.join_halves(up, down, model.RANGE_STEP)[1]
+    except model.ModelError as error:
+        raise SimulationError(f"{where}: full scale: {error}") from None
+    centre = outputs[RANGE_POINTS]
+    return 1e12 * min(abs(outputs[-1] - centre), abs(outputs[0] - centre))
+
+
 def ota(corner, files, nodes):
     started = time.perf_counter()
     sweep = [f".csparam points = {RANGE_POINTS}", f".csparam step = {model.RANGE_STEP:g}"]
@@ -363,6 +395,7 @@ def ota(corner, files, nodes):
     found = figures(ngspice.batch(text, worker_folder(), f"{corner.name}_ota"), OTA_FIGURES + RANGE_NAMES, where)
     held = {name: found[name] for name in OTA_FIGURES}
     held["range_v"] = range_figure(found, where)
+    held["full_scale_pa"] = full_scale_figure(found, where)
     return held, time.perf_counter() - started
 
 
@@ -485,7 +518,7 @@ def load(path, found, files):
 
     for corner in found:
         values = record.get("figures", {}).get(corner.name, {})
-        for name in [*OP_FIGURES, *GMC_FIGURES, *OTA_FIGURES, "range_v"]:
+        for name in [*OP_FIGURES, *GMC_FIGURES, *OTA_FIGURES, "range_v", "full_scale_pa"]:
             value = values.get(name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise CompareError(f"{path} holds no figure {name} at {corner.name}")

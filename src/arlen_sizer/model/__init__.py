@@ -3,7 +3,7 @@
 # Equation model of the low-gm OTA from device tables
 # ----------------------------------------------------------------------------
 
-from .budget import area, full_scale, node_budget, node_leakage
+from .budget import area, full_scale, full_scale_current, node_budget, node_leakage
 from .circuit import (Circuit, Prediction, capacitance, direct_gm, gate_conductance, inversion, linear_range,
                       node_conductance, node_current, predict, settle, unit_current)
 from .lookup import Unit
@@ -16,9 +16,9 @@ from .settings import (NMOS, PMOS, RANGE_SPAN, RANGE_STEP, SUPPLY_VOLTAGE, TYPIC
 from .solvers import root, root_near
 from .stacks import Group, Stack
 
-__all__ = ["area", "capacitance", "Circuit", "Corner", "direct_gm", "Figure", "full_scale", "gate_conductance",
-           "gm_spread", "Group", "inversion", "join_halves", "linear_range", "ModelError", "NMOS", "node_budget",
-           "node_conductance", "node_current", "node_leakage", "offset_contributions", "offset_sigma",
+__all__ = ["area", "capacitance", "Circuit", "Corner", "direct_gm", "Figure", "full_scale", "full_scale_current",
+           "gate_conductance", "gm_spread", "Group", "inversion", "join_halves", "linear_range", "ModelError", "NMOS",
+           "node_budget", "node_conductance", "node_current", "node_leakage", "offset_contributions", "offset_sigma",
            "output_noise", "PMOS", "predict", "Prediction", "RANGE_SPAN", "RANGE_STEP", "report", "Report", "root",
-           "sensitivities", "settle", "root_near", "span", "spectrum", "Stack", "SUPPLY_VOLTAGE", "TYPICAL", "Unit",
+           "root_near", "sensitivities", "settle", "span", "spectrum", "Stack", "SUPPLY_VOLTAGE", "TYPICAL", "Unit",
            "unit_current", "YIELD_VOLTAGE"]

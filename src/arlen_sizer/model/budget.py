@@ -6,6 +6,7 @@
 import math
 from pathlib import Path
 
+from .circuit import Circuit
 from .settings import RANGE_SPAN, ModelError
 
 # ---------------------------------------------------------------- node budget and full scale
@@ -23,6 +24,12 @@ def full_scale(circuit, leakage):
     bottom = circuit.pair(common - 0.5 * RANGE_SPAN, common + 0.5 * RANGE_SPAN)
     return min(abs(circuit.output_current(top["i1a"], top["i2a"], common) - leakage),
                abs(circuit.output_current(bottom["i1a"], bottom["i2a"], common) - leakage))
+
+
+def full_scale_current(point, tables, corner):
+    """The full-scale current of a design point at one corner, on its own."""
+    circuit = Circuit(point, tables, corner)
+    return full_scale(circuit, node_leakage(circuit))
 
 
 def node_budget(circuit, gm):
