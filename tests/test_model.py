@@ -136,7 +136,7 @@ def test_the_channel_current_below_the_grid_follows_the_subthreshold_slope():
 # ---------------------------------------------------------------- stacks
 def test_a_stack_of_one_is_the_unit():
     unit = synthetic_unit()
-    assert Stack(unit, 1, 3).current(0.2, 0.0, 0.6) == pytest.approx(3 * unit.current(0.2, 0.6, 0.0), rel=1e-12)
+    assert Stack(unit, 1, 3).current(0.2, 0.0, 0.6) == pytest.approx(3 * unit.current(0.2, 0.6, 0.0), rel=1e-12, abs=0)
 
 
 def test_a_saturated_weak_inversion_stack_carries_the_unit_current_over_its_length():
@@ -253,15 +253,15 @@ def test_joined_halves_that_start_at_an_output_offset_keep_it_at_the_centre():
     down = [43e-15 - k * 1e-13 for k in range(6)]
     inputs, outputs = model.join_halves(up, down, 0.01)
     assert inputs[5] == 0.0
-    assert outputs[5] == pytest.approx(43e-15, rel=1e-12)
-    assert outputs[0] == pytest.approx(down[-1]) and outputs[-1] == pytest.approx(up[-1])
+    assert outputs[5] == pytest.approx(43e-15, rel=1e-12, abs=0)
+    assert outputs[0] == pytest.approx(down[-1], abs=0) and outputs[-1] == pytest.approx(up[-1], abs=0)
 
 
 @pytest.mark.parametrize("up_start, down_start", [(43e-15, 43.2e-15), (43.2e-15, 43e-15)])
 def test_joined_halves_take_the_mean_of_two_starts_that_agree(up_start, down_start):
     up = [up_start + k * 1e-13 for k in range(6)]
     down = [down_start - k * 1e-13 for k in range(6)]
-    assert model.join_halves(up, down, 0.01)[1][5] == pytest.approx(43.1e-15, rel=1e-12)
+    assert model.join_halves(up, down, 0.01)[1][5] == pytest.approx(43.1e-15, rel=1e-12, abs=0)
 
 
 def test_halves_of_unequal_length_are_refused():

@@ -403,7 +403,7 @@ def test_the_report_rows_of_the_pmos_overlap_keep_the_probe_sign(slice_set, gate
     rows = tables.gate_rows(nmos, pmos, gate_probe)
     (row,) = [r for r in rows if r[1] == PMOS and r[0].startswith("overlap")]
     value, reference = row[3], row[4]
-    assert reference == pytest.approx(1e-15 * gate_probe["p_overlap_fa"])
+    assert reference == pytest.approx(1e-15 * gate_probe["p_overlap_fa"], abs=0)
     assert (value > 0) == (reference > 0)
     assert value / reference == pytest.approx(1.0, rel=0.01)
 
