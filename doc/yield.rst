@@ -288,6 +288,11 @@ A run writes the outputs in the next table.
 The figures below come from ``make yield`` on 8 workers on 2026-12-24, with
 the decks of digest 1a6988e2444ef11c. It ran 968 samples in 778 s, the
 other 32 having been run before, and the next table gives its summary.
+The ``gm`` bench's sweep was later reordered to end at +0.8 V (OTA bench
+datasheet, section 2.3), so a new run refuses these samples as those of
+other decks. On the two runs held side by side, seed 1 at 1.08 V and the
+nominal ss_cold run, gm agreed to all seven printed digits and the offset
+within 1 µV. The 500-sample run was not repeated with the new deck.
 
 .. list-table::
    :header-rows: 1

@@ -33,7 +33,7 @@ make views
 make check
 ```
 
-`make views` writes the SPICE, GDS and LEF of each cell under `build/`. It checks the kit before the first cell and moves a cell's views into place only once all of them are written, so a failed build leaves the earlier views as they were. After a change to a cell, `make update-views` copies the rebuilt SPICE and LEF into `views/`, where sign-off compares them with the built ones.
+`make check` prints the start and the length of each of its steps, and after the sign-off it prints the ngspice time of each sign-off bench with `arlen-sizer bench-times`, whatever the verdict. CI runs it on 2 cores within 35 minutes. `make views` writes the SPICE, GDS and LEF of each cell under `build/`. It checks the kit before the first cell and moves a cell's views into place only once all of them are written, so a failed build leaves the earlier views as they were. After a change to a cell, `make update-views` copies the rebuilt SPICE and LEF into `views/`, where sign-off compares them with the built ones.
 
 `make characterise` sweeps the mirror ratio against input current over corners and compares unit sizings of the mirror, and `make pictures` draws each cell's layout. Both write generated files beside the datasheets in `doc/`.
 
