@@ -364,24 +364,28 @@ def gmc_cell(corner, files, nodes):
     return found, time.perf_counter() - started
 
 
-def range_figure(found, where):
-    """The linear range of the bench's two sweep halves, by the model's rule."""
+def joined_sweep(found, where, figure):
+    """Inputs and outputs of the bench's two range-sweep halves as one rising sweep."""
     up = [found[f"range_up_{k}"] for k in range(RANGE_POINTS + 1)]
     down = [found[f"range_down_{k}"] for k in range(RANGE_POINTS + 1)]
     try:
-        return model.span(*model.join_halves(up, down, model.RANGE_STEP))
+        return model.join_halves(up, down, model.RANGE_STEP)
+    except model.ModelError as error:
+        raise SimulationError(f"{where}: {figure}: {error}") from None
+
+
+def range_figure(found, where):
+    """The linear range of the bench's two sweep halves, by the model's rule."""
+    inputs, outputs = joined_sweep(found, where, "range")
+    try:
+        return model.span(inputs, outputs)
     except model.ModelError as error:
         raise SimulationError(f"{where}: range: {error}") from None
 
 
 def full_scale_figure(found, where):
     """The lesser change of the output current from the centre to either end of the range sweep, in pA."""
-    up = [found[f"range_up_{k}"] for k in range(RANGE_POINTS + 1)]
-    down = [found[f"range_down_{k}"] for k in range(RANGE_POINTS + 1)]
-    try:
-        outputs = model.join_halves(up, down, model.RANGE_STEP)[1]
-    except model.ModelError as error:
-        raise SimulationError(f"{where}: full scale: {error}") from None
+    outputs = joined_sweep(found, where, "full scale")[1]
     centre = outputs[RANGE_POINTS]
     return 1e12 * min(abs(outputs[-1] - centre), abs(outputs[0] - centre))
 
