@@ -39,6 +39,7 @@ let drive = i(vout)
 * d = +10 mV at s 0.01 and -10 mV at s 0.03; OUT +50 mV at s 0.09 and -50 mV at s 0.14
 let gm_ps = 1e12 * (drive[1] - drive[3]) / 0.02
 let go_ps = -1e12 * (drive[9] - drive[14]) / 0.1
+let go_over_gm = go_ps / gm_ps
 
 * ---------------------------------------------------------------- gm window
 let gm_in_window = 0
@@ -47,7 +48,7 @@ if gm_ps >= 0.5 * gm_nominal
     let gm_in_window = 1
   end
 end
-print gm_ps go_ps gm_in_window
+print gm_ps go_ps go_over_gm gm_in_window
 
 * ---------------------------------------------------------------- offset
 * The rising part from -0.8 V (s 0.51) to +0.8 V (s 1.15) holds the sign change; the one

@@ -612,10 +612,13 @@ gives each of its findings with its cover or with the issue that builds it.
      - blocking
      - VCAS follows the supply, and rows hold X − S1 and DB − X, DA − X of
        at least 4 UT at both supplies and every corner.
-     - Not built yet. The supply-following bias and the headroom rows are
-       the issue of the pair-drain bias and drain ends at OUT, and the
-       model's node voltages at 1.0 and 1.08 V are the issue of the model at
-       any supply.
+     - Partly built. The headroom bench and its rows ``headroom_edge``,
+       ``headroom_balance_1v0``, ``headroom_db_*``, ``headroom_da_*`` and
+       ``supply_gm_*`` run at every corner and print the miss, which stands
+       in ``signoff/pending`` with its figure (OTA bench datasheet, section
+       1.1). The supply-following bias is the issue of the pair-drain bias
+       and drain ends at OUT, and the model's node voltages at 1.0 and
+       1.08 V are the issue of the model at any supply.
    * - 5.2
      - A longer output stack does not lower go at ff 85 °C. go stays near
        4 pS from 30 to 3600 units and falls to 1.05 pS only with a 0.15 µm
@@ -623,10 +626,12 @@ gives each of its findings with its cover or with the issue that builds it.
      - blocking
      - go is modelled per width of the drain-end devices of M15 and M17, and
        the optimiser sizes them.
-     - Not built yet. The drain-end units are the issue of the pair-drain
-       bias and drain ends at OUT, and go in the compare at every corner is
-       the issue of the model at any supply. The ``gm`` bench prints
-       ``go_ps`` at every corner today (OTA bench datasheet, section 3).
+     - Partly built. The ``gm`` bench prints ``go_ps`` and ``go_over_gm``
+       at every corner, and the row ``output_conductance`` holds go over gm
+       to at most 0.1 and stands in ``signoff/pending`` with its figure. The
+       drain-end units are the issue of the pair-drain bias and drain ends
+       at OUT, and go in the compare at every corner is the issue of the
+       model at any supply.
    * - 5.3
      - The optimiser had no offset constraint. At 175 mV of σ all 40
        samples lie within ±200 mV with a probability near 1e-5.

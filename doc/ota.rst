@@ -11,7 +11,7 @@ Low-gm OTA: sign-off benches and rows
 1 Design
 ========
 
-``lowgm_ota`` is judged by four ngspice benches in ``benches/``, each a plain
+``lowgm_ota`` is judged by five ngspice benches in ``benches/``, each a plain
 deck that instantiates the OTA by name with INP, INN and OUT about VDD/2 and
 a 1 µA bias source hung on VDD. Until the OTA is laid out whole, sign-off
 runs them on the committed schematic ``views/spice/lowgm_ota.spice`` and
@@ -26,11 +26,11 @@ reports each row as the item ``ROW/schematic``. The row itself stays open in
      - Figures
      - Measurement
    * - ``gm``
-     - ``gm_ps``, ``vos_mv``, ``go_ps``, ``gm_in_window``
+     - ``gm_ps``, ``vos_mv``, ``go_ps``, ``go_over_gm``, ``gm_in_window``
      - gm by the DC slope of the current out of OUT between a differential
        input of +10 mV and −10 mV; the offset as the input where that
-       current crosses zero; go by the slope over OUT at VDD/2 ± 50 mV; the
-       window 0.5x to 2x of ``gm_nominal``
+       current crosses zero; go by the slope over OUT at VDD/2 ± 50 mV, and
+       go over gm; the window 0.5x to 2x of ``gm_nominal``
    * - ``linearity``
      - ``range_v``
      - the full differential span about zero, in a ±0.5 V sweep of 10 mV
@@ -42,6 +42,13 @@ reports each row as the item ``ROW/schematic``. The row itself stays open in
      - ``gm_900_ps``, ``gm_300_ps``, ``gm_ratio``
      - gm by the same ±10 mV slope at SEL300 low and high in one run, and
        their ratio
+   * - ``headroom``
+     - ``edge_ut``, ``balance_1v0_ut``, ``db_1v08_ut``, ``db_1v0_ut``,
+       ``da_1v08_ut``, ``da_1v0_ut``, ``gm_1v08_ps``, ``gm_1v0_ps``,
+       ``gm_ratio_1v08``, ``gm_ratio_1v0``
+     - the pair drain's headroom in units of UT at the corner's temperature
+       and gm by the ±10 mV slope at VDD 1.2, 1.08 and 1.0 V, read from three
+       walks by ``benches/headroom.py``
 
 The rows that read them are given in the next table. Their limits are the
 specification's, in ``signoff/lowgm_ota.limits.toml``.
@@ -77,6 +84,40 @@ specification's, in ``signoff/lowgm_ota.limits.toml``.
    * - ``gm_scale_ratio``
      - ``gm_scale.gm_ratio``
      - typical
+   * - ``output_conductance``
+     - ``gm.go_over_gm``
+     - every corner, at most 0.1
+   * - ``headroom_edge``
+     - ``headroom.edge_ut``
+     - every corner, at least 4 UT
+   * - ``headroom_balance_1v0``
+     - ``headroom.balance_1v0_ut``
+     - every corner, at least 4 UT
+   * - ``headroom_db_1v08``, ``headroom_db_1v0``
+     - ``headroom.db_1v08_ut``, ``headroom.db_1v0_ut``
+     - every corner, at least 4 UT
+   * - ``headroom_da_1v08``, ``headroom_da_1v0``
+     - ``headroom.da_1v08_ut``, ``headroom.da_1v0_ut``
+     - every corner, at least 4 UT
+   * - ``supply_gm_1v08``, ``supply_gm_1v0``
+     - ``headroom.gm_ratio_1v08``, ``headroom.gm_ratio_1v0``
+     - every corner, 0.8 to 1.25
+
+1.1 Headroom bench
+------------------
+
+The headroom bench holds the bounds of the design review, finding 5.1, on
+the pair drain X. Its first walk starts at the corner's VDD and zero input,
+steps ±10 mV for gm, and runs the differential input to +0.3 V and −0.3 V,
+the edges of the 0.6 V linear range. At each edge the pair side that carries
+the most current gives X − S. The deck then sets VDD to 1.08 V and 1.0 V with
+``alterparam``, so that the node set follows the supply, and takes the
+±10 mV steps there. A supply swept inside one walk left the operating point
+without a solution. Each margin is the lesser of the two sides, divided by
+UT at the corner's temperature, and each gm is divided by the same corner's
+gm at its own VDD for the supply rows. A missing, short or garbled walk, a
+missing node, a walk at another supply or a gm at the corner's VDD that is
+not positive stops the script with an error, which voids the run.
 
 2 Runs
 ======

@@ -1,0 +1,114 @@
+# ----------------------------------------------------------------------------
+# headroom.py
+# Figures of the headroom bench from its walk
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+COLUMNS = ("v-sweep", "v(vdd)", "v(ut)", "i(vout)", "v(xdut.x1)", "v(xdut.s1)", "v(xdut.x2)", "v(xdut.s2)",
+           "v(xdut.db1)", "v(xdut.db2)", "v(xdut.da1)", "v(xdut.da2)")
+STEP = 0.01
+
+# ---------------------------------------------------------------- walks and their places
+# label: (file, points, VDD or None for the corner's own)
+WALKS = {"1v2": ("headroom_1v2.txt", 29, None), "1v08": ("headroom_1v08.txt", 5, 1.08), "1v0": ("headroom_1v0.txt", 5, 1.0)}
+EDGE_HIGH, EDGE_LOW = 10, 22
+BALANCE = 0
+GM_STEPS = (1, 3)
+GM_STEP_V = 0.02
+
+
+class WalkError(ValueError):
+    pass
+
+
+def read(path, points, supply=None):
+    """{column: values} of one walk that the deck wrote; a missing, short or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise WalkError(f"{path} is missing; the deck's walk did not finish")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or tuple(lines[0]) != COLUMNS:
+        found = " ".join(lines[0]) if lines else "nothing"
+        raise WalkError(f"{path} starts with {found}; expected the columns {' '.join(COLUMNS)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise WalkError(f"{path}, line {number}: {' '.join(fields)!r} is not a row of numbers") from None
+        if len(values) != len(COLUMNS) or not all(math.isfinite(v) for v in values):
+            raise WalkError(f"{path}, line {number}: {len(values)} values where {len(COLUMNS)} finite ones belong")
+        rows.append(values)
+    if len(rows) != points:
+        raise WalkError(f"{path} holds {len(rows)} points of the walk where {points} belong")
+    for index, row in enumerate(rows):
+        if abs(row[0] - index * STEP) > 1e-6:
+            raise WalkError(f"{path}: point {index} is at s = {row[0]:g}, not {index * STEP:g}")
+        if supply is not None and abs(row[1] - supply) > 1e-6:
+            raise WalkError(f"{path}: VDD at point {index} is {row[1]:g} V where the walk holds {supply:g} V")
+    return {name: [row[k] for row in rows] for k, name in enumerate(COLUMNS)}
+
+
+def node(walk, name, index):
+    key = f"v(xdut.{name})"
+    if key not in walk:
+        raise WalkError(f"the walk holds no node {name}")
+    return walk[key][index]
+
+
+def least(*values):
+    return min(values)
+
+
+def margin(walk, upper, lower, index):
+    """The lesser of the two sides' upper minus lower node, in units of UT at that point."""
+    return least(*((node(walk, f"{upper}{side}", index) - node(walk, f"{lower}{side}", index)) / walk["v(ut)"][index]
+                   for side in (1, 2)))
+
+
+def figures(walks):
+    """{figure: value} of the three walks, margins in UT and gm in pS."""
+    top = walks["1v2"]
+    # M1 at +0.3 V and M2 at -0.3 V, where each carries the most
+    high = (node(top, "x1", EDGE_HIGH) - node(top, "s1", EDGE_HIGH)) / top["v(ut)"][EDGE_HIGH]
+    low = (node(top, "x2", EDGE_LOW) - node(top, "s2", EDGE_LOW)) / top["v(ut)"][EDGE_LOW]
+    out = {"edge_ut": least(high, low), "balance_1v0_ut": margin(walks["1v0"], "x", "s", BALANCE)}
+    for label in ("1v08", "1v0"):
+        out[f"db_{label}_ut"] = margin(walks[label], "db", "x", BALANCE)
+        out[f"da_{label}_ut"] = margin(walks[label], "da", "x", BALANCE)
+    up, down = GM_STEPS
+    for label, walk in walks.items():
+        drive = walk["i(vout)"]
+        out[f"gm_{label}_ps"] = 1e12 * (drive[up] - drive[down]) / GM_STEP_V
+    if out["gm_1v2_ps"] <= 0:
+        raise WalkError(f"gm at the corner's VDD is {out['gm_1v2_ps']:.4g} pS, so no ratio to it is taken")
+    for label in ("1v08", "1v0"):
+        out[f"gm_ratio_{label}"] = out[f"gm_{label}_ps"] / out["gm_1v2_ps"]
+    return out
+
+
+def read_walks(folder):
+    return {label: read(Path(folder) / name, points, supply) for label, (name, points, supply) in WALKS.items()}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("headroom.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        values = figures(read_walks(folder))
+    except WalkError as error:
+        print(f"headroom.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
