@@ -10,7 +10,7 @@ CONFIG   := signoff/lowgm_ota.toml
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: views update-views pictures characterise tables compare-tables table-slice table-report compare model-corners model-bench study-tables study nominal yield signoff check clean
+.PHONY: views update-views pictures characterise tables compare-tables table-slice table-report compare model-corners model-bench study-tables study bias-candidates nominal yield signoff check clean
 
 # ---------------------------------------------------------------- environment
 $(BIN)/arlen-sizer: pyproject.toml
@@ -77,6 +77,10 @@ study-tables: $(BIN)/arlen-sizer
 
 study: study-tables
 	$(BIN)/arlen-sizer study --tables build/study-tables --build build --out doc
+
+# ---------------------------------------------------------------- cascode bias candidates
+bias-candidates: $(BIN)/arlen-sizer
+	for form in diode supply source; do BIN=$(BIN) sh scripts/bias_candidate.sh $$form || exit 1; done
 
 # ---------------------------------------------------------------- nominal and yield
 nominal: $(BIN)/arlen-sizer

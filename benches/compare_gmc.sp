@@ -26,12 +26,30 @@ optran 1 1 1 0 10u 0
 * meas misses a crossing in the first interval of a sweep, so each starts two steps back
 op
 let drive = i(lpath)
+* a variable, not a vector, since a vector stays behind in the plot of the op
+set upward = 0
 if drive > 0
-  dc vstep -0.02 0.4 0.01
+  set upward = 1
+end
+
+* a short walk first, since a walk far past the balance can leave every stepping method
+* without a solution at the cold corners, and the long one only where the short one
+* holds no sign change
+if $upward > 0
+  dc vstep -0.02 0.1 0.01
 else
-  dc vstep 0.02 -0.4 -0.01
+  dc vstep 0.02 -0.1 -0.01
 end
 let drive = i(lpath)
+let ends = drive[0] * drive[length(drive) - 1]
+if ends > 0
+  if $upward > 0
+    dc vstep -0.02 0.4 0.01
+  else
+    dc vstep 0.02 -0.4 -0.01
+  end
+  let drive = i(lpath)
+end
 meas dc step_v when drive = 0
 alter vstep dc = $&step_v
 op

@@ -7,19 +7,21 @@ split bench of the cascode splitter at its real drain voltages
 .param ibias = 1u
 
 * ---------------------------------------------------------------- front end
-* The front end is wired as in the OTA.  The tails are the real tail_bias,
-* fed from Ibias through the cascode diode MCB, so VCAS and the tail current
-* follow the corner as they do in the OTA.
-xtail nb   s1  s2 0 tail_bias
-xpair inp  inn s1 s2 x1 x2 x1 x2 0 split_pair
-xdeg  s1   s2  vdd 0 degeneration_resistor
-xdut  x1   x2  da1 da2 db1 db2 vcas nb 0 cascode_splitter
+* The front end is wired as in the OTA.  The tails are the real tail_bias on
+* Ibias, and VCAS comes from the supply bias on the same line, so VCAS and the
+* tail current follow the corner and the supply as they do in the OTA.
+xtail ibias s1  s2 0 tail_bias
+xpair inp   inn s1 s2 x1 x2 x1 x2 0 split_pair
+xdeg  s1    s2  vdd 0 degeneration_resistor
+xdut  x1    x2  da1 da2 db1 db2 vcas 0 cascode_splitter
+xbr   dbr   vcas vdd 0 bias_dump_replica
+xbc   vcas  dbr ibias 0 bias_cascode_replica
 xdump db1x db2x vdd 0 dump_diodes
 xm1   da1x o1  0 vdd 0 spmirror
 xm2   da2x o2  0 vdd 0 spmirror
 
 vdd   vdd  0    {vdd}
-iin   vdd  vcas {ibias}
+iin   vdd  ibias {ibias}
 vinp  inp  0    {vdd/2}
 vinn  inn  0    {vdd/2}
 vo1   o1   0    {vdd/2}

@@ -11,9 +11,9 @@ Low-gm OTA: blocks and design point
 1 Design
 ========
 
-The low-gm OTA of the architecture, section 1.2, is built from nine block
-cells, two of which are the candidates of the degeneration and two the forms
-of the cascode. Each is a typed dataclass in ``src/arlen_sizer/blocks/`` that writes
+The low-gm OTA of the architecture, section 1.2, is built from twelve block
+cells, two of which are the candidates of the degeneration, two the forms of
+the cascode and three the drawn forms of the cascode gate bias. Each is a typed dataclass in ``src/arlen_sizer/blocks/`` that writes
 its SPICE netlist with one instance per unit, a floorplan that the layout
 drawer turns into GDS, and a LEF abstract read back from that GDS. The cells
 are listed in the next table.
@@ -35,13 +35,28 @@ are listed in the next table.
      - 122
      - input pair of 61 units a side, one unit a side to the mirrors
    * - ``cascode_pair``
-     - MC1A/B, MC2A/B, MCB
-     - 123
-     - weak-inversion cascode on the pair's four drain nets, and its bias diode
+     - MC1A/B, MC2A/B
+     - 122
+     - weak-inversion cascode on the pair's four drain nets
    * - ``cascode_splitter``
-     - MC1A/B, MC2A/B, MCB
-     - 123
-     - common-gate splitter of 61 units a side on the joined pair drains, and its bias diode
+     - MC1A/B, MC2A/B
+     - 122
+     - common-gate splitter of 61 units a side on the joined pair drains
+   * - ``bias_dump_replica``
+     - MRD, MRP
+     - 9
+     - PMOS part of the supply bias: a diode at the dump units' density below
+       VDD on DBR, and the pull-up that feeds VCAS from its gate line
+   * - ``bias_cascode_replica``
+     - MRC, MRS
+     - 30
+     - NMOS part of the supply bias: a diode of 24 cascode units from VCAS
+       onto DBR, and the sink of three tail stacks on DBR
+   * - ``bias_diode``
+     - MCB
+     - 1
+     - the fixed bias diode on the IBIAS line above M5, kept as the recorded
+       form
    * - ``dump_diodes``
      - MD1, MD2
      - 16
@@ -59,13 +74,16 @@ are listed in the next table.
      - 88
      - series-parallel PMOS mirror, 1/900 or 1/300 (its own datasheet)
    * - ``output_mirror``
-     - M16, M17
+     - M16, M17, M16E, M17E
      - 486
-     - NMOS output mirror with a lifted source and a level-shifted diode
+     - NMOS output mirror with a lifted source and a level-shifted diode,
+       each stack ending in a drain-end unit of its own size
 
 ``lowgm_ota`` joins the blocks in a hierarchical netlist, and ``gmc_cell``
 closes its loop onto a ``cap_cmim``. Both are written as SPICE only, since
-the whole OTA is laid out in a later step. The instances of ``lowgm_ota``
+the whole OTA is laid out in a later step. ``bias_source_replica``, the
+second candidate of the supply-following bias, holds NMOS and PMOS units in
+one cell and is a schematic only (section 3.7). The instances of ``lowgm_ota``
 are given in the next table.
 
 .. list-table::
@@ -77,7 +95,7 @@ are given in the next table.
      - Nets, in port order
    * - Xtail
      - ``tail_bias``
-     - NB S1 S2 VSS
+     - IBIAS S1 S2 VSS
    * - Xpair
      - ``split_pair``
      - INP INN S1 S2 X1 X2 X1 X2 VSS, or INP INN S1 S2 XA1 XA2 XB1 XB2 VSS
@@ -86,7 +104,13 @@ are given in the next table.
      - S1 S2 VDD VSS, or S1 S2 INP INN VSS
    * - Xcascode
      - the chosen form
-     - X1 X2 DA1 DA2 DB1 DB2 IBIAS NB VSS, or XA1 XA2 XB1 XB2 DA1 DA2 DB1 DB2 IBIAS NB VSS
+     - X1 X2 DA1 DA2 DB1 DB2 VCAS VSS, or XA1 XA2 XB1 XB2 DA1 DA2 DB1 DB2 VCAS VSS
+   * - Xbias_replica
+     - ``bias_dump_replica``
+     - DBR VCAS VDD VSS
+   * - Xbias_cascode
+     - ``bias_cascode_replica``
+     - VCAS DBR IBIAS VSS
    * - Xdump
      - ``dump_diodes``
      - DB1 DB2 VDD VSS
@@ -98,13 +122,16 @@ are given in the next table.
      - DA2 MO2 SEL300 VDD VSS
    * - Xoutput
      - ``output_mirror``
-     - MO2 OUT NB VDD VSS
+     - MO2 OUT IBIAS VDD VSS
 
 The first alternative of Xpair and Xcascode is the splitter form, which the
-design point chooses, and the second the pair form. Ibias enters the cascode's
-bias diode MCB on the IBIAS pin and flows on into M5 on NB, so IBIAS is the
-cascode gate line VCAS. The tails and the output mirror's sink take their
-gate from NB.
+design point chooses, and the second the pair form. The table gives the
+supply form of the cascode bias, which the design point chooses. Ibias
+enters the M5 diode on the IBIAS pin, and the tails, the output mirror's sink
+and the bias sink MRS take their gate from it. In the diode form, which the
+fault ``bias_fixed_from_vss`` puts back, Ibias first passes the bias diode
+MCB (``Xbias IBIAS NB VSS bias_diode``), so that IBIAS is the cascode gate
+line and the M5 diode sits on NB.
 
 A rise of INP raises the M1 side's current, which the first mirror sources
 into OUT, while the second mirror's current is sunk from OUT through the
@@ -128,9 +155,15 @@ substrate tie of every cell. In the PMOS cells VDD is also the NWell.
    * - ``split_pair``
      - INP, INN, S1, S2, DA1, DA2 (M1a, M2a drains), DB1, DB2 (M1b, M2b drains), VSS
    * - ``cascode_pair``
-     - XA1, XA2, XB1, XB2 (sources), DA1, DA2, DB1, DB2 (drains), VCAS, NB, VSS
+     - XA1, XA2, XB1, XB2 (sources), DA1, DA2, DB1, DB2 (drains), VCAS, VSS
    * - ``cascode_splitter``
-     - X1, X2 (sources), DA1, DA2, DB1, DB2 (drains), VCAS, NB, VSS
+     - X1, X2 (sources), DA1, DA2, DB1, DB2 (drains), VCAS, VSS
+   * - ``bias_dump_replica``
+     - DBR (MRD gate and drain, MRP gate), VCAS (MRP drain), VDD, VSS
+   * - ``bias_cascode_replica``
+     - VCAS (MRC gate and drain), DBR (MRC source, MRS drain), NB (MRS gate, on IBIAS in the OTA), VSS
+   * - ``bias_diode``
+     - VCAS (MCB gate and drain), NB (MCB source, the M5 diode), VSS
    * - ``dump_diodes``
      - DB1, DB2, VDD, VSS
    * - ``degeneration_resistor``
@@ -214,8 +247,14 @@ the next table.
      - ``resistor`` or ``triode``
    * - design.cascode
      - ``pair`` or ``splitter``, both sections ``[cascode.pair]`` and ``[cascode.splitter]`` given
-   * - cascode unit, bias
-     - NMOS units, with units and split taken from ``[pair]``
+   * - cascode unit
+     - an NMOS unit, with units and split taken from ``[pair]``
+   * - design.bias
+     - ``diode``, ``supply`` or ``source``, all three sections ``[bias.diode]``, ``[bias.supply]`` and ``[bias.source]`` given
+   * - mirror.drain_end, output.drain_end
+     - a PMOS and an NMOS unit; the mirror's array draws only a drain end of its own unit's size
+   * - mirror.series, output.length
+     - at least 2, so that each stack has units below its drain end
    * - gmc.capacitor_w, capacitor_l
      - at least 1.14 µm each and at most 8 pF in all, one ``cap_cmim`` PCell
    * - mirror
@@ -509,6 +548,107 @@ between 0.947 and 1.071 at every corner, and the drawn cell's ratio at
 ``gmc_cell`` carries one ``cap_cmim`` of 36.5 × 36.5 µm, 2.0 pF, the value at
 which the architecture, section 1.5, integrates both noise terms to 0.99 mV.
 
+3.7 Cascode bias
+----------------
+
+The cascode gate VCAS sets the pair drain X, and the design review, finding
+5.1, showed that no X fixed from VSS serves both supplies. M1 at the edge of
+the linear range needs X high at VDD 1.2 V, while the dump units below DB,
+which hangs a PMOS Vsg under VDD, need X low at VDD 1.0 V. The bias must
+therefore follow the supply. Two candidates were drawn in
+``src/arlen_sizer/blocks/bias.py``.
+
+The supply form builds a replica of one side. The sink MRS, three stacks of
+the tail's unit on Ibias, draws k · Ibias from the node DBR. MRD, one PMOS
+unit of 0.5/1 µm below VDD, takes most of it, so DBR sits where a dump drain
+would. The pull-up MRP, eight 0.5/0.5 µm units with their gate on DBR,
+feeds about 19 nA at typical, by the model, down the cascode replica MRC
+onto DBR, and MRC holds VCAS
+one cascode Vgs above DBR. MRC's 24 units run at 0.8 nA each, 2.5 times below the
+splitter's units, so X sits a margin below DB that grows with UT. DB, DBR and
+X then all follow VDD, and the NMOS and PMOS corners act on the replica as
+they act on the side it copies.
+
+The source form takes VCAS from a replica of the pair's source. One pair unit
+on each input follows the common mode onto SR, and a pull-up mirrored from a
+PMOS diode pushes a current down the cascode replica and a shift diode onto
+SR. X then holds a fixed height above S, but not below DB, and the replica
+adds two gates on INN. Its cell mixes NMOS and PMOS units, so it stays a
+schematic.
+
+``make bias-candidates`` runs the headroom bench of the OTA bench datasheet,
+section 1.1, with each form at the 11 corners, through
+``scripts/bias_candidate.sh``, which writes the design, the netlist and the
+node set of each form under ``build/bias/``. The least figure of each row over
+the corners, with its corner, is given in the next table, on the schematic,
+from the runs of 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 21 22 22
+
+   * - Row
+     - Limit
+     - Supply form (chosen)
+     - Source form
+     - Diode form
+   * - ``headroom_edge``
+     - ≥ 4 UT
+     - 5.04, fs_hot
+     - 0.70, ff_hot, 6 outside
+     - 0.91, ff_hot, 3 outside
+   * - ``headroom_balance_1v0``
+     - ≥ 4 UT
+     - 5.82, fs_hot
+     - 0.99, ff_hot, 6 outside
+     - 6.96, ff_hot
+   * - ``headroom_db_1v08``
+     - ≥ 4 UT
+     - 4.25, ff_hot
+     - 10.66, ss_cold
+     - 0.05, ss_cold, 8 outside
+   * - ``headroom_db_1v0``
+     - ≥ 4 UT
+     - 4.20, ff_hot
+     - 8.93, ss_cold
+     - 0.005, ss_cold, 9 outside
+   * - ``headroom_da_1v08``
+     - ≥ 4 UT
+     - 7.06, ss_hot
+     - 13.27, ss_cold
+     - 0.39, ss_cold, 2 outside
+   * - ``headroom_da_1v0``
+     - ≥ 4 UT
+     - 7.05, ss_hot
+     - 11.54, ss_cold
+     - 0.05, ss_cold, 9 outside
+   * - ``supply_gm_1v08``
+     - 0.8 to 1.25
+     - 0.893, sf_hot
+     - 0.845, fs_hot
+     - 4.89, ss_cold, 2 outside
+   * - ``supply_gm_1v0``
+     - 0.8 to 1.25
+     - 0.820, sf_hot
+     - 0.745, fs_hot, 4 outside
+     - 5.03, ss_cold, 8 outside
+
+The supply form meets every row at every corner and is chosen. The source
+form keeps DB − X wide, but its shift diode's Vgs shrinks at the hot
+corners, so M1 leaves saturation at the edge of the range there, and the gm
+at 1.0 V falls with it. It is kept as the recorded attempt. The diode form
+is the bias before this change, which the fault ``bias_fixed_from_vss``
+plants again.
+
+The supply form's sizes came from schematic probes of the whole OTA with the
+supply walked from 1.2 V to 1.0 V in one sweep, a probe deck that is not kept.
+Eight replica units at the dump density and eight MRC units left DB − X at
+2.0 to 2.8 UT. A lower MRC density alone raised it by 2 UT at the cold
+corners and by 0.7 UT at the hot ones, where MRC's current nears its Vgs = 0
+floor. One replica unit of 0.5/1 µm, at about 14 times the dump density, lifts the
+margin at every corner, and 24 MRC units finish it, at the cost of 1.2 UT of
+the edge margin at fs_hot.
+
 4 Layout
 ========
 
@@ -545,8 +685,10 @@ halves in turn and MC1A and MC2A facing each other at the centre of the
 second row. In the splitter form all units of a side share the source X,
 so a side's half-row is one diffusion with DA at its inner end. In the pair
 form the split unit has its own source XA and its own diffusion next to the
-centre. MCB has its own row under the top dummy row, between dummy islands
-of its own size.
+centre. The bias cells hold one row for each stack or for each eight
+parallel units, and each dummy row above and below takes the unit and the
+gate count of the nearest row's unit size, so a row of long sink units is
+not framed as wide as a row of eight short ones.
 
 The size of each cell, from the GDS of ``make views``, is given in the next
 table.
@@ -571,13 +713,25 @@ table.
      - 342.8
      - 4.0
    * - ``cascode_pair``
-     - 40.88 × 26.68
-     - 1090.5
-     - 31.1
+     - 40.43 × 23.68
+     - 957.3
+     - 30.5
    * - ``cascode_splitter``
-     - 38.22 × 25.78
-     - 985.2
-     - 31.1
+     - 37.77 × 22.78
+     - 860.3
+     - 30.5
+   * - ``bias_dump_replica``
+     - 14.74 × 12.02
+     - 177.1
+     - 2.5
+   * - ``bias_cascode_replica``
+     - 30.05 × 22.35
+     - 671.5
+     - 9.6
+   * - ``bias_diode``
+     - 25.16 × 7.54
+     - 189.5
+     - 0.6
    * - ``degeneration_resistor``
      - 98.72 × 16.54
      - 1632.3
@@ -587,16 +741,16 @@ table.
      - 80.9
      - 0.5
    * - ``output_mirror``
-     - 40.16 × 63.17
-     - 2536.6
+     - 41.06 × 67.07
+     - 2753.6
      - 20.3
    * - ``spmirror``
      - 28.62 × 10.99
      - 314.5
      - 13.2
 
-With the resistor, the splitter and two mirrors the blocks cover 8810 µm²,
-4.4 times the 2000 µm² area row. The regular routing costs about 2.9 µm of height a row,
+With the resistor, the splitter, the supply bias and two mirrors the blocks
+cover 9751 µm², 4.9 times the 2000 µm² area row. The regular routing costs about 2.9 µm of height a row,
 while a unit is 0.15 to 0.5 µm wide, so the long-L tail and resistor rows
 and the 480 units of the output stacks are mostly channel. A denser drawing
 belongs to the step that lays the OTA out whole, and the unit sizes to the

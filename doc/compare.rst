@@ -398,6 +398,87 @@ the issue of the model at any supply is to mend.
      - 1.782
      - 0.858
 
+3.3 Supply bias and leakage shares
+----------------------------------
+
+The design point moved to the supply bias of the blocks datasheet, section
+3.7, with drain-end units at OUT, and the model's stacks took the shunted
+leakage shares of the model datasheet, section 2.2. The tables of sections 3
+to 3.2 are of the fixed-bias point before that change. The ratios of the
+compare run of 25 December 2026 after it are given in the next table,
+predicted over simulated. It ran the benches on 3 workers in 224 s and
+ended in ``compare PASS: 89 figures at 11 corners within tolerance``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - gm
+     - tau
+     - full scale
+     - range
+   * - ``typical``
+     - 0.982
+     - 1.009
+     - 0.991
+     - 1.000
+   * - ``tt_cold``
+     - 0.987
+     - 0.978
+     - 0.995
+     - 1.000
+   * - ``tt_hot``
+     - 0.987
+     - 0.937
+     - 1.030
+     - 1.000
+   * - ``ss_cold``
+     - 0.990
+     - 0.986
+     - 0.994
+     - 1.000
+   * - ``ss_hot``
+     - 0.993
+     - 0.997
+     - 1.029
+     - 1.000
+   * - ``ff_cold``
+     - 0.998
+     - 0.968
+     - 1.050
+     - 1.155
+   * - ``ff_hot``
+     - 1.017
+     - 0.992
+     - 1.065
+     - 1.000
+   * - ``sf_cold``
+     - 0.989
+     - 0.994
+     - 1.004
+     - 1.042
+   * - ``sf_hot``
+     - 1.009
+     - 0.969
+     - 1.032
+     - 1.000
+   * - ``fs_cold``
+     - 0.989
+     - 1.004
+     - 0.993
+     - 1.000
+   * - ``fs_hot``
+     - 1.033
+     - 1.012
+     - 1.023
+     - 1.000
+
+gm now lies within 3.3 % of the simulator at every corner, where the hot
+corners were 6 to 25 % low before, and the full scale within 6.5 %. The
+widest disagreement is the range at ``ff_cold``, 0.82 against 0.71 V, which
+uses three fifths of its tolerance.
+
 4 Stored figures
 ================
 

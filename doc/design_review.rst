@@ -612,13 +612,14 @@ gives each of its findings with its cover or with the issue that builds it.
      - blocking
      - VCAS follows the supply, and rows hold X − S1 and DB − X, DA − X of
        at least 4 UT at both supplies and every corner.
-     - Partly built. The headroom bench and its rows ``headroom_edge``,
-       ``headroom_balance_1v0``, ``headroom_db_*``, ``headroom_da_*`` and
-       ``supply_gm_*`` run at every corner and print the miss, which stands
-       in ``signoff/pending`` with its figure (OTA bench datasheet, section
-       1.1). The supply-following bias is the issue of the pair-drain bias
-       and drain ends at OUT, and the model's node voltages at 1.0 and
-       1.08 V are the issue of the model at any supply.
+     - Built. VCAS comes from a replica of a dump unit and a cascode replica
+       (blocks datasheet, section 3.7), and the headroom bench's rows
+       ``headroom_edge``, ``headroom_balance_1v0``, ``headroom_db_*``,
+       ``headroom_da_*`` and ``supply_gm_*`` are met on the schematic at
+       every corner (OTA bench datasheet, section 1.1). The fault
+       ``bias_fixed_from_vss`` puts the fixed diode back and must fail
+       ``supply_gm_1v0``. The model's node voltages at 1.0 and 1.08 V are the
+       issue of the model at any supply.
    * - 5.2
      - A longer output stack does not lower go at ff 85 °C. go stays near
        4 pS from 30 to 3600 units and falls to 1.05 pS only with a 0.15 µm
@@ -626,12 +627,12 @@ gives each of its findings with its cover or with the issue that builds it.
      - blocking
      - go is modelled per width of the drain-end devices of M15 and M17, and
        the optimiser sizes them.
-     - Partly built. The ``gm`` bench prints ``go_ps`` and ``go_over_gm``
-       at every corner, and the row ``output_conductance`` holds go over gm
-       to at most 0.1 and stands in ``signoff/pending`` with its figure. The
-       drain-end units are the issue of the pair-drain bias and drain ends
-       at OUT, and go in the compare at every corner is the issue of the
-       model at any supply.
+     - Partly built. M15 and M17 end in drain-end units whose width and
+       length the design file gives, 0.15 µm wide, and the row
+       ``output_conductance`` holds go over gm to at most 0.1. It misses at
+       the five hot corners, 0.335 at ``ff_hot``, and stands in
+       ``signoff/pending`` with its figure for the optimiser. go in the
+       compare at every corner is the issue of the model at any supply.
    * - 5.3
      - The optimiser had no offset constraint. At 175 mV of σ all 40
        samples lie within ±200 mV with a probability near 1e-5.
@@ -679,8 +680,8 @@ OTA bench datasheet.
      - What it judges
      - Cover
    * - ``gm`` bench
-     - ``gm``, ``gm_corners``, ``gm_yield``, ``gm_yield_1v0`` and
-       ``offset_sigma``
+     - ``gm``, ``gm_corners``, ``gm_yield``, ``gm_yield_1v0``,
+       ``offset_sigma`` and ``output_conductance``
      - ``signoff run`` at every corner and with 40 mismatch samples at
        VDD 1.2, 1.08 and 1.0 V. ``benches/nominal.inc`` is held within 1 %
        of a fresh run by ``tests/test_benches.py``, and ``make yield``
@@ -696,6 +697,17 @@ OTA bench datasheet.
    * - ``gm_scale`` bench
      - ``gm_scale_ratio``
      - ``signoff run`` at typical.
+   * - ``headroom`` bench
+     - ``headroom_edge``, ``headroom_balance_1v0``, ``headroom_db_*``,
+       ``headroom_da_*``, ``supply_gm_*``
+     - ``signoff run`` at every corner. ``benches/headroom.py`` reads the
+       walks and is held by ``tests/test_headroom.py`` on written walks, and
+       ``make bias-candidates`` runs the same bench on each form of the
+       cascode bias (blocks datasheet, section 3.7).
+   * - ``bias_fixed_from_vss``
+     - VCAS tied back to the fixed diode MCB
+     - must fail ``spec:supply_gm_1v0``, in the ``faults`` check of every
+       sign-off run.
    * - ``split_ratio_1_16``
      - the pair and its splitter drawn with 16 units, one split
      - must fail ``spec:gm``, in the ``faults`` check of every sign-off run.

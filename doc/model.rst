@@ -155,19 +155,34 @@ gate on its drain.
 
 The gate current of every unit leaves the channel, and every inner node
 takes in the junction current of one unit's two diffusions, which the tables
-hold as the bulk current ``ib``. In the long channel each unit's current is
-the difference of the forward parts at its ends, so the units' currents sum
-to the same total whatever leaks. A current that leaves or enters at node k
-of n then reaches the drain end with the share k/n, and the drain terminal
-of a stack carries
+hold as the bulk current ``ib``. Gate-to-bulk tunnelling leaves through the
+bulk, so it counts in the gate current but not in what the channel loses. A
+current that leaves or enters at node k reaches the drain end with the share
+s(k), and the drain terminal of a stack carries
 
 .. code-block:: text
 
-   Idrain = I - Σ (k/n) · Igate(k) + Σ (k/n) · Ijunction(k)
+   Idrain = I - Σ s(k) · Igate(k) + Σ s(k) · Ijunction(k)
 
-For an even gate current the share is one half. The top unit's drain current
-from the table already holds its own gate-to-drain part, so its gate current
-counts toward the gate node but not toward this loss. The node voltages come
+In the long channel each unit's current is the difference of the forward
+parts F at its ends, so in F every unit is one equal conductance. Without
+leakage the shares are then k/n. Each node's leakage moves with its voltage,
+and so with F, which puts a shunt q(k) = dIleak/dV over dF/dV on each node of
+the ladder. The shares solve
+
+.. code-block:: text
+
+   (2 + q(k)) · s(k) = s(k-1) + s(k+1),   s(0) = 0 at the source, s(n) = 1 at the drain
+
+by the Thomas algorithm (``ladder_shares``). At the hot corners the shunts
+spend a change before it travels far, so the units next to the drain end
+take most of it. ``tests/cases/probe_stack_shares.sp`` draws 0.1 pA from
+single nodes of the 75-unit PMOS output stack at ``ff_hot``. ngspice gives
+shares of 0.071, 0.289, 0.803 and 0.945 at nodes 10, 37, 70 and 74, the
+ladder 0.066, 0.268, 0.761 and 0.926, and k/n 0.133, 0.493, 0.933 and 0.987.
+The top unit's drain current from the table already holds its own
+gate-to-drain part, so its gate current counts toward the gate node but not
+toward this loss. The node voltages come
 from inverting the forward part. A stack longer than 24 units samples the
 gate and junction current at 24 node voltages and interpolates, since its
 inner units see almost no VDS.
@@ -193,7 +208,11 @@ The nodes are solved in the order of the circuit.
      - Condition
    * - NB
      - M5's stacks carry Ibias as a diode
-   * - VCAS (the IBIAS pin)
+   * - DBR and VCAS, supply form
+     - MRS at NB draws its current from DBR, which MRD takes less MRP's
+       pull-up current, and MRP's current comes back to DBR through the
+       diode MRC from VCAS; VCAS is solved inside a root search on DBR
+   * - VCAS, diode form (the IBIAS pin)
      - MCB carries Ibias with its source on NB, so VCAS = NB + VGS(MCB)
    * - X1, X2 or XA, XB
      - the pair devices below a node carry what the cascode groups above it
@@ -368,7 +387,8 @@ C is the ``cap_cmim`` of the corner's capacitor section, its area at
 ------------
 
 Each device group takes one draw of the kit's threshold shift and mobility
-factor, the cascode's MC1A, MC1B, MC2A, MC2B and MCB included, ``delvto`` and ``factuo`` of ``sg13g2_moslv_mismatch.lib``, over the
+factor, the cascode's MC1A, MC1B, MC2A and MC2B and the bias's MRD, MRP, MRC and MRS
+(or MCB) included, ``delvto`` and ``factuo`` of ``sg13g2_moslv_mismatch.lib``, over the
 square root of the group's gate area. The model moves each group by one
 sigma of each, solves again, and sums the squares of the changes. The offset
 sigma is the change of the current left on the gm-C node over the node's
@@ -504,8 +524,10 @@ a shift of -0.049, against the model's -0.027.
 4 Predicted against simulated
 =============================
 
-The figures at the typical corner, ``ff_hot`` and ``ss_cold`` are given in
-the next table. They come from one run of the compare's own functions on
+The figures at the typical corner, ``ff_hot`` and ``ss_cold`` of the
+fixed-bias design point are given in the next table. The ratios after the
+supply bias and the shunted shares of section 2.2 are in the compare
+datasheet, section 3.3, where gm lies within 3.3 % at every corner. They come from one run of the compare's own functions on
 24 December 2026, on 3 workers in 202 s of ngspice, whose table ended in
 ``compare PASS: 67 figures at 11 corners within tolerance``. The offset
 bench's sweeps reach ±0.6 V, because seed 2 settles at 419 mV. The ratio is
@@ -638,22 +660,20 @@ stacks (10 mV each), by ``offset_contributions``.
 The model's known limits are listed below. Each is printed by a test or by
 the compare and none is eased.
 
-- gm at the hot corners lies 6 to 22 % below the simulator's, most at
-  ``ff_hot``. A probe of the first mirror alone at ``sf_hot`` at 2.4 nA
-  gives 5.23 pA out with a slope of 1/889, where the model gives 5.87 pA and
-  1/1070. Along the 75-unit M14 stack the junction current that enters near
-  the drain (about 3 pA) is as large as the channel current, and in the
-  simulation the stack's top node moves with VSG so that the output follows
-  the input nearly 1 to 1. The model solves the stack's nodes without the
-  leakage and adds the leakage after at fixed nodes (section 2.2), so its
-  slope falls with the gate current's share. A stack solved with its
-  leakage in the node balance is the open fix.
+- The shares of section 2.2 come from the ladder's small-signal shunts and
+  are applied to the whole leakage current at the nodes of a stack solved
+  without it. The stack's nodes themselves are not solved with the leakage
+  in the node balance. Before the shunts, gm at the hot corners lay 6 to
+  26 % below the simulator's, most at ``ff_hot``, where the straight shares
+  k/n took half of the gate current's change from the drain.
 - When the second mirror feeds M16 less than M16 carries at VGS = 0, as at
   the full-scale input of ``ff_cold``, MF turns off and MB pulls G down onto
   LIFT. The model then holds G 1 mV above LIFT, with M16 and M17 at their
-  off current, and leaves the M16 drain on the follower's side. At typical
-  with 0.1 fA fed in, M17 gives 86 fA. This state sets only the full-scale
-  figure, of which it is a few percent, and no bench holds it.
+  off current, and leaves the M16 drain on the follower's side. With the
+  shunted shares, 0.1 fA fed in at typical leaves G 20.4 mV above LIFT
+  instead, which a test lists as a miss against its 5 mV bound. This state
+  sets only the full-scale figure, of which it is a few percent, and no
+  bench holds it.
 - The model's offset sigma is first order. The simulated 40 seeds have a
   mean of 49 mV and run from -146 to 419 mV, a tail that the linear sum of
   section 2.7 does not reach.

@@ -293,104 +293,242 @@ sf_hot no longer falls back on the transient operating point, and the
 =========
 
 The figures below come from ``signoff run signoff/lowgm_ota.toml`` on the
-schematic, on two cores, on 2026-12-24. The next table gives each corner.
+schematic of the design point with the supply bias, on five cores, on
+2026-12-25. The next table gives each corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 14 12 12 12 12 12 12 14
 
    * - Corner
      - gm (pS)
      - go (pS)
+     - go/gm
      - vos (mV)
      - range (V)
      - IDD (µA)
      - compare range (V)
    * - typical
-     - 5.102
-     - 0.083
-     - −8.5
+     - 5.192
+     - 0.073
+     - 0.014
+     - -8.4
      - 1.00
-     - 1.250
+     - 1.376
      - 1.00
    * - tt_cold
-     - 6.846
-     - 0.048
-     - −2.3
+     - 6.943
+     - 0.044
+     - 0.006
+     - -2.2
      - 1.00
-     - 1.243
+     - 1.369
      - 1.00
    * - tt_hot
-     - 4.146
-     - 0.834
-     - −18.8
+     - 4.216
+     - 0.796
+     - 0.189
+     - -19.4
      - 1.00
-     - 1.275
+     - 1.401
      - 1.00
    * - ss_cold
-     - 7.284
-     - 0.021
-     - −1.7
+     - 6.604
+     - 0.024
+     - 0.004
+     - -2.0
      - 1.00
-     - 1.239
+     - 1.362
      - 1.00
    * - ss_hot
-     - 4.579
-     - 0.673
-     - −34.1
+     - 4.092
+     - 0.663
+     - 0.162
+     - -37.1
      - 1.00
-     - 1.258
+     - 1.383
      - 1.00
    * - ff_cold
-     - 6.350
-     - 0.219
-     - 8.5
-     - 0.61
-     - 1.249
-     - 0.61
+     - 6.812
+     - 0.178
+     - 0.026
+     - 7.2
+     - 0.71
+     - 1.376
+     - 0.71
    * - ff_hot
-     - 3.635
-     - 1.521
-     - 75.6
-     - 0.71
-     - 1.301
-     - 0.71
-   * - sf_cold
-     - 6.668
-     - 0.073
-     - −3.2
-     - 0.95
-     - 1.241
-     - 0.95
-   * - sf_hot
-     - 3.924
-     - 0.914
-     - −33.4
+     - 3.912
+     - 1.309
+     - 0.335
+     - 59.6
      - 1.00
-     - 1.266
+     - 1.430
+     - 1.00
+   * - sf_cold
+     - 6.750
+     - 0.074
+     - 0.011
+     - -3.1
+     - 0.96
+     - 1.366
+     - 0.96
+   * - sf_hot
+     - 3.976
+     - 0.896
+     - 0.225
+     - -33.0
+     - 1.00
+     - 1.391
      - 1.00
    * - fs_cold
-     - 7.000
-     - 0.050
-     - −0.9
-     - 0.94
-     - 1.246
-     - 0.94
-   * - fs_hot
-     - 4.303
-     - 0.868
-     - −2.8
+     - 7.114
+     - 0.038
+     - 0.005
+     - -0.9
      - 1.00
-     - 1.286
+     - 1.372
+     - 1.00
+   * - fs_hot
+     - 4.391
+     - 0.780
+     - 0.178
+     - -5.7
+     - 1.00
+     - 1.413
      - 1.00
 
 The compare column is ``arlen-sizer compare``'s ngspice range from
 ``build/compare/compare.csv`` of the same tree. gm lies within 3 to 10 pS at
-every corner, least 3.63 pS at ff_hot. The range is least at ff_cold, 0.01 V
-above its row. The output conductance passes a tenth of gm at the hot
-corners, 1.52 pS against 3.63 pS at ff_hot, which the gm-C cell's tau row
-will see. At typical the offset −8.5 mV is the zero-input current of
-43.3 fA over gm, by hand −43.3 fA / 5.10 pS = −8.5 mV.
+every corner, least 3.91 pS at ff_hot. The range is least at ff_cold,
+0.11 V above its row. go over gm passes its bound of 0.1 at the five hot
+corners, 0.335 at ff_hot, and that row stands in ``signoff/pending``. At
+typical the offset −8.4 mV is the zero-input current over gm. The headroom
+bench's first walk has 43.5 fA at OUT at zero input, and −43.5 fA / 5.19 pS
+gives −8.4 mV, which the gm bench finds as the crossing.
+
+The headroom bench's figures are given in the next table. Margins are in
+units of UT at the corner's temperature, and the last two columns are gm at
+1.08 V and 1.0 V over gm at 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 11 11 11 11 11 11 10 10
+
+   * - Corner
+     - edge
+     - X − S, 1.0 V
+     - DB − X, 1.08 V
+     - DB − X, 1.0 V
+     - DA − X, 1.08 V
+     - DA − X, 1.0 V
+     - gm 1.08 V
+     - gm 1.0 V
+   * - typical
+     - 8.76
+     - 9.69
+     - 4.64
+     - 4.61
+     - 7.85
+     - 7.83
+     - 0.903
+     - 0.836
+   * - tt_cold
+     - 11.47
+     - 12.60
+     - 4.85
+     - 4.82
+     - 8.19
+     - 8.16
+     - 0.911
+     - 0.849
+   * - tt_hot
+     - 6.60
+     - 7.35
+     - 4.40
+     - 4.37
+     - 7.51
+     - 7.49
+     - 0.894
+     - 0.822
+   * - ss_cold
+     - 11.68
+     - 12.80
+     - 4.90
+     - 4.87
+     - 7.49
+     - 7.47
+     - 0.911
+     - 0.843
+   * - ss_hot
+     - 6.67
+     - 7.41
+     - 4.48
+     - 4.46
+     - 7.06
+     - 7.05
+     - 0.895
+     - 0.823
+   * - ff_cold
+     - 11.65
+     - 12.81
+     - 4.78
+     - 4.75
+     - 9.31
+     - 9.29
+     - 0.913
+     - 0.851
+   * - ff_hot
+     - 6.84
+     - 7.66
+     - 4.25
+     - 4.20
+     - 8.04
+     - 8.00
+     - 0.894
+     - 0.822
+   * - sf_cold
+     - 13.89
+     - 15.04
+     - 4.92
+     - 4.89
+     - 8.85
+     - 8.82
+     - 0.908
+     - 0.845
+   * - sf_hot
+     - 8.30
+     - 9.05
+     - 4.48
+     - 4.45
+     - 7.97
+     - 7.95
+     - 0.893
+     - 0.820
+   * - fs_cold
+     - 9.23
+     - 10.36
+     - 4.78
+     - 4.75
+     - 7.75
+     - 7.72
+     - 0.914
+     - 0.853
+   * - fs_hot
+     - 5.04
+     - 5.82
+     - 4.31
+     - 4.27
+     - 7.16
+     - 7.13
+     - 0.895
+     - 0.824
+
+Every headroom row holds at least 4 UT at every corner, least DB − X of
+4.20 UT at 1.0 V and ff_hot. gm at 1.0 V stays within 0.820 to 0.853 of
+the corner's gm at 1.2 V, so the gm window of the yield rows is left to
+mismatch. Before this change, with VCAS on the fixed diode, DB − X fell to
+0.005 UT at 1.0 V and ss_cold and gm at 1.0 V rose to 5.03 times its 1.2 V
+value there (blocks datasheet, section 3.7).
 
 The rows with mismatch samples and the scale ratio are given in the next
 table.
@@ -404,30 +542,25 @@ table.
      - Limit
      - Verdict on the schematic
    * - ``gm_yield``
-     - 40 of 40 in the window at 1.08 V
+     - 39 of 40 in the window at 1.08 V
      - at least 0.9
      - met
    * - ``gm_yield_1v0``
-     - 32 of 40 in the window at 1.0 V
+     - 39 of 40 in the window at 1.0 V
      - at least 0.9, stretch
-     - missed
+     - met
    * - ``offset_sigma``
-     - 175.1 mV
+     - 171.1 mV
      - at most 30 mV, stretch
      - missed
    * - ``gm_scale_ratio``
-     - 2.941 (5.103 and 15.007 pS)
+     - 2.922
      - 2.7 to 3.3
      - met
    * - ``supply_current``
-     - at most 1.301 µA, at ff_hot
+     - at most 1.430 µA, at ff_hot
      - at most 4 µA
      - met
-
-At VDD 1.0 V the mismatch-free gm is 8.93 pS, 1.75 times the nominal, and
-eight of 40 samples lie above 2x. The 1.0 V yield row therefore misses for
-the design point and not for mismatch alone. The 500-sample run at both
-supplies is in the yield datasheet.
 
 3.1 Stretch rows
 ----------------
@@ -448,8 +581,12 @@ stretch rows met in the run of section 3 are given in the next table.
      - Figure
      - Limit
    * - ``gm_corners``
-     - least 3.635 pS at ff_hot, 3.635 to 7.285 pS over the 11 corners
+     - least 3.912 pS at ff_hot, 3.912 to 7.114 pS over the 11 corners
      - 3 to 10 pS
+   * - ``gm_yield_1v0``
+     - 0.975, 39 of 40 mismatch samples in the gm window at typical and
+       VDD 1.0 V
+     - at least 0.9
    * - ``mirror_ratio_900_spread``
      - 0.0842, σ over mean of 40 mismatch samples at typical
      - at most 0.10
@@ -457,11 +594,14 @@ stretch rows met in the run of section 3 are given in the next table.
 4 Planted faults
 ================
 
-Two planted faults in ``tests/faults/`` must fail ``spec:gm``, and sign-off
+Three planted faults in ``tests/faults/`` change the OTA, and sign-off
 applies each to a copy, rebuilds the views with ``make update-views`` and
-simulates the row alone. The build copies the rebuilt netlists over the
-committed ones, since the OTA is judged on its schematic. Both were caught
-in the run of section 3, which is listed in the next table.
+simulates the row that must fail alone. The build copies the rebuilt
+netlists over the committed ones, since the OTA is judged on its schematic.
+The fixed bias takes nets out of the netlist, and a node set that names a
+missing net voids every run in ngspice, so its build also runs ``make
+nominal``. The faults are listed in the next table, and all three were
+caught in the run of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -476,3 +616,6 @@ in the run of section 3, which is listed in the next table.
    * - ``degeneration_wide_4x``
      - the degeneration resistor drawn from 0.6 µm units instead of 0.15 µm
      - ``spec:gm``
+   * - ``bias_fixed_from_vss``
+     - VCAS tied back to the fixed diode MCB on the IBIAS line
+     - ``spec:supply_gm_1v0``

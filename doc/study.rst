@@ -23,7 +23,10 @@ input pair and a cascode group sits over each of M1a, M1b, M2a and M2b. In
 the form *splitter* the pair's 61 units of a side share one drain X, and the
 61 common-gate cascode units carry the split, one unit to the mirror and 60
 to the dump diode. Both forms take their gate from VCAS, one bias diode MCB
-above the M5 diode.
+above the M5 diode. The study keeps that bias in every run, since its
+figures are of that circuit. The design point has since taken VCAS from the
+supply bias of the blocks datasheet, section 3.7, which holds DB above X by
+4.2 UT or more at every corner and both supplies.
 
 The variables and their values are given in the next table. Every
 combination was run, 24 configurations in all.

@@ -286,7 +286,11 @@ A run writes the outputs in the next table.
      - the statistics, the model check and the verdicts
 
 The figures below come from ``make yield`` on 8 workers on 2026-12-24, with
-the decks of digest 1a6988e2444ef11c. It ran 968 samples in 778 s, the
+the decks of digest 1a6988e2444ef11c. That netlist held VCAS on the fixed
+diode MCB above M5. The supply bias of the blocks datasheet, section 3.7,
+came after it, and ``make yield`` has not been run on it yet. Its 40-sample
+sign-off rows gave 39 of 40 samples in the window at both 1.08 V and 1.0 V
+(OTA bench datasheet, section 3). It ran 968 samples in 778 s, the
 other 32 having been run before, and the next table gives its summary.
 The ``gm`` bench's sweep was later reordered to end at +0.8 V (OTA bench
 datasheet, section 2.3), so a new run refuses these samples as those of

@@ -10,6 +10,7 @@ import pytest
 
 from arlen_sizer import design
 from arlen_sizer.blocks import floorplan as fp
+from arlen_sizer.blocks.bias import BiasDiode
 from arlen_sizer.blocks.cascode import FORMS, Cascode
 from arlen_sizer.blocks.degeneration import Degeneration
 from arlen_sizer.blocks.ota import LowGmOta
@@ -51,8 +52,11 @@ EXPECTED = {
     "dump_diodes":           2 * 8,
     "degeneration_resistor": 19,
     "degeneration_triode":   2,
-    "cascode_pair":          2 * 61 + 1,
-    "cascode_splitter":      2 * 61 + 1,
+    "cascode_pair":          2 * 61,
+    "cascode_splitter":      2 * 61,
+    "bias_diode":            1,
+    "bias_dump_replica":     1 + 8,
+    "bias_cascode_replica":  24 + 3 * 2,
     "output_mirror":         240 + 240 + 1 + 4 + 1,
 }
 
@@ -68,9 +72,10 @@ def test_ota_instantiates_every_block_once_and_the_mirror_twice():
     found = subcircuits(POINT.ota.spice())
     top = Counter(row[-1] for row in found["lowgm_ota"])
     assert top == Counter({"tail_bias": 1, "split_pair": 1, "degeneration_resistor": 1, "cascode_splitter": 1,
-                           "dump_diodes": 1, "spmirror": 2, "output_mirror": 1})
+                           "dump_diodes": 1, "spmirror": 2, "output_mirror": 1,
+                           "bias_dump_replica": 1, "bias_cascode_replica": 1})
     for name, count in EXPECTED.items():
-        if name not in ("degeneration_triode", "cascode_pair"):
+        if name not in ("degeneration_triode", "cascode_pair", "bias_diode"):
             assert len(found[name]) == count
 
 
@@ -167,14 +172,14 @@ def test_cascode_sides_swap_from_row_to_row(cell):
 
 # ---------------------------------------------------------------- cascode
 PORTS = {
-    "pair":     ["XA1", "XA2", "XB1", "XB2", "DA1", "DA2", "DB1", "DB2", "VCAS", "NB", "VSS"],
-    "splitter": ["X1", "X2", "DA1", "DA2", "DB1", "DB2", "VCAS", "NB", "VSS"],
+    "pair":     ["XA1", "XA2", "XB1", "XB2", "DA1", "DA2", "DB1", "DB2", "VCAS", "VSS"],
+    "splitter": ["X1", "X2", "DA1", "DA2", "DB1", "DB2", "VCAS", "VSS"],
 }
 
 
 @pytest.mark.parametrize("form", FORMS)
 def test_cascode_ports_follow_the_form(form):
-    cascode = Cascode(form, NMOS, LONG)
+    cascode = Cascode(form, NMOS)
     assert cascode.name == f"cascode_{form}"
     assert list(cascode.ports) == PORTS[form]
     assert cascode.spice().splitlines()[6].split()[2:] == PORTS[form]
@@ -182,21 +187,20 @@ def test_cascode_ports_follow_the_form(form):
 
 @pytest.mark.parametrize("form, lines", [
     ("pair", ["XMC1A1 DA1 VCAS XA1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1",
-              "XMC1B60 DB1 VCAS XB1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1",
-              "XMCB_1_1 VCAS VCAS NB VSS sg13_lv_nmos w=0.15u l=4u ng=1"]),
+              "XMC1B60 DB1 VCAS XB1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1"]),
     ("splitter", ["XMC1A1 DA1 VCAS X1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1",
-                  "XMC1B60 DB1 VCAS X1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1",
-                  "XMCB_1_1 VCAS VCAS NB VSS sg13_lv_nmos w=0.15u l=4u ng=1"]),
+                  "XMC1B60 DB1 VCAS X1 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1"]),
 ])
 def test_cascode_netlist_lines(form, lines):
-    text = Cascode(form, NMOS, LONG).spice().splitlines()
+    text = Cascode(form, NMOS).spice().splitlines()
     for line in lines:
         assert line in text
     assert not any(line.startswith("XMC1B61 ") for line in text)
+    assert not any(line.startswith("XMCB") for line in text)
 
 
-def test_cascode_bias_diode_is_a_stack_of_bias_length():
-    text = Cascode("splitter", NMOS, LONG, bias_length=3).spice().splitlines()
+def test_bias_diode_is_a_stack_of_its_length():
+    text = BiasDiode(LONG, length=3).spice().splitlines()
     assert [line.split()[:5] for line in text if line.startswith("XMCB")] == [
         ["XMCB_1_1", "mcb_1_1", "VCAS", "NB", "VSS"],
         ["XMCB_1_2", "mcb_1_2", "VCAS", "mcb_1_1", "VSS"],
@@ -205,25 +209,35 @@ def test_cascode_bias_diode_is_a_stack_of_bias_length():
 
 
 @pytest.mark.parametrize("form", FORMS)
-@pytest.mark.parametrize("split, bias_length", [(1, 1), (3, 1), (1, 12)])
-def test_cascode_of_other_sizes_still_draws_its_netlist(form, split, bias_length):
-    cascode = Cascode(form, NMOS, LONG, bias_length=bias_length, split=split)
+@pytest.mark.parametrize("split", [1, 3])
+def test_cascode_of_other_sizes_still_draws_its_netlist(form, split):
+    cascode = Cascode(form, NMOS, split=split)
     assert plan_devices(cascode.floorplan()) == netlist_devices(cascode.spice())
+    assert not any(row["name"].startswith("bias") for row in cascode.floorplan()["rows"])
 
 
+@pytest.mark.parametrize("length, per_row", [(1, 8), (12, 8), (12, 3)])
+def test_bias_diode_of_other_lengths_still_draws_its_netlist(length, per_row):
+    diode = BiasDiode(LONG, length=length, per_row=per_row)
+    assert plan_devices(diode.floorplan()) == netlist_devices(diode.spice())
+
+
+# on the diode bias, so VCAS is the IBIAS line as before the bias left the cascode
 @pytest.mark.parametrize("form, wiring", [
     ("pair", ["Xtail NB S1 S2 VSS tail_bias",
               "Xpair INP INN S1 S2 XA1 XA2 XB1 XB2 VSS split_pair",
-              "Xcascode XA1 XA2 XB1 XB2 DA1 DA2 DB1 DB2 IBIAS NB VSS cascode_pair",
+              "Xcascode XA1 XA2 XB1 XB2 DA1 DA2 DB1 DB2 IBIAS VSS cascode_pair",
+              "Xbias IBIAS NB VSS bias_diode",
               "Xoutput MO2 OUT NB VDD VSS output_mirror"]),
     ("splitter", ["Xtail NB S1 S2 VSS tail_bias",
                   "Xpair INP INN S1 S2 X1 X2 X1 X2 VSS split_pair",
-                  "Xcascode X1 X2 DA1 DA2 DB1 DB2 IBIAS NB VSS cascode_splitter",
+                  "Xcascode X1 X2 DA1 DA2 DB1 DB2 IBIAS VSS cascode_splitter",
+                  "Xbias IBIAS NB VSS bias_diode",
                   "Xoutput MO2 OUT NB VDD VSS output_mirror"]),
 ])
 def test_ota_wires_the_cascode_of_each_form(form, wiring):
     cascode = POINT.cascodes[FORMS.index(form)]
-    ota = LowGmOta(**{**vars(POINT.ota), "cascode": cascode})
+    ota = LowGmOta(**{**vars(POINT.ota), "cascode": cascode, "bias": POINT.biases[0]})
     instances = ota.instances()
     for line in wiring:
         assert line in instances
@@ -232,26 +246,30 @@ def test_ota_wires_the_cascode_of_each_form(form, wiring):
 
 @pytest.mark.parametrize("field, value", [("units", 60), ("units", 62), ("split", 2)])
 def test_ota_refuses_a_cascode_unlike_its_pair(field, value):
-    cascode = Cascode("splitter", NMOS, LONG, **{field: value})
+    cascode = Cascode("splitter", NMOS, **{field: value})
     with pytest.raises(DesignError, match=f"cascode.{field} = {value} differs from pair.{field}"):
         LowGmOta(**{**vars(POINT.ota), "cascode": cascode})
 
 
 def test_unknown_cascode_form_is_refused():
     with pytest.raises(DesignError, match="form = 'folded' is not a cascode form; allowed pair, splitter"):
-        Cascode("folded", NMOS, LONG)
+        Cascode("folded", NMOS)
 
 
 def test_cascode_split_beyond_a_segment_is_refused():
-    Cascode("splitter", NMOS, LONG, units=61, split=15)
+    Cascode("splitter", NMOS, units=61, split=15)
     with pytest.raises(DesignError, match="split = 16 is above units / 4 = 15"):
-        Cascode("splitter", NMOS, LONG, units=61, split=16)
+        Cascode("splitter", NMOS, units=61, split=16)
 
 
-@pytest.mark.parametrize("field", ["bias_length", "split"])
-def test_cascode_of_no_units_is_refused(field):
+@pytest.mark.parametrize("block, field", [
+    (lambda count: Cascode("pair", NMOS, split=count), "split"),
+    (lambda count: BiasDiode(LONG, length=count), "length"),
+], ids=["split", "bias_length"])
+def test_cascode_of_no_units_is_refused(block, field):
+    block(1)
     with pytest.raises(DesignError, match=f"{field} = 0 is below 1"):
-        Cascode("pair", NMOS, LONG, **{field: 0})
+        block(0)
 
 
 # ---------------------------------------------------------------- dump diodes
@@ -322,9 +340,10 @@ def test_pair_of_too_few_units_is_refused():
     (lambda: TailBias(PMOS, 25, 3), "unit.model = 'sg13_lv_pmos' is not allowed"),
     (lambda: DumpDiodes(LONG), "unit.model = 'sg13_lv_nmos' is not allowed"),
     (lambda: Degeneration("resistor", PMOS, 19), "unit.model = 'sg13_lv_pmos' is not allowed"),
-    (lambda: Cascode("splitter", PMOS, LONG), "unit.model = 'sg13_lv_pmos' is not allowed"),
-    (lambda: Cascode("pair", NMOS, PMOS), "bias.model = 'sg13_lv_pmos' is not allowed"),
-    (lambda: OutputMirror(LONG, 20, PMOS, 1, LONG, 1, 2, LONG, 1), "follower.model = 'sg13_lv_pmos' is not allowed"),
+    (lambda: Cascode("splitter", PMOS), "unit.model = 'sg13_lv_pmos' is not allowed"),
+    (lambda: BiasDiode(PMOS), "unit.model = 'sg13_lv_pmos' is not allowed"),
+    (lambda: OutputMirror(LONG, 20, LONG, PMOS, 1, LONG, 1, 2, LONG, 1), "follower.model = 'sg13_lv_pmos' is not allowed"),
+    (lambda: OutputMirror(LONG, 20, PMOS, LONG, 1, LONG, 1, 2, LONG, 1), "drain_end.model = 'sg13_lv_pmos' is not allowed"),
 ])
 def test_block_of_the_wrong_device_is_refused(block, field):
     with pytest.raises(DesignError, match=field):
@@ -336,10 +355,17 @@ def test_unknown_degeneration_is_refused():
         Degeneration("bump", LONG, 4)
 
 
-@pytest.mark.parametrize("field", ["length", "follower_length", "sink_stacks", "sink_length", "lift_length"])
-def test_output_mirror_stack_of_no_units_is_refused(field):
-    values = dict(unit=LONG, length=20, follower=NMOS, follower_length=1, sink=LONG, sink_stacks=4, sink_length=1,
-                  lift=LONG, lift_length=1)
+# length counts the drain end, so its stack needs one unit more
+@pytest.mark.parametrize("field, least", [
+    ("length",          2),
+    ("follower_length", 1),
+    ("sink_stacks",     1),
+    ("sink_length",     1),
+    ("lift_length",     1),
+])
+def test_output_mirror_stack_of_no_units_is_refused(field, least):
+    values = dict(unit=LONG, length=20, drain_end=LONG, follower=NMOS, follower_length=1, sink=LONG, sink_stacks=4,
+                  sink_length=1, lift=LONG, lift_length=1)
     values[field] = 0
-    with pytest.raises(DesignError, match=f"{field} = 0 is below 1"):
+    with pytest.raises(DesignError, match=f"{field} = 0 is below {least}"):
         OutputMirror(**values)

@@ -83,11 +83,12 @@ def test_a_fault_of_the_tool_is_told_on_one_line(monkeypatch, capsys):
 def test_show_says_which_blocks_its_totals_hold(capsys):
     assert cli.main(["show", "--design", str(DESIGN)]) == 0
     out = capsys.readouterr().out
-    assert "units in the OTA         1004" in out
+    # 1004 before the supply bias: less MCB, plus its 9 PMOS and 30 NMOS units
+    assert "units in the OTA         1042" in out
     assert "spmirror                     88     13.20       2" in out
     assert "degeneration_triode           2      0.50       0" in out
-    assert "lowgm_ota                  1004    178.01" in out
-    assert "so spmirror twice and degeneration_triode and cascode_pair not at all" in out
+    assert "lowgm_ota                  1042    189.47" in out
+    assert "so spmirror twice and degeneration_triode and cascode_pair and bias_diode not at all" in out
 
 
 # ---------------------------------------------------------------- views

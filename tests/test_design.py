@@ -44,17 +44,32 @@ def test_committed_point_reads_both_cascodes():
     assert point.ota.cascode is point.cascodes[1]
     for cascode in point.cascodes:
         assert (cascode.unit.w, cascode.unit.l) == pytest.approx((0.5e-6, 0.5e-6), rel=1e-12, abs=0)
-        assert (cascode.bias.w, cascode.bias.l) == pytest.approx((0.15e-6, 4e-6), rel=1e-12, abs=0)
-        assert (cascode.bias_length, cascode.units, cascode.split) == (1, 61, 1)
+        assert (cascode.units, cascode.split) == (61, 1)
     assert [cell.name for cell in point.drawn()].count("cascode_pair") == 1
     assert [cell.name for cell in point.drawn()].count("cascode_splitter") == 1
     assert (point.ota.dump.stacks, point.ota.dump.length) == (8, 1)
 
 
+def test_committed_point_reads_every_bias_form():
+    point = design.load(ROOT / "designs" / "lowgm_ota.toml")
+    diode, supply, source = point.biases
+    assert [b.form for b in point.biases] == ["diode", "supply", "source"]
+    assert point.ota.bias is supply
+    assert (diode.unit.w, diode.unit.l) == pytest.approx((0.15e-6, 4e-6), rel=1e-12, abs=0)
+    assert diode.length == 1
+    assert (supply.replica.source_length, supply.cascode.cascode_units, supply.cascode.sink_stacks) == (8, 24, 3)
+    assert (source.sink_length, source.mirror_length) == (12, 16)
+    drawn = [cell.name for cell in point.drawn()]
+    for name in ("bias_diode", "bias_dump_replica", "bias_cascode_replica"):
+        assert drawn.count(name) == 1
+    assert "bias_source_replica" not in drawn
+    assert [cell.name for cell in point.schematic_only()] == ["lowgm_ota", "gmc_cell", "bias_source_replica"]
+
+
 def test_the_pair_cascode_can_be_chosen(tmp_path):
     point = design.load(edited(tmp_path, 'cascode      = "splitter"', 'cascode      = "pair"'))
     assert point.ota.cascode.form == "pair"
-    assert "Xcascode XA1 XA2 XB1 XB2 DA1 DA2 DB1 DB2 IBIAS NB VSS cascode_pair" in point.ota.spice()
+    assert "Xcascode XA1 XA2 XB1 XB2 DA1 DA2 DB1 DB2 VCAS VSS cascode_pair" in point.ota.spice()
 
 
 def test_cascode_takes_units_and_split_from_the_pair(tmp_path):
@@ -127,10 +142,12 @@ def test_garbled_design_is_refused(tmp_path):
     ("[cascode.splitter]\n", "[cascode.splitter]\nunits = 61\n", "[cascode.splitter] has unknown key 'units'"),
     ('cascode      = "splitter"', 'cascode      = "folded"', "design.cascode = 'folded' is not a cascode form; allowed pair, splitter"),
     ('cascode      = "splitter"\n', "", "design.cascode is missing"),
-    ('bias        = {w = "0.15 um", l = "4 um"}\nbias_length = 1\n\n# ----', 'bias        = {w = "0.15 um", l = "4 um"}\n\n# ----',
-     "cascode.splitter.bias_length is missing"),
-    ('bias        = {w = "0.15 um", l = "4 um"}', 'bias        = {w = "0.15 um", l = "4 um", model = "sg13_lv_pmos"}',
-     "cascode.pair.bias.model = 'sg13_lv_pmos' is not allowed here"),
+    ("[cascode.pair]\n", "[cascode.pair]\nbias_length = 1\n", "[cascode.pair] has unknown key 'bias_length'"),
+    ('[bias.diode]\nunit   = {w = "0.15 um", l = "4 um"}\nlength = 1\n', '[bias.diode]\nunit   = {w = "0.15 um", l = "4 um"}\n',
+     "bias.diode.length is missing"),
+    ('[bias.diode]\nunit   = {w = "0.15 um", l = "4 um"}', '[bias.diode]\nunit   = {w = "0.15 um", l = "4 um", model = "sg13_lv_pmos"}',
+     "bias.diode.unit.model = 'sg13_lv_pmos' is not allowed here"),
+    ("[bias.diode]", "[bias.folded]", "unknown section [bias.folded]; allowed diode, supply, source"),
     ("split = 1", "split = 1\nsplits = 2", "[pair] has unknown key 'splits'"),
     ("split = 1", "", "pair.split is missing"),
     ('ibias = "1 uA"', 'ibias = "1"', "ota.ibias = '1' has no unit"),
@@ -170,7 +187,8 @@ def test_a_file_cut_inside_a_string_names_its_last_line(tmp_path):
 
 def test_a_key_left_out_is_told_at_its_section(tmp_path):
     path = edited(tmp_path, "split = 1\n", "")
-    with pytest.raises(DesignError, match=re.escape("point.toml, line 22: pair.split is missing")):
+    line = TEXT[:TEXT.index("[pair]")].count("\n") + 1
+    with pytest.raises(DesignError, match=re.escape(f"point.toml, line {line}: pair.split is missing")):
         design.load(path)
 
 

@@ -279,7 +279,8 @@ def test_capacitor_sides_give_the_study_capacitors(point):
 def test_front_end_wires_the_cascode_as_the_ota_does(point):
     text = study.frontend_netlist(study.variant(point, Config("splitter", 3)).ota)
     assert "Xpair INP INN S1 S2 X1 X2 X1 X2 VSS split_pair" in text
-    assert "Xcascode X1 X2 DA1 DA2 DB1 DB2 IBIAS NB VSS cascode_splitter" in text
+    assert "Xcascode X1 X2 DA1 DA2 DB1 DB2 IBIAS VSS cascode_splitter" in text
+    assert "Xbias IBIAS NB VSS bias_diode" in text
     assert "Xmirror1" not in text
 
 

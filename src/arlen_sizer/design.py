@@ -10,6 +10,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import units
+from .blocks.bias import FORMS as BIAS_FORMS
+from .blocks.bias import BiasDiode, CascodeReplica, DumpReplica, SourceBias, SupplyBias
 from .blocks.cascode import FORMS, Cascode
 from .blocks.degeneration import KINDS, Degeneration
 from .blocks.ota import GmcCell, LowGmOta
@@ -26,19 +28,26 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 # Keys of each section with their kind: a unit table, a count, a quantity
 # in a base unit, or a word.
 SECTIONS = {
-    "design":                 {"generator": "word", "degeneration": "word", "cascode": "word"},
+    "design":                 {"generator": "word", "degeneration": "word", "cascode": "word", "bias": "word"},
     "ota":                    {"ibias": "A"},
     "tail":                   {"unit": NMOS, "bias_stacks": "count", "tail_stacks": "count", "length": "count",
                                "stacks_per_row": "count"},
     "pair":                   {"unit": NMOS, "units": "count", "split": "count"},
     "degeneration.resistor":  {"unit": NMOS, "length": "count", "per_row": "count"},
     "degeneration.triode":    {"unit": NMOS, "length": "count", "per_row": "count"},
-    "cascode.pair":           {"unit": NMOS, "bias": NMOS, "bias_length": "count", "per_row": "count"},
-    "cascode.splitter":       {"unit": NMOS, "bias": NMOS, "bias_length": "count", "per_row": "count"},
+    "cascode.pair":           {"unit": NMOS},
+    "cascode.splitter":       {"unit": NMOS},
+    "bias.diode":             {"unit": NMOS, "length": "count", "per_row": "count"},
+    "bias.supply":            {"replica": PMOS, "replica_stacks": "count", "replica_length": "count",
+                               "source": PMOS, "source_length": "count", "cascode": NMOS, "cascode_units": "count",
+                               "sink": NMOS, "sink_stacks": "count", "sink_length": "count", "per_row": "count"},
+    "bias.source":            {"pair": NMOS, "sink": NMOS, "sink_length": "count", "mirror": PMOS,
+                               "mirror_length": "count", "cascode": NMOS, "cascode_units": "count", "shift": NMOS,
+                               "shift_length": "count"},
     "dump":                   {"unit": PMOS, "stacks": "count", "length": "count"},
-    "mirror":                 {"unit": PMOS, "parallel": "count", "series": "count", "scale": "count",
+    "mirror":                 {"unit": PMOS, "drain_end": PMOS, "parallel": "count", "series": "count", "scale": "count",
                                "stack_rows": "count"},
-    "output":                 {"unit": NMOS, "length": "count", "follower": NMOS, "follower_length": "count",
+    "output":                 {"unit": NMOS, "length": "count", "drain_end": NMOS, "follower": NMOS, "follower_length": "count",
                                "sink": NMOS, "sink_stacks": "count", "sink_length": "count", "lift": NMOS, "lift_length": "count",
                                "per_row": "count"},
     "gmc":                    {"capacitor_w": "m", "capacitor_l": "m"},
@@ -53,14 +62,18 @@ class Design:
     gmc: GmcCell
     candidates: tuple
     cascodes: tuple
+    biases: tuple
 
     def drawn(self):
-        """Every sub-block cell with a layout, both candidates of the degeneration and the cascode included."""
+        """Every sub-block cell with a layout, the candidates of the degeneration, cascode and bias included."""
+        drawn_biases = [cell for bias in self.biases if bias.form != "source"
+                        for cell in (bias.cells() if bias.form == "supply" else [bias])]
         return [self.ota.mirror, self.ota.tail, self.ota.pair, self.ota.dump, *self.candidates, *self.cascodes,
-                self.ota.output]
+                *drawn_biases, self.ota.output]
 
     def schematic_only(self):
-        return [self.ota, self.gmc]
+        """Cells with a netlist and no layout: the OTA, the gm-C cell and the pair-source bias."""
+        return [self.ota, self.gmc, *(bias for bias in self.biases if bias.form == "source")]
 
 
 def section(data, name):
@@ -190,7 +203,7 @@ def load(path=DEFAULT):
     top = set(data) - {name.split(".")[0] for name in SECTIONS}
     if top:
         raise DesignError(f"design {path} has unknown section [{sorted(top)[0]}]")
-    for group, choices in (("degeneration", KINDS), ("cascode", FORMS)):
+    for group, choices in (("degeneration", KINDS), ("cascode", FORMS), ("bias", BIAS_FORMS)):
         extra = set(data.get(group, {})) - set(choices)
         if extra:
             raise DesignError(f"design {path} has unknown section [{group}.{sorted(extra)[0]}]; allowed {', '.join(choices)}")
@@ -206,6 +219,9 @@ def load(path=DEFAULT):
                               f"allowed {', '.join(KINDS)}")
         if head["cascode"] not in FORMS:
             raise DesignError(f"design.cascode = {head['cascode']!r} is not a cascode form; allowed {', '.join(FORMS)}")
+        if head["bias"] not in BIAS_FORMS:
+            raise DesignError(f"design.bias = {head['bias']!r} is not a form of the cascode bias; "
+                              f"allowed {', '.join(BIAS_FORMS)}")
     candidates = tuple(block(Degeneration, f"degeneration.{kind}", {"kind": kind}) for kind in KINDS)
     chosen = candidates[KINDS.index(head["degeneration"])]
 
@@ -213,6 +229,10 @@ def load(path=DEFAULT):
     pair = block(SplitPair, "pair")
     cascodes = tuple(block(Cascode, f"cascode.{form}", {"form": form, "units": pair.units, "split": pair.split})
                      for form in FORMS)
+
+    with located(path, lines, "bias.supply"):
+        supply = supply_bias(read_section(data, "bias.supply"))
+    biases = (block(BiasDiode, "bias.diode"), supply, block(SourceBias, "bias.source"))
 
     parts = {
         "tail": block(TailBias, "tail"),
@@ -222,7 +242,21 @@ def load(path=DEFAULT):
         "dump": block(DumpDiodes, "dump"),
         "mirror": block(SeriesParallelMirror, "mirror"),
         "output": block(OutputMirror, "output"),
+        "bias": biases[BIAS_FORMS.index(head["bias"])],
     }
     ota = block(LowGmOta, "ota", parts)
     gmc = block(GmcCell, "gmc", {"ota": ota})
-    return Design(path, head["generator"], ota, gmc, candidates, cascodes)
+    return Design(path, head["generator"], ota, gmc, candidates, cascodes, biases)
+
+
+# the dump replica's keys of [bias.supply]; the cascode replica takes the rest, and both take per_row
+REPLICA_KEYS = ("replica", "replica_stacks", "replica_length", "source", "source_length")
+
+
+def supply_bias(values):
+    """The supply form's two cells from the one section [bias.supply]."""
+    shared = {key: values[key] for key in ("per_row",) if key in values}
+    replica = {key: values[key] for key in REPLICA_KEYS}
+    cascode = {key: value for key, value in values.items() if key not in REPLICA_KEYS}
+    return SupplyBias(build(DumpReplica, "bias.supply", {**replica, **shared}),
+                      build(CascodeReplica, "bias.supply", cascode))

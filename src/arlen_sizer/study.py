@@ -69,7 +69,7 @@ HEADROOM_UT = 4.0
 
 # groups of the model that sit behind the split drains; the rest is the front end
 BACK_END_GROUPS = {"M10_1", "M10_2", "M14_1", "M14_2", "M16", "M17", "MF", "MB", "ML"}
-FRONT_END       = ("Xtail", "Xpair", "Xdegeneration", "Xcascode", "Xdump")
+FRONT_END       = ("Xtail", "Xpair", "Xdegeneration", "Xcascode", "Xbias", "Xdump")
 
 PARTS = ("offset", "range", "ota", "node", "mirror", "noise", "attempt")
 SIDES = ("ngspice", "model", "both")
@@ -109,8 +109,15 @@ ATTEMPT = Config(CHOSEN_FORM, BIAS_STACKS, SMALL, attempt=True)
 
 
 def variant(point, config, capacitance=None):
-    """The design point with the configuration's tail ratio, cascode form and split-unit area."""
+    """The design point with the configuration's tail ratio, cascode form and split-unit area.
+
+    The study keeps the circuit of its recorded run: MCB on the IBIAS line, and
+    the output stacks' drain ends of the stacks' own unit.
+    """
     ota = point.ota
+    diode = [bias for bias in point.biases if bias.form == "diode"]
+    if not diode:
+        raise StudyError(f"{point.path} holds no diode form of the cascode bias")
     cascodes = {c.form: c for c in point.cascodes}
     if config.form not in cascodes:
         raise StudyError(f"{point.path} holds no cascode of the form {config.form!r}")
@@ -128,7 +135,10 @@ def variant(point, config, capacitance=None):
     else:
         cascode = replace(cascode, unit=AREAS[config.area])
     tail = replace(ota.tail, bias_stacks=BIAS_STACKS, tail_stacks=config.tail_stacks)
-    ota = replace(ota, tail=tail, pair=pair, degeneration=degeneration, cascode=cascode)
+    output = replace(ota.output, drain_end=ota.output.unit)
+    mirror = replace(ota.mirror, drain_end=ota.mirror.unit)
+    ota = replace(ota, tail=tail, pair=pair, degeneration=degeneration, cascode=cascode, bias=diode[0],
+                  output=output, mirror=mirror)
     gmc = replace(point.gmc, ota=ota)
     if capacitance is not None:
         side = capacitor_side(capacitance)
@@ -144,9 +154,11 @@ def capacitor_side(capacitance):
 
 
 def frontend_netlist(ota):
-    """Tails, pair, degeneration, cascode and dump diodes, wired as the OTA wires them."""
+    """Tails, pair, degeneration, cascode, its bias diode and dump diodes, wired as the OTA wires them."""
+    if ota.bias.form != "diode":
+        raise StudyError(f"the study's front end holds the diode form of the cascode bias, not {ota.bias.form!r}")
     lines = []
-    for block in (ota.tail, ota.pair, ota.degeneration, ota.cascode, ota.dump):
+    for block in (ota.tail, ota.pair, ota.degeneration, ota.cascode, ota.bias, ota.dump):
         lines += body(block.spice()) + [""]
     instances = [line for line in ota.instances() if line.split()[0] in FRONT_END]
     if len(instances) != len(FRONT_END):

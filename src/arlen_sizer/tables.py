@@ -152,8 +152,8 @@ SLICE = Grid(
 
 # The design grid carries the design's own unit sizes, so the model interpolates only in voltage.
 # Its low VDS and wide VSB and VGS reach the inner units of long stacks and their reverse ends.
-DESIGN_VSB       = (0.0, 0.15, 0.3, 0.45, 0.6, 0.7, 0.8, 0.9, 1.0)
-DESIGN_VDS       = (0.01, 0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.6, 0.8, 1.0, 1.2)
+DESIGN_VSB       = (0.0, 0.15, 0.3, 0.45, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
+DESIGN_VDS       = (0.01, 0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2)
 DESIGN_NOISE_VDS = (0.1, 0.3, 0.6, 1.0)
 
 

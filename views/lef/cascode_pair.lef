@@ -6,14 +6,14 @@ MACRO cascode_pair
   CLASS BLOCK ;
   ORIGIN 0.030 0.030 ;
   FOREIGN cascode_pair 0.000 0.000 ;
-  SIZE 40.875 BY 26.680 ;
+  SIZE 40.425 BY 23.680 ;
   SYMMETRY X Y ;
   PIN XA1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 38.050 9.080 38.290 26.620 ;
+        RECT 38.050 9.080 38.290 23.620 ;
     END
   END XA1
   PIN XA2
@@ -21,7 +21,7 @@ MACRO cascode_pair
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 39.400 7.730 39.640 26.620 ;
+        RECT 39.400 7.730 39.640 23.620 ;
     END
   END XA2
   PIN XB1
@@ -29,7 +29,7 @@ MACRO cascode_pair
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 37.150 2.640 37.390 26.620 ;
+        RECT 37.150 2.640 37.390 23.620 ;
     END
   END XB1
   PIN XB2
@@ -37,7 +37,7 @@ MACRO cascode_pair
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 35.800 3.990 36.040 26.620 ;
+        RECT 35.800 3.990 36.040 23.620 ;
     END
   END XB2
   PIN DA1
@@ -45,7 +45,7 @@ MACRO cascode_pair
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 38.500 8.630 38.740 26.620 ;
+        RECT 38.500 8.630 38.740 23.620 ;
     END
   END DA1
   PIN DA2
@@ -53,7 +53,7 @@ MACRO cascode_pair
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 38.950 8.180 39.190 26.620 ;
+        RECT 38.950 8.180 39.190 23.620 ;
     END
   END DA2
   PIN DB1
@@ -61,7 +61,7 @@ MACRO cascode_pair
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 36.700 3.090 36.940 26.620 ;
+        RECT 36.700 3.090 36.940 23.620 ;
     END
   END DB1
   PIN DB2
@@ -69,7 +69,7 @@ MACRO cascode_pair
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 36.250 3.540 36.490 26.620 ;
+        RECT 36.250 3.540 36.490 23.620 ;
     END
   END DB2
   PIN VCAS
@@ -77,25 +77,17 @@ MACRO cascode_pair
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 37.600 6.320 37.840 26.620 ;
+        RECT 37.600 6.320 37.840 23.620 ;
     END
   END VCAS
-  PIN NB
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal3 ;
-        RECT 39.850 21.655 40.090 26.620 ;
-    END
-  END NB
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 40.815 0.300 ;
-        RECT 0.000 0.300 0.300 26.320 ;
-        RECT 40.515 0.300 40.815 26.620 ;
+        RECT 0.000 0.000 40.365 0.300 ;
+        RECT 0.000 0.300 0.300 23.320 ;
+        RECT 40.065 0.300 40.365 23.620 ;
         RECT 0.725 0.700 0.975 1.675 ;
         RECT 1.605 0.700 1.855 1.675 ;
         RECT 2.485 0.700 2.735 1.675 ;
@@ -199,92 +191,86 @@ MACRO cascode_pair
         RECT 32.865 18.810 33.115 19.785 ;
         RECT 3.325 20.005 3.615 20.530 ;
         RECT 32.405 20.005 32.695 20.530 ;
-        RECT 10.625 22.105 10.875 22.785 ;
-        RECT 15.065 22.105 15.315 22.785 ;
-        RECT 20.705 22.105 20.955 22.785 ;
-        RECT 25.145 22.105 25.395 22.785 ;
-        RECT 12.825 23.005 13.115 23.530 ;
-        RECT 22.905 23.005 23.195 23.530 ;
-        RECT 0.725 24.200 0.975 25.175 ;
-        RECT 1.605 24.200 1.855 25.175 ;
-        RECT 2.485 24.200 2.735 25.175 ;
-        RECT 3.365 24.200 3.615 25.175 ;
-        RECT 4.245 24.200 4.495 25.175 ;
-        RECT 5.125 24.200 5.375 25.175 ;
-        RECT 6.005 24.200 6.255 25.175 ;
-        RECT 6.885 24.200 7.135 25.175 ;
-        RECT 7.765 24.200 8.015 25.175 ;
-        RECT 8.645 24.200 8.895 25.175 ;
-        RECT 9.525 24.200 9.775 25.175 ;
-        RECT 10.405 24.200 10.655 25.175 ;
-        RECT 11.285 24.200 11.535 25.175 ;
-        RECT 12.165 24.200 12.415 25.175 ;
-        RECT 13.045 24.200 13.295 25.175 ;
-        RECT 13.925 24.200 14.175 25.175 ;
-        RECT 14.805 24.200 15.055 25.175 ;
-        RECT 15.685 24.200 15.935 25.175 ;
-        RECT 16.565 24.200 16.815 25.175 ;
-        RECT 17.445 24.200 17.695 25.175 ;
-        RECT 18.325 24.200 18.575 25.175 ;
-        RECT 19.205 24.200 19.455 25.175 ;
-        RECT 20.085 24.200 20.335 25.175 ;
-        RECT 20.965 24.200 21.215 25.175 ;
-        RECT 21.845 24.200 22.095 25.175 ;
-        RECT 22.725 24.200 22.975 25.175 ;
-        RECT 23.605 24.200 23.855 25.175 ;
-        RECT 24.485 24.200 24.735 25.175 ;
-        RECT 25.365 24.200 25.615 25.175 ;
-        RECT 26.245 24.200 26.495 25.175 ;
-        RECT 27.125 24.200 27.375 25.175 ;
-        RECT 28.005 24.200 28.255 25.175 ;
-        RECT 28.885 24.200 29.135 25.175 ;
-        RECT 29.765 24.200 30.015 25.175 ;
-        RECT 30.645 24.200 30.895 25.175 ;
-        RECT 31.525 24.200 31.775 25.175 ;
-        RECT 32.405 24.200 32.655 25.175 ;
-        RECT 33.285 24.200 33.535 25.175 ;
-        RECT 34.165 24.200 34.415 25.175 ;
-        RECT 35.045 24.200 35.295 25.175 ;
-        RECT 1.145 25.395 1.435 25.920 ;
-        RECT 2.025 25.395 2.315 25.920 ;
-        RECT 2.905 25.395 3.195 25.920 ;
-        RECT 3.785 25.395 4.075 25.920 ;
-        RECT 4.665 25.395 4.955 25.920 ;
-        RECT 5.545 25.395 5.835 25.920 ;
-        RECT 6.425 25.395 6.715 25.920 ;
-        RECT 7.305 25.395 7.595 25.920 ;
-        RECT 8.185 25.395 8.475 25.920 ;
-        RECT 9.065 25.395 9.355 25.920 ;
-        RECT 9.945 25.395 10.235 25.920 ;
-        RECT 10.825 25.395 11.115 25.920 ;
-        RECT 11.705 25.395 11.995 25.920 ;
-        RECT 12.585 25.395 12.875 25.920 ;
-        RECT 13.465 25.395 13.755 25.920 ;
-        RECT 14.345 25.395 14.635 25.920 ;
-        RECT 15.225 25.395 15.515 25.920 ;
-        RECT 16.105 25.395 16.395 25.920 ;
-        RECT 16.985 25.395 17.275 25.920 ;
-        RECT 17.865 25.395 18.155 25.920 ;
-        RECT 18.745 25.395 19.035 25.920 ;
-        RECT 19.625 25.395 19.915 25.920 ;
-        RECT 20.505 25.395 20.795 25.920 ;
-        RECT 21.385 25.395 21.675 25.920 ;
-        RECT 22.265 25.395 22.555 25.920 ;
-        RECT 23.145 25.395 23.435 25.920 ;
-        RECT 24.025 25.395 24.315 25.920 ;
-        RECT 24.905 25.395 25.195 25.920 ;
-        RECT 25.785 25.395 26.075 25.920 ;
-        RECT 26.665 25.395 26.955 25.920 ;
-        RECT 27.545 25.395 27.835 25.920 ;
-        RECT 28.425 25.395 28.715 25.920 ;
-        RECT 29.305 25.395 29.595 25.920 ;
-        RECT 30.185 25.395 30.475 25.920 ;
-        RECT 31.065 25.395 31.355 25.920 ;
-        RECT 31.945 25.395 32.235 25.920 ;
-        RECT 32.825 25.395 33.115 25.920 ;
-        RECT 33.705 25.395 33.995 25.920 ;
-        RECT 34.585 25.395 34.875 25.920 ;
-        RECT 0.000 26.320 40.515 26.620 ;
+        RECT 0.725 21.200 0.975 22.175 ;
+        RECT 1.605 21.200 1.855 22.175 ;
+        RECT 2.485 21.200 2.735 22.175 ;
+        RECT 3.365 21.200 3.615 22.175 ;
+        RECT 4.245 21.200 4.495 22.175 ;
+        RECT 5.125 21.200 5.375 22.175 ;
+        RECT 6.005 21.200 6.255 22.175 ;
+        RECT 6.885 21.200 7.135 22.175 ;
+        RECT 7.765 21.200 8.015 22.175 ;
+        RECT 8.645 21.200 8.895 22.175 ;
+        RECT 9.525 21.200 9.775 22.175 ;
+        RECT 10.405 21.200 10.655 22.175 ;
+        RECT 11.285 21.200 11.535 22.175 ;
+        RECT 12.165 21.200 12.415 22.175 ;
+        RECT 13.045 21.200 13.295 22.175 ;
+        RECT 13.925 21.200 14.175 22.175 ;
+        RECT 14.805 21.200 15.055 22.175 ;
+        RECT 15.685 21.200 15.935 22.175 ;
+        RECT 16.565 21.200 16.815 22.175 ;
+        RECT 17.445 21.200 17.695 22.175 ;
+        RECT 18.325 21.200 18.575 22.175 ;
+        RECT 19.205 21.200 19.455 22.175 ;
+        RECT 20.085 21.200 20.335 22.175 ;
+        RECT 20.965 21.200 21.215 22.175 ;
+        RECT 21.845 21.200 22.095 22.175 ;
+        RECT 22.725 21.200 22.975 22.175 ;
+        RECT 23.605 21.200 23.855 22.175 ;
+        RECT 24.485 21.200 24.735 22.175 ;
+        RECT 25.365 21.200 25.615 22.175 ;
+        RECT 26.245 21.200 26.495 22.175 ;
+        RECT 27.125 21.200 27.375 22.175 ;
+        RECT 28.005 21.200 28.255 22.175 ;
+        RECT 28.885 21.200 29.135 22.175 ;
+        RECT 29.765 21.200 30.015 22.175 ;
+        RECT 30.645 21.200 30.895 22.175 ;
+        RECT 31.525 21.200 31.775 22.175 ;
+        RECT 32.405 21.200 32.655 22.175 ;
+        RECT 33.285 21.200 33.535 22.175 ;
+        RECT 34.165 21.200 34.415 22.175 ;
+        RECT 35.045 21.200 35.295 22.175 ;
+        RECT 1.145 22.395 1.435 22.920 ;
+        RECT 2.025 22.395 2.315 22.920 ;
+        RECT 2.905 22.395 3.195 22.920 ;
+        RECT 3.785 22.395 4.075 22.920 ;
+        RECT 4.665 22.395 4.955 22.920 ;
+        RECT 5.545 22.395 5.835 22.920 ;
+        RECT 6.425 22.395 6.715 22.920 ;
+        RECT 7.305 22.395 7.595 22.920 ;
+        RECT 8.185 22.395 8.475 22.920 ;
+        RECT 9.065 22.395 9.355 22.920 ;
+        RECT 9.945 22.395 10.235 22.920 ;
+        RECT 10.825 22.395 11.115 22.920 ;
+        RECT 11.705 22.395 11.995 22.920 ;
+        RECT 12.585 22.395 12.875 22.920 ;
+        RECT 13.465 22.395 13.755 22.920 ;
+        RECT 14.345 22.395 14.635 22.920 ;
+        RECT 15.225 22.395 15.515 22.920 ;
+        RECT 16.105 22.395 16.395 22.920 ;
+        RECT 16.985 22.395 17.275 22.920 ;
+        RECT 17.865 22.395 18.155 22.920 ;
+        RECT 18.745 22.395 19.035 22.920 ;
+        RECT 19.625 22.395 19.915 22.920 ;
+        RECT 20.505 22.395 20.795 22.920 ;
+        RECT 21.385 22.395 21.675 22.920 ;
+        RECT 22.265 22.395 22.555 22.920 ;
+        RECT 23.145 22.395 23.435 22.920 ;
+        RECT 24.025 22.395 24.315 22.920 ;
+        RECT 24.905 22.395 25.195 22.920 ;
+        RECT 25.785 22.395 26.075 22.920 ;
+        RECT 26.665 22.395 26.955 22.920 ;
+        RECT 27.545 22.395 27.835 22.920 ;
+        RECT 28.425 22.395 28.715 22.920 ;
+        RECT 29.305 22.395 29.595 22.920 ;
+        RECT 30.185 22.395 30.475 22.920 ;
+        RECT 31.065 22.395 31.355 22.920 ;
+        RECT 31.945 22.395 32.235 22.920 ;
+        RECT 32.825 22.395 33.115 22.920 ;
+        RECT 33.705 22.395 33.995 22.920 ;
+        RECT 34.585 22.395 34.875 22.920 ;
+        RECT 0.000 23.320 40.065 23.620 ;
     END
   END VSS
   OBS
@@ -543,9 +529,6 @@ MACRO cascode_pair
       RECT 29.165 20.005 29.455 20.980 ;
       RECT 30.045 20.005 30.335 20.980 ;
       RECT 30.925 20.005 31.215 20.980 ;
-      RECT 20.105 21.205 20.355 22.785 ;
-      RECT 15.665 21.655 15.915 22.785 ;
-      RECT 17.865 23.005 18.155 23.980 ;
     LAYER Metal2 ;
       RECT 0.005 0.725 35.315 0.965 ;
       RECT 0.005 2.155 34.875 2.395 ;
@@ -581,13 +564,8 @@ MACRO cascode_pair
       RECT 0.005 18.835 33.135 19.075 ;
       RECT 0.005 20.265 32.695 20.505 ;
       RECT 4.805 20.715 37.865 20.955 ;
-      RECT 20.085 21.230 37.865 21.470 ;
-      RECT 15.645 21.680 40.115 21.920 ;
-      RECT 0.005 22.130 25.415 22.370 ;
-      RECT 0.005 23.265 23.195 23.505 ;
-      RECT 17.865 23.715 37.865 23.955 ;
-      RECT 0.005 24.225 35.315 24.465 ;
-      RECT 0.005 25.655 34.875 25.895 ;
+      RECT 0.005 21.225 35.315 21.465 ;
+      RECT 0.005 22.655 34.875 22.895 ;
   END
 END cascode_pair
 

@@ -6,14 +6,14 @@ MACRO cascode_splitter
   CLASS BLOCK ;
   ORIGIN 0.030 0.030 ;
   FOREIGN cascode_splitter 0.000 0.000 ;
-  SIZE 38.215 BY 25.780 ;
+  SIZE 37.765 BY 22.780 ;
   SYMMETRY X Y ;
   PIN X1
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 35.390 2.640 35.630 25.720 ;
+        RECT 35.390 2.640 35.630 22.720 ;
     END
   END X1
   PIN X2
@@ -21,7 +21,7 @@ MACRO cascode_splitter
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 34.040 3.990 34.280 25.720 ;
+        RECT 34.040 3.990 34.280 22.720 ;
     END
   END X2
   PIN DA1
@@ -29,7 +29,7 @@ MACRO cascode_splitter
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 36.290 8.180 36.530 25.720 ;
+        RECT 36.290 8.180 36.530 22.720 ;
     END
   END DA1
   PIN DA2
@@ -37,7 +37,7 @@ MACRO cascode_splitter
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 36.740 7.730 36.980 25.720 ;
+        RECT 36.740 7.730 36.980 22.720 ;
     END
   END DA2
   PIN DB1
@@ -45,7 +45,7 @@ MACRO cascode_splitter
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 34.940 3.090 35.180 25.720 ;
+        RECT 34.940 3.090 35.180 22.720 ;
     END
   END DB1
   PIN DB2
@@ -53,7 +53,7 @@ MACRO cascode_splitter
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 34.490 3.540 34.730 25.720 ;
+        RECT 34.490 3.540 34.730 22.720 ;
     END
   END DB2
   PIN VCAS
@@ -61,25 +61,17 @@ MACRO cascode_splitter
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 35.840 6.320 36.080 25.720 ;
+        RECT 35.840 6.320 36.080 22.720 ;
     END
   END VCAS
-  PIN NB
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal3 ;
-        RECT 37.190 20.755 37.430 25.720 ;
-    END
-  END NB
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 38.155 0.300 ;
-        RECT 0.000 0.300 0.300 25.420 ;
-        RECT 37.855 0.300 38.155 25.720 ;
+        RECT 0.000 0.000 37.705 0.300 ;
+        RECT 0.000 0.300 0.300 22.420 ;
+        RECT 37.405 0.300 37.705 22.720 ;
         RECT 0.725 0.700 0.975 1.675 ;
         RECT 1.605 0.700 1.855 1.675 ;
         RECT 2.485 0.700 2.735 1.675 ;
@@ -179,88 +171,82 @@ MACRO cascode_splitter
         RECT 31.985 17.910 32.235 18.885 ;
         RECT 2.445 19.105 2.735 19.630 ;
         RECT 31.525 19.105 31.815 19.630 ;
-        RECT 9.745 21.205 9.995 21.885 ;
-        RECT 14.185 21.205 14.435 21.885 ;
-        RECT 19.825 21.205 20.075 21.885 ;
-        RECT 24.265 21.205 24.515 21.885 ;
-        RECT 11.945 22.105 12.235 22.630 ;
-        RECT 22.025 22.105 22.315 22.630 ;
-        RECT 0.725 23.300 0.975 24.275 ;
-        RECT 1.605 23.300 1.855 24.275 ;
-        RECT 2.485 23.300 2.735 24.275 ;
-        RECT 3.365 23.300 3.615 24.275 ;
-        RECT 4.245 23.300 4.495 24.275 ;
-        RECT 5.125 23.300 5.375 24.275 ;
-        RECT 6.005 23.300 6.255 24.275 ;
-        RECT 6.885 23.300 7.135 24.275 ;
-        RECT 7.765 23.300 8.015 24.275 ;
-        RECT 8.645 23.300 8.895 24.275 ;
-        RECT 9.525 23.300 9.775 24.275 ;
-        RECT 10.405 23.300 10.655 24.275 ;
-        RECT 11.285 23.300 11.535 24.275 ;
-        RECT 12.165 23.300 12.415 24.275 ;
-        RECT 13.045 23.300 13.295 24.275 ;
-        RECT 13.925 23.300 14.175 24.275 ;
-        RECT 14.805 23.300 15.055 24.275 ;
-        RECT 15.685 23.300 15.935 24.275 ;
-        RECT 16.565 23.300 16.815 24.275 ;
-        RECT 17.445 23.300 17.695 24.275 ;
-        RECT 18.325 23.300 18.575 24.275 ;
-        RECT 19.205 23.300 19.455 24.275 ;
-        RECT 20.085 23.300 20.335 24.275 ;
-        RECT 20.965 23.300 21.215 24.275 ;
-        RECT 21.845 23.300 22.095 24.275 ;
-        RECT 22.725 23.300 22.975 24.275 ;
-        RECT 23.605 23.300 23.855 24.275 ;
-        RECT 24.485 23.300 24.735 24.275 ;
-        RECT 25.365 23.300 25.615 24.275 ;
-        RECT 26.245 23.300 26.495 24.275 ;
-        RECT 27.125 23.300 27.375 24.275 ;
-        RECT 28.005 23.300 28.255 24.275 ;
-        RECT 28.885 23.300 29.135 24.275 ;
-        RECT 29.765 23.300 30.015 24.275 ;
-        RECT 30.645 23.300 30.895 24.275 ;
-        RECT 31.525 23.300 31.775 24.275 ;
-        RECT 32.405 23.300 32.655 24.275 ;
-        RECT 33.285 23.300 33.535 24.275 ;
-        RECT 1.145 24.495 1.435 25.020 ;
-        RECT 2.025 24.495 2.315 25.020 ;
-        RECT 2.905 24.495 3.195 25.020 ;
-        RECT 3.785 24.495 4.075 25.020 ;
-        RECT 4.665 24.495 4.955 25.020 ;
-        RECT 5.545 24.495 5.835 25.020 ;
-        RECT 6.425 24.495 6.715 25.020 ;
-        RECT 7.305 24.495 7.595 25.020 ;
-        RECT 8.185 24.495 8.475 25.020 ;
-        RECT 9.065 24.495 9.355 25.020 ;
-        RECT 9.945 24.495 10.235 25.020 ;
-        RECT 10.825 24.495 11.115 25.020 ;
-        RECT 11.705 24.495 11.995 25.020 ;
-        RECT 12.585 24.495 12.875 25.020 ;
-        RECT 13.465 24.495 13.755 25.020 ;
-        RECT 14.345 24.495 14.635 25.020 ;
-        RECT 15.225 24.495 15.515 25.020 ;
-        RECT 16.105 24.495 16.395 25.020 ;
-        RECT 16.985 24.495 17.275 25.020 ;
-        RECT 17.865 24.495 18.155 25.020 ;
-        RECT 18.745 24.495 19.035 25.020 ;
-        RECT 19.625 24.495 19.915 25.020 ;
-        RECT 20.505 24.495 20.795 25.020 ;
-        RECT 21.385 24.495 21.675 25.020 ;
-        RECT 22.265 24.495 22.555 25.020 ;
-        RECT 23.145 24.495 23.435 25.020 ;
-        RECT 24.025 24.495 24.315 25.020 ;
-        RECT 24.905 24.495 25.195 25.020 ;
-        RECT 25.785 24.495 26.075 25.020 ;
-        RECT 26.665 24.495 26.955 25.020 ;
-        RECT 27.545 24.495 27.835 25.020 ;
-        RECT 28.425 24.495 28.715 25.020 ;
-        RECT 29.305 24.495 29.595 25.020 ;
-        RECT 30.185 24.495 30.475 25.020 ;
-        RECT 31.065 24.495 31.355 25.020 ;
-        RECT 31.945 24.495 32.235 25.020 ;
-        RECT 32.825 24.495 33.115 25.020 ;
-        RECT 0.000 25.420 37.855 25.720 ;
+        RECT 0.725 20.300 0.975 21.275 ;
+        RECT 1.605 20.300 1.855 21.275 ;
+        RECT 2.485 20.300 2.735 21.275 ;
+        RECT 3.365 20.300 3.615 21.275 ;
+        RECT 4.245 20.300 4.495 21.275 ;
+        RECT 5.125 20.300 5.375 21.275 ;
+        RECT 6.005 20.300 6.255 21.275 ;
+        RECT 6.885 20.300 7.135 21.275 ;
+        RECT 7.765 20.300 8.015 21.275 ;
+        RECT 8.645 20.300 8.895 21.275 ;
+        RECT 9.525 20.300 9.775 21.275 ;
+        RECT 10.405 20.300 10.655 21.275 ;
+        RECT 11.285 20.300 11.535 21.275 ;
+        RECT 12.165 20.300 12.415 21.275 ;
+        RECT 13.045 20.300 13.295 21.275 ;
+        RECT 13.925 20.300 14.175 21.275 ;
+        RECT 14.805 20.300 15.055 21.275 ;
+        RECT 15.685 20.300 15.935 21.275 ;
+        RECT 16.565 20.300 16.815 21.275 ;
+        RECT 17.445 20.300 17.695 21.275 ;
+        RECT 18.325 20.300 18.575 21.275 ;
+        RECT 19.205 20.300 19.455 21.275 ;
+        RECT 20.085 20.300 20.335 21.275 ;
+        RECT 20.965 20.300 21.215 21.275 ;
+        RECT 21.845 20.300 22.095 21.275 ;
+        RECT 22.725 20.300 22.975 21.275 ;
+        RECT 23.605 20.300 23.855 21.275 ;
+        RECT 24.485 20.300 24.735 21.275 ;
+        RECT 25.365 20.300 25.615 21.275 ;
+        RECT 26.245 20.300 26.495 21.275 ;
+        RECT 27.125 20.300 27.375 21.275 ;
+        RECT 28.005 20.300 28.255 21.275 ;
+        RECT 28.885 20.300 29.135 21.275 ;
+        RECT 29.765 20.300 30.015 21.275 ;
+        RECT 30.645 20.300 30.895 21.275 ;
+        RECT 31.525 20.300 31.775 21.275 ;
+        RECT 32.405 20.300 32.655 21.275 ;
+        RECT 33.285 20.300 33.535 21.275 ;
+        RECT 1.145 21.495 1.435 22.020 ;
+        RECT 2.025 21.495 2.315 22.020 ;
+        RECT 2.905 21.495 3.195 22.020 ;
+        RECT 3.785 21.495 4.075 22.020 ;
+        RECT 4.665 21.495 4.955 22.020 ;
+        RECT 5.545 21.495 5.835 22.020 ;
+        RECT 6.425 21.495 6.715 22.020 ;
+        RECT 7.305 21.495 7.595 22.020 ;
+        RECT 8.185 21.495 8.475 22.020 ;
+        RECT 9.065 21.495 9.355 22.020 ;
+        RECT 9.945 21.495 10.235 22.020 ;
+        RECT 10.825 21.495 11.115 22.020 ;
+        RECT 11.705 21.495 11.995 22.020 ;
+        RECT 12.585 21.495 12.875 22.020 ;
+        RECT 13.465 21.495 13.755 22.020 ;
+        RECT 14.345 21.495 14.635 22.020 ;
+        RECT 15.225 21.495 15.515 22.020 ;
+        RECT 16.105 21.495 16.395 22.020 ;
+        RECT 16.985 21.495 17.275 22.020 ;
+        RECT 17.865 21.495 18.155 22.020 ;
+        RECT 18.745 21.495 19.035 22.020 ;
+        RECT 19.625 21.495 19.915 22.020 ;
+        RECT 20.505 21.495 20.795 22.020 ;
+        RECT 21.385 21.495 21.675 22.020 ;
+        RECT 22.265 21.495 22.555 22.020 ;
+        RECT 23.145 21.495 23.435 22.020 ;
+        RECT 24.025 21.495 24.315 22.020 ;
+        RECT 24.905 21.495 25.195 22.020 ;
+        RECT 25.785 21.495 26.075 22.020 ;
+        RECT 26.665 21.495 26.955 22.020 ;
+        RECT 27.545 21.495 27.835 22.020 ;
+        RECT 28.425 21.495 28.715 22.020 ;
+        RECT 29.305 21.495 29.595 22.020 ;
+        RECT 30.185 21.495 30.475 22.020 ;
+        RECT 31.065 21.495 31.355 22.020 ;
+        RECT 31.945 21.495 32.235 22.020 ;
+        RECT 32.825 21.495 33.115 22.020 ;
+        RECT 0.000 22.420 37.405 22.720 ;
     END
   END VSS
   OBS
@@ -517,9 +503,6 @@ MACRO cascode_splitter
       RECT 28.285 19.105 28.575 20.080 ;
       RECT 29.165 19.105 29.455 20.080 ;
       RECT 30.045 19.105 30.335 20.080 ;
-      RECT 19.225 20.305 19.475 21.885 ;
-      RECT 14.785 20.755 15.035 21.885 ;
-      RECT 16.985 22.105 17.275 23.080 ;
     LAYER Metal2 ;
       RECT 0.005 0.725 33.555 0.965 ;
       RECT 0.005 2.155 33.115 2.395 ;
@@ -553,13 +536,8 @@ MACRO cascode_splitter
       RECT 0.005 17.935 32.255 18.175 ;
       RECT 0.005 19.365 31.815 19.605 ;
       RECT 3.925 19.815 36.105 20.055 ;
-      RECT 19.205 20.330 36.105 20.570 ;
-      RECT 14.765 20.780 37.455 21.020 ;
-      RECT 0.005 21.230 24.535 21.470 ;
-      RECT 0.005 22.365 22.315 22.605 ;
-      RECT 16.985 22.815 36.105 23.055 ;
-      RECT 0.005 23.325 33.555 23.565 ;
-      RECT 0.005 24.755 33.115 24.995 ;
+      RECT 0.005 20.325 33.555 20.565 ;
+      RECT 0.005 21.755 33.115 21.995 ;
   END
 END cascode_splitter
 

@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
 # cascode.py
-# Weak-inversion cascode MC1, MC2 and its bias diode MCB
+# Weak-inversion cascode MC1, MC2
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass
 
-from ..devices import Device, DesignError, StackArray, UnitArray, check_count
+from ..devices import Device, DesignError, UnitArray, check_count
 from . import floorplan as fp
 from .cell import Cell, require_model
 from .pair import QUAD, SPLIT_ROW
@@ -26,21 +26,15 @@ class Cascode(Cell):
 
     form: str
     unit: Device
-    bias: Device
-    bias_length: int = 1
     units: int = 61
     split: int = 1
-    per_row: int = 8
 
     def __post_init__(self):
         if self.form not in FORMS:
             raise DesignError(f"form = {self.form!r} is not a cascode form; allowed {', '.join(FORMS)}")
         require_model("unit", self.unit, NMOS)
-        require_model("bias", self.bias, NMOS)
-        check_count("bias_length", self.bias_length)
         check_count("units", self.units, 8)
         check_count("split", self.split)
-        check_count("per_row", self.per_row)
         if self.split > self.units // 4:
             raise DesignError(f"split = {self.split} is above units / 4 = {self.units // 4}; the split units sit in one of four segments")
         self.floorplan()
@@ -52,8 +46,8 @@ class Cascode(Cell):
     @property
     def ports(self):
         if self.form == "pair":
-            return ("XA1", "XA2", "XB1", "XB2", "DA1", "DA2", "DB1", "DB2", "VCAS", "NB", "VSS")
-        return ("X1", "X2", "DA1", "DA2", "DB1", "DB2", "VCAS", "NB", "VSS")
+            return ("XA1", "XA2", "XB1", "XB2", "DA1", "DA2", "DB1", "DB2", "VCAS", "VSS")
+        return ("X1", "X2", "DA1", "DA2", "DB1", "DB2", "VCAS", "VSS")
 
     @property
     def title(self):
@@ -80,7 +74,6 @@ class Cascode(Cell):
                 UnitArray(f"MC{side}A", self.unit, self.split, f"DA{side}", "VCAS", split_source, "VSS"),
                 UnitArray(f"MC{side}B", self.unit, rest, f"DB{side}", "VCAS", dump_source, "VSS"),
             ]
-        arrays.append(StackArray("MCB", self.bias, 1, self.bias_length, "VCAS", "VCAS", "NB", "VSS"))
         return arrays
 
     # ---------------------------------------------------------------- floorplan
@@ -118,10 +111,4 @@ class Cascode(Cell):
             # the left side mirrored, so both sides start at the centre
             mirrored = [{"diffusions": s["diffusions"][::-1], "gates": s["gates"][::-1]} for s in reversed(left_segments)]
             rows.append(fp.signal_row(f"cascode{number + 1}", self.unit, mirrored + right_segments, "VSS"))
-        cascode = fp.framed(rows, self.unit, "VSS")
-
-        # bias diode rows below the top dummy row
-        bias = self.arrays()[-1]
-        pieces = fp.fold(bias.chain(1), "VCAS", self.per_row)
-        diode = [fp.signal_row(f"bias{k + 1}", self.bias, [piece], "VSS") for k, piece in enumerate(pieces)]
-        return fp.plan(self.name, NMOS, "VSS", self.ports, cascode[:-1] + diode + cascode[-1:])
+        return fp.plan(self.name, NMOS, "VSS", self.ports, fp.framed(rows, self.unit, "VSS"))

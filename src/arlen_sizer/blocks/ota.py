@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 from ..devices import DesignError, micron
 from ..units import check_range, show
+from .bias import BiasDiode, SourceBias, SupplyBias
 from .cascode import Cascode
 from .degeneration import Degeneration
 from .output import OutputMirror
@@ -51,6 +52,7 @@ class LowGmOta:
     dump: DumpDiodes
     mirror: SeriesParallelMirror
     output: OutputMirror
+    bias: object
     name: str = "lowgm_ota"
 
     ports = OTA_PORTS
@@ -58,9 +60,11 @@ class LowGmOta:
     def __post_init__(self):
         check_range("ibias", self.ibias, "A", *IBIAS_RANGE)
         for field, kind in (("tail", TailBias), ("pair", SplitPair), ("degeneration", Degeneration),
-                            ("cascode", Cascode), ("dump", DumpDiodes), ("mirror", SeriesParallelMirror), ("output", OutputMirror)):
+                            ("cascode", Cascode), ("dump", DumpDiodes), ("mirror", SeriesParallelMirror), ("output", OutputMirror),
+                            ("bias", (BiasDiode, SupplyBias, SourceBias))):
             if not isinstance(getattr(self, field), kind):
-                raise DesignError(f"{field} = {getattr(self, field)!r} is not a {kind.__name__}")
+                names = " or ".join(k.__name__ for k in (kind if isinstance(kind, tuple) else (kind,)))
+                raise DesignError(f"{field} = {getattr(self, field)!r} is not a {names}")
         for field in ("units", "split"):
             if getattr(self.cascode, field) != getattr(self.pair, field):
                 raise DesignError(f"cascode.{field} = {getattr(self.cascode, field)} differs from pair.{field} = "
@@ -79,8 +83,13 @@ class LowGmOta:
     def output_current(self):
         return self.split_current / self.mirror.scale
 
+    @property
+    def bias_cells(self):
+        return self.bias.cells() if isinstance(self.bias, SupplyBias) else [self.bias]
+
     def blocks(self):
-        return [self.tail, self.pair, self.degeneration, self.cascode, self.dump, self.mirror, self.output]
+        return [self.tail, self.pair, self.degeneration, self.cascode, self.dump, self.mirror, self.output,
+                *self.bias_cells]
 
     # ---------------------------------------------------------------- netlist
     def instances(self):
@@ -89,16 +98,23 @@ class LowGmOta:
             pair, cascode = "XA1 XA2 XB1 XB2", "XA1 XA2 XB1 XB2"
         else:
             pair, cascode = "X1 X2 X1 X2", "X1 X2"
-        # IBIAS feeds the cascode diode MCB, whose current goes on into M5 on NB
+        # the diode form hangs MCB on the IBIAS line above M5; the others take IBIAS into M5 directly
+        if self.bias.form == "diode":
+            nb, vcas, bias = "NB", "IBIAS", [f"Xbias IBIAS NB VSS {self.bias.name}"]
+        elif self.bias.form == "supply":
+            nb, vcas, bias = "IBIAS", "VCAS", self.bias.instances("IBIAS")
+        else:
+            nb, vcas, bias = "IBIAS", "VCAS", [f"Xbias VCAS IBIAS INP INN VDD VSS {self.bias.name}"]
         return [
-            f"Xtail NB S1 S2 VSS {self.tail.name}",
+            f"Xtail {nb} S1 S2 VSS {self.tail.name}",
             f"Xpair INP INN S1 S2 {pair} VSS {self.pair.name}",
             f"Xdegeneration {degeneration} {self.degeneration.name}",
-            f"Xcascode {cascode} DA1 DA2 DB1 DB2 IBIAS NB VSS {self.cascode.name}",
+            f"Xcascode {cascode} DA1 DA2 DB1 DB2 {vcas} VSS {self.cascode.name}",
+            *bias,
             f"Xdump DB1 DB2 VDD VSS {self.dump.name}",
             f"Xmirror1 DA1 OUT SEL300 VDD VSS {self.mirror.name}",
             f"Xmirror2 DA2 MO2 SEL300 VDD VSS {self.mirror.name}",
-            f"Xoutput MO2 OUT NB VDD VSS {self.output.name}",
+            f"Xoutput MO2 OUT {nb} VDD VSS {self.output.name}",
         ]
 
     def spice(self):
@@ -117,6 +133,7 @@ class LowGmOta:
             ("output branch current", show(self.output_current, "A")),
             ("degeneration", self.degeneration.kind),
             ("cascode", self.cascode.form),
+            ("cascode bias", self.bias.form),
             ("units in the OTA", str(self.unit_count)),
             ("gate area in the OTA", f"{self.gate_area * 1e12:.1f} um^2"),
         ]

@@ -20,13 +20,15 @@ def default_unit():
     return Device("sg13_lv_pmos", 0.15e-6, 1.0e-6)
 
 
-def mirror_arrays(unit, parallel, series):
+def mirror_arrays(unit, parallel, series, drain_end=None):
+    """Diode, switch and output stack; the stack's last unit at OUT is the drain end STE."""
     always_on = parallel // 3
     return [
         UnitArray("DA", unit, always_on, drain="IN", gate="IN", source="VDD", bulk="VDD"),
         UnitArray("DB", unit, parallel - always_on, drain="SWITCHED", gate="IN", source="VDD", bulk="VDD"),
         UnitArray("SW", unit, 1, drain="IN", gate="SEL300", source="SWITCHED", bulk="VDD"),
-        UnitArray("ST", unit, series, drain="OUT", gate="IN", source="VDD", bulk="VDD", series=True),
+        UnitArray("ST", unit, series - 1, drain="STE", gate="IN", source="VDD", bulk="VDD", series=True),
+        UnitArray("STE", drain_end or unit, 1, drain="OUT", gate="IN", source="STE", bulk="VDD"),
     ]
 
 
@@ -38,6 +40,7 @@ class SeriesParallelMirror(Cell):
     series: int = 75
     scale: int = 900
     stack_rows: int = 5
+    drain_end: Device = None
 
     ports = PORTS
     title = "Series-parallel PMOS mirror, 1/900 or 1/300"
@@ -45,8 +48,12 @@ class SeriesParallelMirror(Cell):
     def __post_init__(self):
         if not self.unit.is_pmos:
             raise DesignError(f"unit.model = {self.unit.model!r} is not allowed; the mirror is drawn from sg13_lv_pmos units")
+        if self.drain_end is None:
+            object.__setattr__(self, "drain_end", self.unit)
+        if not isinstance(self.drain_end, Device) or not self.drain_end.is_pmos:
+            raise DesignError(f"drain_end = {self.drain_end!r} is not an sg13_lv_pmos unit")
         check_count("parallel", self.parallel, 3)
-        check_count("series", self.series, 1)
+        check_count("series", self.series, 2)
         check_count("scale", self.scale, 3)
         check_count("stack_rows", self.stack_rows, 1)
         if self.parallel % 3:
@@ -70,7 +77,7 @@ class SeriesParallelMirror(Cell):
         return self.parallel - self.always_on
 
     def arrays(self):
-        return mirror_arrays(self.unit, self.parallel, self.series)
+        return mirror_arrays(self.unit, self.parallel, self.series, self.drain_end)
 
     # ---------------------------------------------------------------- floorplan
     def pair_drains(self):
@@ -82,7 +89,12 @@ class SeriesParallelMirror(Cell):
 
     def floorplan(self):
         per_row = self.series // self.stack_rows
-        chain = ["VDD"] + UnitArray("ST", self.unit, self.series, "OUT", "IN", "VDD", "VDD", series=True).inner_nets() + ["OUT"]
+        stack = self.arrays()[3]
+        chain = ["VDD"] + stack.inner_nets() + ["STE", "OUT"]
+        if self.drain_end != self.unit:
+            raise DesignError(f"drain_end = {micron(self.drain_end.w)}/{micron(self.drain_end.l)} differs from the unit "
+                              f"{micron(self.unit.w)}/{micron(self.unit.l)}; the mirror's array draws one unit size, "
+                              f"so such a drain end has a netlist but no layout yet")
 
         diffusions = ["VDD", "VDD"]
         for drain in self.pair_drains():

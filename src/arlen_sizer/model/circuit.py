@@ -87,8 +87,9 @@ class Circuit(FrontEnd, Pair, Mirrors):
         feed = self.mirror(2, state["i2a"], self.mirror_node())[0]
         _, parts = self.output_mirror(feed, 0.5 * self.vdd)
         sourced = self.mirror(1, state["i1a"], 0.5 * self.vdd)[0]
+        bias = self.supply_bias()["sink"] if self.ota.bias.form == "supply" else 0.0
         return (self.ota.ibias + state["i1a"] + state["i1b"] + state["i2a"] + state["i2b"]
-                + sourced + feed + parts["sink"])
+                + sourced + feed + parts["sink"] + bias)
 
     def operating_point(self):
         """Current, gm/ID, VGS, VDS and inversion level of every device group at INP = INN = OUT = VDD/2."""
@@ -96,6 +97,19 @@ class Circuit(FrontEnd, Pair, Mirrors):
             self.solved["operating point"] = self.find_operating_point()
         points, state = self.solved["operating point"]
         return [dict(row) for row in points], dict(state)
+
+    def bias_rows(self, vcas):
+        """Operating-point rows of the cascode bias, as (group, stack, gate, source, drain, current)."""
+        if self.ota.bias.form == "diode":
+            return [("MCB", self.mcb, vcas, self.bias, vcas, self.ota.ibias)]
+        solved, vdd = self.supply_bias(), self.vdd
+        r = solved["dbr"]
+        return [
+            ("MRS", self.mrs, self.bias, 0.0, r, solved["sink"]),
+            ("MRD", self.mrd, vdd - r, 0.0, vdd - r, solved["sink"] - solved["pull"]),
+            ("MRP", self.mrp, vdd - r, 0.0, vdd - vcas, solved["pull"]),
+            ("MRC", self.mrc, vcas, r, vcas, solved["pull"]),
+        ]
 
     def find_operating_point(self):
         common, vdd = 0.5 * self.vdd, self.vdd
@@ -112,7 +126,7 @@ class Circuit(FrontEnd, Pair, Mirrors):
             ("M1b", self.m1b, common, state["s1"], state["xb1"], None),
             ("M2a", self.m2a, common, state["s2"], state["xa2"], None),
             ("M2b", self.m2b, common, state["s2"], state["xb2"], None),
-            ("MCB", self.mcb, vcas, bias, vcas, self.ota.ibias),
+            *self.bias_rows(vcas),
             ("MC1A", self.mc1a, vcas, state["xa1"], state["da1"], state["i1a"]),
             ("MC1B", self.mc1b, vcas, state["xb1"], state["db1"], state["i1b"]),
             ("MC2A", self.mc2a, vcas, state["xa2"], state["da2"], state["i2a"]),

@@ -84,7 +84,7 @@ class FrontEnd:
         self.m2a = Stack(self.unit("M2a", pair.unit), 1, pair.split)
         self.m2b = Stack(self.unit("M2b", pair.unit), 1, pair.units - pair.split)
         cascode = ota.cascode
-        self.mcb = Stack(self.unit("MCB", cascode.bias), cascode.bias_length, 1)
+        self.build_bias()
         for side in ("1", "2"):
             setattr(self, f"mc{side}a", Stack(self.unit(f"MC{side}A", cascode.unit), 1, cascode.split))
             setattr(self, f"mc{side}b", Stack(self.unit(f"MC{side}B", cascode.unit), 1, cascode.units - cascode.split))
@@ -98,12 +98,37 @@ class FrontEnd:
         diode_units = mirror.always_on if self.sel300 else mirror.parallel
         for side in ("1", "2"):
             setattr(self, f"m10_{side}", Stack(self.unit(f"M10_{side}", mirror.unit), 1, diode_units))
-            setattr(self, f"m14_{side}", Stack(self.unit(f"M14_{side}", mirror.unit), mirror.series, 1))
-        self.m16 = Stack(self.unit("M16", output.unit), output.length, 1)
-        self.m17 = Stack(self.unit("M17", output.unit), output.length, 1)
+            setattr(self, f"m14_{side}", Stack(self.unit(f"M14_{side}", mirror.unit), mirror.series, 1,
+                                               top=self.unit(f"M14_{side}", mirror.drain_end)))
+        self.m16 = Stack(self.unit("M16", output.unit), output.length, 1, top=self.unit("M16", output.drain_end))
+        self.m17 = Stack(self.unit("M17", output.unit), output.length, 1, top=self.unit("M17", output.drain_end))
         self.mf = Stack(self.unit("MF", output.follower), output.follower_length, 1)
         self.mb = Stack(self.unit("MB", output.sink), output.sink_length, output.sink_stacks)
         self.ml = Stack(self.unit("ML", output.lift), output.lift_length, 1)
+
+    def build_bias(self):
+        bias = self.ota.bias
+        if bias.form == "diode":
+            self.mcb = Stack(self.unit("MCB", bias.unit), bias.length, 1)
+        elif bias.form == "supply":
+            replica, cascode = bias.replica, bias.cascode
+            self.mrd = Stack(self.unit("MRD", replica.replica), replica.replica_length, replica.replica_stacks)
+            self.mrp = Stack(self.unit("MRP", replica.source), replica.source_length, 1)
+            self.mrc = Stack(self.unit("MRC", cascode.cascode), 1, cascode.cascode_units)
+            self.mrs = Stack(self.unit("MRS", cascode.sink), cascode.sink_length, cascode.sink_stacks)
+        else:
+            raise ModelError(f"the model holds no {bias.form} form of the cascode bias; it solves the diode and "
+                             f"supply forms, and the pair-source candidate is judged by ngspice alone")
+
+    def bias_groups(self):
+        bias = self.ota.bias
+        if bias.form == "diode":
+            return [Group("MCB", bias.unit, bias.length)]
+        replica, cascode = bias.replica, bias.cascode
+        return [Group("MRD", replica.replica, replica.replica_stacks * replica.replica_length),
+                Group("MRP", replica.source, replica.source_length),
+                Group("MRC", cascode.cascode, cascode.cascode_units),
+                Group("MRS", cascode.sink, cascode.sink_stacks * cascode.sink_length)]
 
     def groups(self):
         """The mismatch groups of the OTA, one draw per group."""
@@ -122,7 +147,7 @@ class FrontEnd:
             Group("MC1B", cascode.unit, cascode.units - cascode.split),
             Group("MC2A", cascode.unit, cascode.split),
             Group("MC2B", cascode.unit, cascode.units - cascode.split),
-            Group("MCB", cascode.bias, cascode.bias_length),
+            *self.bias_groups(),
             Group("MD1", dump.unit, dump.stacks * dump.length),
             Group("MD2", dump.unit, dump.stacks * dump.length),
         ]
@@ -156,16 +181,54 @@ class FrontEnd:
 
     @property
     def cascode_gate(self):
-        """VCAS, where MCB carries Ibias with its source on NB, the M5 diode."""
+        """VCAS of the design's bias form."""
         if "vcas" not in self.solved:
-            key = ("vcas", self.signature("M5", "MCB"))
-            if key not in self.curves:
-                nb, unit = self.bias, self.mcb.unit
-                top = min(unit.vgs[-1] + unit.vt_shift, unit.vds[-1], self.vdd + 0.5 - nb)
-                self.curves[key] = root(lambda v: self.mcb.current(v, nb, v) - self.ota.ibias, nb + 1e-3,
-                                        nb + top, "MCB cascode bias diode")
-            self.solved["vcas"] = self.curves[key]
+            if self.ota.bias.form == "diode":
+                self.solved["vcas"] = self.diode_gate()
+            else:
+                self.solved["vcas"] = self.supply_bias()["vcas"]
         return self.solved["vcas"]
+
+    def diode_gate(self):
+        """VCAS, where MCB carries Ibias with its source on NB, the M5 diode."""
+        key = ("vcas", self.signature("M5", "MCB"))
+        if key not in self.curves:
+            nb, unit = self.bias, self.mcb.unit
+            top = min(unit.vgs[-1] + unit.vt_shift, unit.vds[-1], self.vdd + 0.5 - nb)
+            self.curves[key] = root(lambda v: self.mcb.current(v, nb, v) - self.ota.ibias, nb + 1e-3,
+                                    nb + top, "MCB cascode bias diode")
+        return self.curves[key]
+
+    def supply_bias(self):
+        """DBR and VCAS of the supply form, and the sink's current.
+
+        MRS draws its current from DBR, which MRD and the pull-up MRP share;
+        MRP's part comes back to DBR through the cascode replica MRC from VCAS.
+        """
+        key = ("supply bias", self.vdd, self.signature("M5", "MRD", "MRP", "MRC", "MRS"))
+        if key in self.curves:
+            return self.curves[key]
+        vdd, nb = self.vdd, self.bias
+
+        def pulled(r):
+            """VCAS and the pull-up current with DBR at r."""
+            def balance(v):
+                return self.mrp.current(vdd - r, 0.0, vdd - v) - self.mrc.current(v, r, v)
+            if balance(r + 1e-3) <= 0:
+                # with DBR this close to VDD the pull-up is off, which only the bracket of DBR reaches
+                return r, 0.0
+            vcas = root(balance, r + 1e-3, vdd - 1e-3, "VCAS of the supply bias")
+            return vcas, self.mrp.current(vdd - r, 0.0, vdd - vcas)
+
+        def node(r):
+            return self.mrs.current(nb, 0.0, r) - self.mrd.current(vdd - r, 0.0, vdd - r) - pulled(r)[1]
+
+        # MRD's Vsg from 50 mV, where the sink wins, to 0.7 V, where MRD does; MRC's source on DBR
+        # stays inside the VSB axis
+        r = root(node, vdd - 0.7, min(vdd - 0.05, self.mrc.unit.vsb[-1]), "replica node DBR of the supply bias")
+        vcas, pull = pulled(r)
+        self.curves[key] = {"dbr": r, "vcas": vcas, "sink": self.mrs.current(nb, 0.0, r), "pull": pull}
+        return self.curves[key]
 
     def tail(self, side, source):
         stack = self.m6 if side == 1 else self.m7

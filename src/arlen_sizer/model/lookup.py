@@ -204,15 +204,20 @@ class Unit:
 
     def gate(self, vgs, vds, vsb):
         """Gate current, its parts summed after interpolation since the whole changes sign."""
+        return self.gate_parts(vgs, vds, vsb)[0]
+
+    def gate_parts(self, vgs, vds, vsb):
+        """Gate current and its gate-to-bulk part, which leaves through the bulk and not the channel."""
         if vds < LOW_VDS:
             if vds < 0:
                 raise ModelError(f"gate current: VDS = {vds:.4g} V is negative ({self.label})")
             vds = LOW_VDS
         cells = self.cells(vgs - self.vt_shift, vds, vsb)
-        return sum(self.interpolate(part, cells) for part in self.GATE_PARTS)
+        parts = [self.interpolate(part, cells) for part in self.GATE_PARTS]
+        return sum(parts), parts[self.GATE_PARTS.index("igb")]
 
     def gate_and_bulk(self, vgs, vsb):
-        """Gate current and bulk current at the grid's lowest VDS, as an inner unit of a long stack sees it.
+        """Gate current, bulk current and the gate-to-bulk part at the grid's lowest VDS, as an inner unit of a long stack sees it.
 
         Where every part keeps its sign over the cell, the five log-scale blends
         run in one loop; elsewhere each part is blended on its own.
@@ -231,12 +236,14 @@ class Unit:
                 c += weight * row[2]
                 d += weight * row[3]
                 e += weight * row[4]
-            gate = first[0] * math.exp(a) + first[1] * math.exp(b) + first[2] * math.exp(c) + first[3] * math.exp(d)
+            tunnel = first[3] * math.exp(d)
+            gate = first[0] * math.exp(a) + first[1] * math.exp(b) + first[2] * math.exp(c) + tunnel
             bulk = first[4] * math.exp(e)
         else:
-            gate = sum(self.interpolate(part, cells) for part in self.GATE_PARTS)
+            parts = [self.interpolate(part, cells) for part in self.GATE_PARTS]
+            gate, tunnel = sum(parts), parts[3]
             bulk = self.interpolate("ib", cells)
-        return gate, bulk * self.junction_rise(vsb, LOW_VDS)
+        return gate, bulk * self.junction_rise(vsb, LOW_VDS), tunnel
 
     def forward(self, vg, vx):
         """Channel current of the unit with its source at vx and its drain far off (EKV forward part).

@@ -10,7 +10,7 @@ import numpy as np
 
 from .. import kit
 from .lookup import Unit
-from .settings import LOW_VDS, STACK_SAMPLES, TRIODE_POINTS
+from .settings import LOW_VDS, STACK_SAMPLES, TRIODE_POINTS, ModelError
 from .solvers import root_near
 
 # Gauss-Legendre points and weights on -1 to 1, for chains in triode
@@ -33,15 +33,21 @@ class Stack:
     length: int
     parallel: int = 1
     direct_top: bool = True
+    top: Unit = None
     last: dict = field(default_factory=dict, repr=False, compare=False)
+
+    def __post_init__(self):
+        # the drain end is a unit of its own size, or the stack's unit
+        if self.top is None:
+            self.top = self.unit
 
     def node(self, vg, vs, vd):
         """The source of the top unit."""
-        unit, n = self.unit, self.length
+        unit, top, n = self.unit, self.top, self.length
         source = unit.forward(vg, vs)
 
         def balance(vx):
-            return (source - unit.forward(vg, vx)) / (n - 1) - unit.channel(vg - vx, vd - vx, vx)
+            return (source - unit.forward(vg, vx)) / (n - 1) - top.channel(vg - vx, vd - vx, vx)
 
         # a top unit whose source would pass the VSB axis is saturated far before it
         # the current and the leakage of a stack ask for the same node one after the other
@@ -63,7 +69,7 @@ class Stack:
             return 0.0
         unit, n = self.unit, self.length
         if n == 1:
-            return self.parallel * unit.current(vg - vs, vd - vs, vs)
+            return self.parallel * self.top.current(vg - vs, vd - vs, vs)
         if not self.direct_top:
             # a chain in triode: the unit's conductance at low VDS integrated over the channel potential
             half, middle = 0.5 * (vd - vs), 0.5 * (vd + vs)
@@ -73,7 +79,7 @@ class Stack:
                 total += w * unit.channel(vg - v, LOW_VDS, v)
             return self.parallel * total * half / LOW_VDS / n
         vx = self.node(vg, vs, vd)
-        return self.parallel * unit.current(vg - vx, vd - vx, vx)
+        return self.parallel * self.top.current(vg - vx, vd - vx, vx)
 
     def nodes(self, vg, vs, vd):
         """Every node from source to drain, the inner ones where the forward part falls in equal steps."""
@@ -104,38 +110,68 @@ class Stack:
 
         Every inner node is one unit's drain and the next unit's source, so it
         leaks what one unit's bulk takes at that voltage.  A current that enters
-        the channel at a node leaves through the drain end with the share of the
-        channel's resistance that lies on the source side of that node, and a
-        unit's resistance goes as the inverse of its forward part.  A long
-        stack's inner units see almost no VDS, so both currents follow the node
+        the channel at a node leaves through the drain end with that node's
+        share (drain_shares).  Gate-to-bulk tunnelling leaves through the bulk,
+        so it counts in the gate current and not in the drain's loss.  A long
+        stack's inner units see almost no VDS, so these currents follow the node
         voltage alone and are sampled on it.
         """
         low, high = min(vs, vd), max(vs, vd)
-        unit = self.unit
+        unit, top = self.unit, self.top
         if self.length == 1:
-            # one unit has no inner node, and its gate current leaves through the drain by half
-            gate = self.parallel * unit.gate(vg - low, high - low, low)
-            return gate, 0.0, 0.5 * gate
+            # one unit has no inner node, and its channel's gate current leaves through the drain by half
+            gate, bulk = top.gate_parts(vg - low, high - low, low)
+            return self.parallel * gate, 0.0, 0.5 * self.parallel * (gate - bulk)
         nodes = self.nodes(vg, low, high)
-        share = np.arange(len(nodes)) / (len(nodes) - 1)
-        middle = 0.5 * (share[:-1] + share[1:])
         if len(nodes) <= STACK_SAMPLES:
             points = nodes.tolist()
-            gates = np.array([unit.gate(vg - a, max(b - a, 0.0), a) for a, b in zip(points, points[1:])])
+            parts = [unit.gate_parts(vg - a, max(b - a, 0.0), a) for a, b in zip(points[:-2], points[1:-1])]
+            parts.append(top.gate_parts(vg - points[-2], max(points[-1] - points[-2], 0.0), points[-2]))
+            gates, bulks = (np.array(column) for column in zip(*parts))
             junctions = np.array([self.junction(vg, v) for v in points[1:-1]])
+            samples = np.array(points[:-1])
+            sampled = np.array([unit.gate_and_bulk(vg - v, v) for v in points[:-1]])
         else:
             samples = np.linspace(nodes[0], nodes[-2], STACK_SAMPLES)
             sampled = np.array([unit.gate_and_bulk(vg - v, v) for v in samples.tolist()])
             gates = np.interp(nodes[:-2], samples, sampled[:, 0])
-            top, end = float(nodes[-2]), float(nodes[-1])
-            gates = np.append(gates, unit.gate(vg - top, end - top, top))
+            bulks = np.interp(nodes[:-2], samples, sampled[:, 2])
+            end_gate, end_bulk = top.gate_parts(vg - nodes[-2], nodes[-1] - nodes[-2], nodes[-2])
+            gates, bulks = np.append(gates, end_gate), np.append(bulks, end_bulk)
             junctions = np.interp(nodes[1:-1], samples, -sampled[:, 1])
+        share = self.drain_shares(vg, nodes, samples, sampled) if self.direct_top else \
+            np.arange(len(nodes)) / (len(nodes) - 1)
+        middle = 0.5 * (share[:-1] + share[1:])
         # the top unit's drain current from the table already holds its own gate-to-drain part
         weights = middle.copy()
         if self.direct_top and self.length > 1:
             weights[-1] = 0.0
-        loss = float(np.dot(weights, gates) - np.dot(share[1:-1], junctions))
+        loss = float(np.dot(weights, gates - bulks) - np.dot(share[1:-1], junctions))
         return self.parallel * float(gates.sum()), self.parallel * float(junctions.sum()), self.parallel * loss
+
+    def drain_shares(self, vg, nodes, samples, sampled):
+        """The share of a current entering the channel at each node that leaves through the drain end.
+
+        In weak inversion a unit's current is the difference of the forward
+        parts at its ends, so every unit is one equal conductance in the
+        forward part F and, with no leakage, the share at the k-th of n nodes
+        is k/n.  The leakage of a node moves with its voltage, and so with F,
+        which shunts the ladder: a node's current is then spent on its way,
+        and the units next to the drain end take most of a change at the hot
+        corners.  A flat probe of the 75-unit PMOS stack at ff 85 C with 0.1 pA
+        drawn from one node gave shares of 0.071, 0.289, 0.80 and 0.945 at nodes
+        10, 37, 70 and 74 in ngspice, and this ladder 0.065, 0.263, 0.758 and
+        0.924, where k/n gives 0.133, 0.493, 0.933 and 0.987.
+        """
+        unit = self.unit
+        # what a node's leakage takes out of the channel, against the node voltage
+        leaving = sampled[:, 0] - sampled[:, 2] + sampled[:, 1]
+        forward = np.array([unit.forward(vg, v) for v in samples.tolist()])
+        if len(samples) < 3 or np.ptp(samples) <= 0:
+            return np.arange(len(nodes)) / (len(nodes) - 1)
+        slope = np.gradient(leaving, samples) / np.gradient(forward, samples)
+        shunt = np.interp(nodes[1:-1], samples, slope)
+        return ladder_shares(shunt)
 
     def loss(self, vg, vs, vd):
         """What the drain end carries less than the uniform stack current, and the gate current."""
@@ -179,7 +215,29 @@ class Stack:
 
     @property
     def gate_area(self):
-        return self.parallel * self.length * self.unit.device.area
+        return self.parallel * ((self.length - 1) * self.unit.device.area + self.top.device.area)
+
+
+def ladder_shares(shunt):
+    """Shares 0 at the source to 1 at the drain of a ladder of equal units with a shunt at each inner node.
+
+    (2 + shunt_m) s_m = s_(m-1) + s_(m+1), solved by the Thomas algorithm; no
+    shunt gives the straight line m/n.
+    """
+    count = len(shunt)
+    diagonal = [2.0 + float(value) for value in shunt]
+    # forward sweep with the drain's share of 1 on the right-hand side of the last node
+    upper, right = [0.0] * count, [0.0] * count
+    for m in range(count):
+        pivot = diagonal[m] - (upper[m - 1] if m else 0.0)
+        if pivot <= 0:
+            raise ModelError(f"the stack's leakage ladder has no solution at node {m + 1} of {count + 1}")
+        upper[m] = 1.0 / pivot
+        right[m] = ((right[m - 1] if m else 0.0) + (1.0 if m == count - 1 else 0.0)) / pivot
+    shares = [0.0] * count
+    for m in range(count - 1, -1, -1):
+        shares[m] = right[m] + (upper[m] * shares[m + 1] if m < count - 1 else 0.0)
+    return np.array([0.0, *shares, 1.0])
 
 
 # ---------------------------------------------------------------- mismatch
