@@ -280,6 +280,45 @@ The bench times of the same two sign-off runs are given in the next table.
      - 4
      - 4
 
+The supply bias, the headroom bench and the fault ``bias_fixed_from_vss``
+came after those runs. A third ``.ci/run`` in the same way, at the commit
+that added the supply bias, took 2068 s, inside the 35 minutes of the
+architecture, section 5.1, by 32 s. Its steps are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Step
+     - Time (s)
+     - Change against 156280b
+   * - tests
+     - 127
+     - the design grid's larger tables built for the model's tests
+   * - views
+     - 35
+     - the bias cells
+   * - compare tables
+     - 165
+     - VDS 0.5 V and VSB 1.1 and 1.2 V in the design grid
+   * - compare
+     - 249
+     - 
+   * - model at every corner
+     - 10
+     - 
+   * - sign-off, of which spec and faults
+     - 1458, 964 and 492
+     - the headroom bench's 237 s of ngspice, and the bias fault, whose
+       build writes its own node set and whose fixed-bias netlist needs
+       source stepping at most corners of the headroom bench
+   * - whole ``.ci/run``
+     - 2068
+     - 
+
+The margin is thin. The bias fault alone takes about seven minutes of the
+faults check, and its headroom runs are the first place to shorten.
+
 The 120 mismatch samples of the ``gm`` bench take about 4.6 s each, of which
 1.7 s goes to reading the models and the netlist, the same with and without
 mismatch. The ``linearity`` bench walks from +0.5 V back through zero to
@@ -400,7 +439,7 @@ schematic of the design point with the supply bias, on five cores, on
 The compare column is ``arlen-sizer compare``'s ngspice range from
 ``build/compare/compare.csv`` of the same tree. gm lies within 3 to 10 pS at
 every corner, least 3.91 pS at ff_hot. The range is least at ff_cold,
-0.11 V above its row. go over gm passes its bound of 0.1 at the five hot
+0.11 V above its row. go over gm exceeds its bound of 0.1 at the five hot
 corners, 0.335 at ff_hot, and that row stands in ``signoff/pending``. At
 typical the offset −8.4 mV is the zero-input current over gm. The headroom
 bench's first walk has 43.5 fA at OUT at zero input, and −43.5 fA / 5.19 pS
