@@ -89,13 +89,20 @@ class Stack:
         end = self.node(vg, vs, vd) if self.direct_top else vd
         last = n - 1 if self.direct_top else n
         # the forward part on a fine grid, inverted by interpolation on its logarithm
-        samples = np.linspace(vs, end, STACK_SAMPLES)
-        forward = np.array([unit.forward(vg, v) for v in samples.tolist()])
+        samples, forward = self.profile(vg, vs, end)
         logs = np.log(np.maximum(forward, 1e-300))
         targets = forward[0] - (forward[0] - forward[-1]) * np.arange(last + 1) / last
         nodes = np.interp(-np.log(np.maximum(targets, 1e-300)), -logs, samples)
         nodes[0], nodes[-1] = vs, end
         return np.append(nodes, vd) if self.direct_top else nodes
+
+    def profile(self, vg, vs, end):
+        """The forward part on STACK_SAMPLES voltages from vs to end, kept for the leakage that asks next."""
+        if self.last.get("profile at") != (vg, vs, end):
+            samples = np.linspace(vs, end, STACK_SAMPLES)
+            forward = np.array([self.unit.forward(vg, v) for v in samples.tolist()])
+            self.last.update({"profile at": (vg, vs, end), "profile": (samples, forward)})
+        return self.last["profile"]
 
     def gate_current(self, vg, vs, vd):
         """Gate current of all parallel stacks, positive into the gate in the unit's sense."""
@@ -163,12 +170,15 @@ class Stack:
         10, 37, 70 and 74 in ngspice, and this ladder 0.065, 0.263, 0.758 and
         0.924, where k/n gives 0.133, 0.493, 0.933 and 0.987.
         """
-        unit = self.unit
-        # what a node's leakage takes out of the channel, against the node voltage
-        leaving = sampled[:, 0] - sampled[:, 2] + sampled[:, 1]
-        forward = np.array([unit.forward(vg, v) for v in samples.tolist()])
         if len(samples) < 3 or np.ptp(samples) <= 0:
             return np.arange(len(nodes)) / (len(nodes) - 1)
+        # what a node's leakage takes out of the channel, against the node voltage
+        leaving = sampled[:, 0] - sampled[:, 2] + sampled[:, 1]
+        if len(nodes) > STACK_SAMPLES:
+            # the same grid that nodes() inverted
+            forward = self.profile(vg, float(nodes[0]), float(nodes[-2]))[1]
+        else:
+            forward = np.array([self.unit.forward(vg, v) for v in samples.tolist()])
         slope = np.gradient(leaving, samples) / np.gradient(forward, samples)
         shunt = np.interp(nodes[1:-1], samples, slope)
         return ladder_shares(shunt)
