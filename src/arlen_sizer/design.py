@@ -66,8 +66,7 @@ class Design:
 
     def drawn(self):
         """Every sub-block cell with a layout, the candidates of the degeneration, cascode and bias included."""
-        drawn_biases = [cell for bias in self.biases if bias.form != "source"
-                        for cell in (bias.cells() if bias.form == "supply" else [bias])]
+        drawn_biases = [cell for bias in self.biases if bias.form != "source" for cell in bias.cells()]
         return [self.ota.mirror, self.ota.tail, self.ota.pair, self.ota.dump, *self.candidates, *self.cascodes,
                 *drawn_biases, self.ota.output]
 

@@ -45,6 +45,9 @@ class BiasDiode(Cell):
     def __post_init__(self):
         checked(self, NMOS, ("unit",), ("length", "per_row"))
 
+    def cells(self):
+        return [self]
+
     def arrays(self):
         return [StackArray("MCB", self.unit, 1, self.length, "VCAS", "VCAS", "NB", "VSS")]
 
@@ -182,6 +185,9 @@ class SourceBias(Cell):
     ports = ("VCAS", "NB", "INP", "INN", "VDD", "VSS")
     title = "Pair-source replica bias of VCAS, a schematic candidate"
     form = "source"
+
+    def cells(self):
+        return [self]
 
     def __post_init__(self):
         for field in ("pair", "sink", "cascode", "shift"):

@@ -83,13 +83,9 @@ class LowGmOta:
     def output_current(self):
         return self.split_current / self.mirror.scale
 
-    @property
-    def bias_cells(self):
-        return self.bias.cells() if isinstance(self.bias, SupplyBias) else [self.bias]
-
     def blocks(self):
         return [self.tail, self.pair, self.degeneration, self.cascode, self.dump, self.mirror, self.output,
-                *self.bias_cells]
+                *self.bias.cells()]
 
     # ---------------------------------------------------------------- netlist
     def instances(self):
