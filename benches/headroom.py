@@ -12,9 +12,12 @@ COLUMNS = ("v-sweep", "v(vdd)", "v(ut)", "i(vout)", "v(xdut.x1)", "v(xdut.s1)", 
            "v(xdut.db1)", "v(xdut.db2)", "v(xdut.da1)", "v(xdut.da2)")
 STEP = 0.01
 
-# ---------------------------------------------------------------- walks and their places
-# label: (file, points, VDD or None for the corner's own)
-WALKS = {"1v2": ("headroom_1v2.txt", 29, None), "1v08": ("headroom_1v08.txt", 5, 1.08), "1v0": ("headroom_1v0.txt", 5, 1.0)}
+# ---------------------------------------------------------------- the walk and its parts
+FILE = "headroom.txt"
+POINTS = 47
+
+# label: (first point, points, VDD or None for the corner's own)
+PARTS = {"1v2": (0, 29, None), "1v08": (34, 5, 1.08), "1v0": (42, 5, 1.0)}
 EDGE_HIGH, EDGE_LOW = 10, 22
 BALANCE = 0
 GM_STEPS = (1, 3)
@@ -25,8 +28,8 @@ class WalkError(ValueError):
     pass
 
 
-def read(path, points, supply=None):
-    """{column: values} of one walk that the deck wrote; a missing, short or garbled file fails."""
+def read(path):
+    """{column: values} of the walk that the deck wrote; a missing, short or garbled file fails."""
     path = Path(path)
     if not path.is_file():
         raise WalkError(f"{path} is missing; the deck's walk did not finish")
@@ -43,14 +46,26 @@ def read(path, points, supply=None):
         if len(values) != len(COLUMNS) or not all(math.isfinite(v) for v in values):
             raise WalkError(f"{path}, line {number}: {len(values)} values where {len(COLUMNS)} finite ones belong")
         rows.append(values)
-    if len(rows) != points:
-        raise WalkError(f"{path} holds {len(rows)} points of the walk where {points} belong")
+    if len(rows) != POINTS:
+        raise WalkError(f"{path} holds {len(rows)} points of the walk where {POINTS} belong")
     for index, row in enumerate(rows):
         if abs(row[0] - index * STEP) > 1e-6:
             raise WalkError(f"{path}: point {index} is at s = {row[0]:g}, not {index * STEP:g}")
-        if supply is not None and abs(row[1] - supply) > 1e-6:
-            raise WalkError(f"{path}: VDD at point {index} is {row[1]:g} V where the walk holds {supply:g} V")
     return {name: [row[k] for row in rows] for k, name in enumerate(COLUMNS)}
+
+
+def split(walk):
+    """{label: {column: values}} of the walk's three parts, each counted from its own first point."""
+    out = {}
+    for label, (first, points, supply) in PARTS.items():
+        part = {name: values[first:first + points] for name, values in walk.items()}
+        held = supply if supply is not None else part["v(vdd)"][0]
+        for index, value in enumerate(part["v(vdd)"]):
+            if abs(value - held) > 1e-6:
+                raise WalkError(f"VDD at point {first + index} of the walk is {value:g} V where its part {label} "
+                                f"holds {held:g} V")
+        out[label] = part
+    return out
 
 
 def node(walk, name, index):
@@ -60,28 +75,24 @@ def node(walk, name, index):
     return walk[key][index]
 
 
-def least(*values):
-    return min(values)
-
-
 def margin(walk, upper, lower, index):
     """The lesser of the two sides' upper minus lower node, in units of UT at that point."""
-    return least(*((node(walk, f"{upper}{side}", index) - node(walk, f"{lower}{side}", index)) / walk["v(ut)"][index]
-                   for side in (1, 2)))
+    return min((node(walk, f"{upper}{side}", index) - node(walk, f"{lower}{side}", index)) / walk["v(ut)"][index]
+               for side in (1, 2))
 
 
-def figures(walks):
-    """{figure: value} of the three walks, margins in UT and gm in pS."""
-    top = walks["1v2"]
+def figures(parts):
+    """{figure: value} of the walk's three parts, margins in UT and gm in pS."""
+    top = parts["1v2"]
     # M1 at +0.3 V and M2 at -0.3 V, where each carries the most
     high = (node(top, "x1", EDGE_HIGH) - node(top, "s1", EDGE_HIGH)) / top["v(ut)"][EDGE_HIGH]
     low = (node(top, "x2", EDGE_LOW) - node(top, "s2", EDGE_LOW)) / top["v(ut)"][EDGE_LOW]
-    out = {"edge_ut": least(high, low), "balance_1v0_ut": margin(walks["1v0"], "x", "s", BALANCE)}
+    out = {"edge_ut": min(high, low), "balance_1v0_ut": margin(parts["1v0"], "x", "s", BALANCE)}
     for label in ("1v08", "1v0"):
-        out[f"db_{label}_ut"] = margin(walks[label], "db", "x", BALANCE)
-        out[f"da_{label}_ut"] = margin(walks[label], "da", "x", BALANCE)
+        out[f"db_{label}_ut"] = margin(parts[label], "db", "x", BALANCE)
+        out[f"da_{label}_ut"] = margin(parts[label], "da", "x", BALANCE)
     up, down = GM_STEPS
-    for label, walk in walks.items():
+    for label, walk in parts.items():
         drive = walk["i(vout)"]
         out[f"gm_{label}_ps"] = 1e12 * (drive[up] - drive[down]) / GM_STEP_V
     if out["gm_1v2_ps"] <= 0:
@@ -92,7 +103,7 @@ def figures(walks):
 
 
 def read_walks(folder):
-    return {label: read(Path(folder) / name, points, supply) for label, (name, points, supply) in WALKS.items()}
+    return split(read(Path(folder) / FILE))
 
 
 def main():

@@ -8,38 +8,39 @@ headroom bench of the low-gm OTA over VDD 1.2, 1.08 and 1.0 V
 .include $ROOT/benches/nodeset.inc
 
 xdut  vdd 0 inp inn out ibias sel300 lowgm_ota
-vdd   vdd    0     {vdd}
-vmid  mid    0     {vdd/2}
+vsup  top    0     {vdd}
+esup  vdd    top   drop 0 1
+vmid  half   0     {vdd/2}
+emid  mid    half  drop 0 0.5
 vsel  sel300 0     0
 vout  out    mid   0
 ibias vdd    ibias 1u
 but   ut     0     v = 8.617333e-5 * (temper + 273.15)
 
-* ---------------------------------------------------------------- walks
-* s walks the differential input d from the operating point at zero input. It steps
-* +-10 mV for gm (s 0.01, 0.03), runs to the edges of the 0.6 V linear range, +0.3 V
-* at s 0.10 and -0.3 V at s 0.22, and comes back. The lower supplies take the gm
-* steps alone, each after alterparam, so that the node set follows the supply; a
-* supply swept inside one walk left the operating point without a solution.
+* ---------------------------------------------------------------- walk
+* s walks the differential input d and the supply from one operating point at zero
+* input and the corner's VDD. At that VDD it steps +-10 mV for gm (s 0.01, 0.03),
+* runs to the edges of the 0.6 V linear range, +0.3 V at s 0.10 and -0.3 V at s 0.22,
+* and comes back. It then lowers VDD in 20 mV steps to 1.08 V (s 0.34) and to
+* 1.0 V (s 0.42), and takes the gm steps again at each. The walk carries its
+* solution down the supply, since a fresh operating point at each supply cost
+* about 20 s of gmin stepping away from the typical corner. VDD is vsup plus drop,
+* and the input's common mode mid is vmid plus half of it. drop is zero at s = 0, so
+* source stepping ramps both as it ramps every other source. A mid that followed
+* v(vdd) directly sent the operating point at ff_cold into the transient fallback.
 vs    s      0     0
-bd    d      0     v = pwl(v(s), 0,0, 0.01,0.01, 0.02,0, 0.03,-0.01, 0.04,0, 0.10,0.3, 0.16,0, 0.22,-0.3, 0.28,0)
+bd    d      0     v = pwl(v(s), 0,0, 0.01,0.01, 0.02,0, 0.03,-0.01, 0.04,0, 0.10,0.3, 0.16,0, 0.22,-0.3, 0.28,0,
++                              0.34,0, 0.35,0.01, 0.36,0, 0.37,-0.01, 0.38,0, 0.42,0, 0.43,0.01, 0.44,0, 0.45,-0.01, 0.46,0)
+bdrop drop   0     v = pwl(v(s), 0,0, 0.28,0, 0.34,{1.08 - vdd}, 0.38,{1.08 - vdd}, 0.42,{1.0 - vdd}, 0.46,{1.0 - vdd})
 einp  inp    mid   d 0 0.5
 einn  inn    mid   d 0 -0.5
 
-* benches/headroom.py reads the three walks and prints the figures
+* benches/headroom.py reads the walk and prints the figures
 .control
 set wr_singlescale
 set wr_vecnames
-dc vs 0 0.28 0.01
-wrdata headroom_1v2.txt v(vdd) v(ut) i(vout) v(xdut.x1) v(xdut.s1) v(xdut.x2) v(xdut.s2) v(xdut.db1) v(xdut.db2) v(xdut.da1) v(xdut.da2)
-alterparam vdd = 1.08
-reset
-dc vs 0 0.04 0.01
-wrdata headroom_1v08.txt v(vdd) v(ut) i(vout) v(xdut.x1) v(xdut.s1) v(xdut.x2) v(xdut.s2) v(xdut.db1) v(xdut.db2) v(xdut.da1) v(xdut.da2)
-alterparam vdd = 1.0
-reset
-dc vs 0 0.04 0.01
-wrdata headroom_1v0.txt v(vdd) v(ut) i(vout) v(xdut.x1) v(xdut.s1) v(xdut.x2) v(xdut.s2) v(xdut.db1) v(xdut.db2) v(xdut.da1) v(xdut.da2)
+dc vs 0 0.46 0.01
+wrdata headroom.txt v(vdd) v(ut) i(vout) v(xdut.x1) v(xdut.s1) v(xdut.x2) v(xdut.s2) v(xdut.db1) v(xdut.db2) v(xdut.da1) v(xdut.da2)
 .endc
 
 .end

@@ -47,8 +47,8 @@ reports each row as the item ``ROW/schematic``. The row itself stays open in
        ``da_1v08_ut``, ``da_1v0_ut``, ``gm_1v08_ps``, ``gm_1v0_ps``,
        ``gm_ratio_1v08``, ``gm_ratio_1v0``
      - the pair drain's headroom in units of UT at the corner's temperature
-       and gm by the ±10 mV slope at VDD 1.2, 1.08 and 1.0 V, read from three
-       walks by ``benches/headroom.py``
+       and gm by the ±10 mV slope at VDD 1.2, 1.08 and 1.0 V, read from the
+       three parts of one walk by ``benches/headroom.py``
 
 The rows that read them are given in the next table. Their limits are the
 specification's, in ``signoff/lowgm_ota.limits.toml``.
@@ -107,17 +107,20 @@ specification's, in ``signoff/lowgm_ota.limits.toml``.
 ------------------
 
 The headroom bench holds the bounds of the design review, finding 5.1, on
-the pair drain X. Its first walk starts at the corner's VDD and zero input,
-steps ±10 mV for gm, and runs the differential input to +0.3 V and −0.3 V,
-the edges of the 0.6 V linear range. At each edge the pair side that carries
-the most current gives X − S. The deck then sets VDD to 1.08 V and 1.0 V with
-``alterparam``, so that the node set follows the supply, and takes the
-±10 mV steps there. A supply swept inside one walk left the operating point
-without a solution. Each margin is the lesser of the two sides, divided by
-UT at the corner's temperature, and each gm is divided by the same corner's
-gm at its own VDD for the supply rows. A missing, short or garbled walk, a
-missing node, a walk at another supply or a gm at the corner's VDD that is
-not positive stops the script with an error, which voids the run.
+the pair drain X. One walk starts at the corner's VDD and zero input, steps
+±10 mV for gm, and runs the differential input to +0.3 V and −0.3 V, the
+edges of the 0.6 V linear range. At each edge the pair side that carries the
+most current gives X − S. The walk then lowers VDD in 20 mV steps to 1.08 V
+and to 1.0 V and takes the ±10 mV steps at each, so that every point starts
+from the solution of the one before. The supply is a source at the corner's
+VDD in series with a step that is zero at the operating point, and the
+input's common mode takes half of the same step, so that source stepping
+ramps both with the other sources. Each margin is the lesser of the two
+sides, divided by UT at the corner's temperature, and each gm is divided by
+the same corner's gm at its own VDD for the supply rows. A missing, short or
+garbled walk, a missing node, a part of the walk at another supply or a gm
+at the corner's VDD that is not positive stops the script with an error,
+which voids the run.
 
 2 Runs
 ======
@@ -442,12 +445,16 @@ every corner, least 3.91 pS at ff_hot. The range is least at ff_cold,
 0.11 V above its row. go over gm exceeds its bound of 0.1 at the five hot
 corners, 0.335 at ff_hot, and that row stands in ``signoff/pending``. At
 typical the offset −8.4 mV is the zero-input current over gm. The headroom
-bench's first walk has 43.5 fA at OUT at zero input, and −43.5 fA / 5.19 pS
+bench's walk has 43.5 fA at OUT at zero input, and −43.5 fA / 5.19 pS
 gives −8.4 mV, which the gm bench finds as the crossing.
 
-The headroom bench's figures are given in the next table. Margins are in
-units of UT at the corner's temperature, and the last two columns are gm at
-1.08 V and 1.0 V over gm at 1.2 V.
+The headroom bench's figures are given in the next table, from ``signoff
+sim signoff/lowgm_ota.toml headroom --schematic`` at the 11 corners with the
+single walk of section 1.1. Margins are in units of UT at the corner's
+temperature, and the last two columns are gm at 1.08 V and 1.0 V over gm at
+1.2 V. The three walks that came before gave the same figures to the last
+digit shown, except X − S at 1.0 V, which read 12.81 at ff_cold and 10.36
+at fs_cold.
 
 .. list-table::
    :header-rows: 1
@@ -509,7 +516,7 @@ units of UT at the corner's temperature, and the last two columns are gm at
      - 0.823
    * - ff_cold
      - 11.65
-     - 12.81
+     - 12.80
      - 4.78
      - 4.75
      - 9.31
@@ -545,7 +552,7 @@ units of UT at the corner's temperature, and the last two columns are gm at
      - 0.820
    * - fs_cold
      - 9.23
-     - 10.36
+     - 10.37
      - 4.78
      - 4.75
      - 7.75
