@@ -3,55 +3,24 @@
 # Figures of the headroom bench from its walk
 # ----------------------------------------------------------------------------
 
-import math
 import os
 import sys
 from pathlib import Path
 
+from walk import WalkError, read
+
 COLUMNS = ("v-sweep", "v(vdd)", "v(ut)", "i(vout)", "v(xdut.x1)", "v(xdut.s1)", "v(xdut.x2)", "v(xdut.s2)",
            "v(xdut.db1)", "v(xdut.db2)", "v(xdut.da1)", "v(xdut.da2)")
-STEP = 0.01
 
 # ---------------------------------------------------------------- the walk and its parts
 FILE = "headroom.txt"
-POINTS = 47
+POINTS = 23
 
 # label: (first point, points, VDD or None for the corner's own)
-PARTS = {"1v2": (0, 29, None), "1v08": (34, 5, 1.08), "1v0": (42, 5, 1.0)}
-EDGE_HIGH, EDGE_LOW = 10, 22
+PARTS = {"1v2": (0, 5, None), "1v08": (10, 5, 1.08), "1v0": (18, 5, 1.0)}
 BALANCE = 0
 GM_STEPS = (1, 3)
 GM_STEP_V = 0.02
-
-
-class WalkError(ValueError):
-    pass
-
-
-def read(path):
-    """{column: values} of the walk that the deck wrote; a missing, short or garbled file fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise WalkError(f"{path} is missing; the deck's walk did not finish")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or tuple(lines[0]) != COLUMNS:
-        found = " ".join(lines[0]) if lines else "nothing"
-        raise WalkError(f"{path} starts with {found}; expected the columns {' '.join(COLUMNS)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], 2):
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise WalkError(f"{path}, line {number}: {' '.join(fields)!r} is not a row of numbers") from None
-        if len(values) != len(COLUMNS) or not all(math.isfinite(v) for v in values):
-            raise WalkError(f"{path}, line {number}: {len(values)} values where {len(COLUMNS)} finite ones belong")
-        rows.append(values)
-    if len(rows) != POINTS:
-        raise WalkError(f"{path} holds {len(rows)} points of the walk where {POINTS} belong")
-    for index, row in enumerate(rows):
-        if abs(row[0] - index * STEP) > 1e-6:
-            raise WalkError(f"{path}: point {index} is at s = {row[0]:g}, not {index * STEP:g}")
-    return {name: [row[k] for row in rows] for k, name in enumerate(COLUMNS)}
 
 
 def split(walk):
@@ -83,11 +52,7 @@ def margin(walk, upper, lower, index):
 
 def figures(parts):
     """{figure: value} of the walk's three parts, margins in UT and gm in pS."""
-    top = parts["1v2"]
-    # M1 at +0.3 V and M2 at -0.3 V, where each carries the most
-    high = (node(top, "x1", EDGE_HIGH) - node(top, "s1", EDGE_HIGH)) / top["v(ut)"][EDGE_HIGH]
-    low = (node(top, "x2", EDGE_LOW) - node(top, "s2", EDGE_LOW)) / top["v(ut)"][EDGE_LOW]
-    out = {"edge_ut": min(high, low), "balance_1v0_ut": margin(parts["1v0"], "x", "s", BALANCE)}
+    out = {"balance_1v0_ut": margin(parts["1v0"], "x", "s", BALANCE)}
     for label in ("1v08", "1v0"):
         out[f"db_{label}_ut"] = margin(parts[label], "db", "x", BALANCE)
         out[f"da_{label}_ut"] = margin(parts[label], "da", "x", BALANCE)
@@ -103,7 +68,7 @@ def figures(parts):
 
 
 def read_walks(folder):
-    return split(read(Path(folder) / FILE))
+    return split(read(Path(folder) / FILE, COLUMNS, POINTS))
 
 
 def main():

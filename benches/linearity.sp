@@ -23,8 +23,13 @@ einp  inp    mid   d 0 0.5
 einn  inn    mid   d 0 -0.5
 
 .control
+set wr_singlescale
+set wr_vecnames
 dc vs 0 1.5 0.01
 let drive = i(vout)
+
+* benches/edge.py reads the pair's nodes at the range's edges, d = +-0.3 V
+wrdata linearity.txt v(xdut.x1) v(xdut.s1) v(xdut.x2) v(xdut.s2)
 
 * curve[j] is the output at d = 10 mV * (j - 50), from the falling part below zero
 let curve = vector(101)

@@ -6,19 +6,24 @@ split bench of the cascode splitter at its real drain voltages
 
 .param ibias = 1u
 
+* The OTA's typical node set on the nodes that this bench shares with it. Without it
+* each operating point took gmin stepping, 10 to 43 s, at every corner.
+.include $ROOT/benches/split_nodeset.inc
+
 * ---------------------------------------------------------------- front end
 * The front end is wired as in the OTA.  The tails are the real tail_bias on
 * Ibias, and VCAS comes from the supply bias on the same line, so VCAS and the
-* tail current follow the corner and the supply as they do in the OTA.
-xtail ibias s1  s2 0 tail_bias
-xpair inp   inn s1 s2 x1 x2 x1 x2 0 split_pair
-xdeg  s1    s2  vdd 0 degeneration_resistor
-xdut  x1    x2  da1 da2 db1 db2 vcas 0 cascode_splitter
-xbr   dbr   vcas vdd 0 bias_dump_replica
-xbc   vcas  dbr ibias 0 bias_cascode_replica
-xdump db1x db2x vdd 0 dump_diodes
-xm1   da1x o1  0 vdd 0 spmirror
-xm2   da2x o2  0 vdd 0 spmirror
+* tail current follow the corner and the supply as they do in the OTA. Each cell
+* keeps its instance name in the OTA, which the node set's names follow.
+xtail          ibias s1   s2  0 tail_bias
+xpair          inp   inn  s1  s2 x1 x2 x1 x2 0 split_pair
+xdegeneration  s1    s2   vdd 0 degeneration_resistor
+xcascode       x1    x2   da1 da2 db1 db2 vcas 0 cascode_splitter
+xbias_replica  dbr   vcas vdd 0 bias_dump_replica
+xbias_cascode  vcas  dbr  ibias 0 bias_cascode_replica
+xdump          db1x  db2x vdd 0 dump_diodes
+xmirror1       da1x  o1   0   vdd 0 spmirror
+xmirror2       da2x  o2   0   vdd 0 spmirror
 
 vdd   vdd  0    {vdd}
 iin   vdd  ibias {ibias}

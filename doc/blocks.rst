@@ -576,8 +576,8 @@ SR. X then holds a fixed height above S, but not below DB, and the replica
 adds two gates on INN. Its cell mixes NMOS and PMOS units, so it stays a
 schematic.
 
-``make bias-candidates`` runs the headroom bench of the OTA bench datasheet,
-section 1.1, with each form at the 11 corners, through
+``make bias-candidates`` runs the headroom and linearity benches of the OTA
+bench datasheet, section 1.1, with each form at the 11 corners, through
 ``scripts/bias_candidate.sh``, which writes the design, the netlist and the
 node set of each form under ``build/bias/``. The least figure of each row over
 the corners, with its corner, is given in the next table, on the schematic,
@@ -804,12 +804,15 @@ instantiates the cell under test with the other cells it needs as loads.
      - 1 µA into IBIAS, S1 and S2 held at 0.3 V. ``g_ns`` from I6 at 0.25 and
        0.35 V, ``headroom`` as I6 at 0.25 V over I6 at 0.6 V
    * - ``benches/split.sp``
-     - the OTA's front end: ``tail_bias`` on NB, ``split_pair`` with its
-       drains joined on X1/X2, ``degeneration_resistor``,
-       ``cascode_splitter`` fed 1 µA into VCAS, inputs at VDD/2,
-       ``dump_diodes`` on DB1/DB2 and an ``spmirror`` diode on each of
-       DA1/DA2. ``ratio_m1`` and ``ratio_m2`` as dumped over split current
-       at the cascode drains
+     - the OTA's front end under the OTA's instance names: ``tail_bias`` on
+       IBIAS, ``split_pair`` with its drains joined on X1/X2,
+       ``degeneration_resistor``, ``cascode_splitter`` with VCAS from
+       ``bias_dump_replica`` and ``bias_cascode_replica``, inputs at VDD/2,
+       ``dump_diodes`` on DB1/DB2 and an ``spmirror`` on each of DA1/DA2.
+       It starts from ``benches/split_nodeset.inc``, the OTA's typical node
+       set on the 223 nodes the two share, which ``make nominal`` writes.
+       ``ratio_m1`` and ``ratio_m2`` as dumped over split current at the
+       cascode drains
    * - ``benches/output_mirror.sp``
      - 18.2 pA into IN, OUT at VDD/2, NBIAS from a ``tail_bias`` fed 1 µA.
        ``ratio`` as OUT over IN current

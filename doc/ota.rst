@@ -32,9 +32,11 @@ reports each row as the item ``ROW/schematic``. The row itself stays open in
        current crosses zero; go by the slope over OUT at VDD/2 ± 50 mV, and
        go over gm; the window 0.5x to 2x of ``gm_nominal``
    * - ``linearity``
-     - ``range_v``
+     - ``range_v``, ``edge_ut``
      - the full differential span about zero, in a ±0.5 V sweep of 10 mV
-       steps, over which the slope stays within 20 % of its value at zero
+       steps, over which the slope stays within 20 % of its value at zero;
+       the pair drain's headroom at the edges of the 0.6 V range, read from
+       the same walk by ``benches/edge.py``
    * - ``supply``
      - ``idd_ua``
      - the current from VDD at zero input, which carries the bias current
@@ -43,7 +45,7 @@ reports each row as the item ``ROW/schematic``. The row itself stays open in
      - gm by the same ±10 mV slope at SEL300 low and high in one run, and
        their ratio
    * - ``headroom``
-     - ``edge_ut``, ``balance_1v0_ut``, ``db_1v08_ut``, ``db_1v0_ut``,
+     - ``balance_1v0_ut``, ``db_1v08_ut``, ``db_1v0_ut``,
        ``da_1v08_ut``, ``da_1v0_ut``, ``gm_1v08_ps``, ``gm_1v0_ps``,
        ``gm_ratio_1v08``, ``gm_ratio_1v0``
      - the pair drain's headroom in units of UT at the corner's temperature
@@ -88,7 +90,7 @@ specification's, in ``signoff/lowgm_ota.limits.toml``.
      - ``gm.go_over_gm``
      - every corner, at most 0.1
    * - ``headroom_edge``
-     - ``headroom.edge_ut``
+     - ``linearity.edge_ut``
      - every corner, at least 4 UT
    * - ``headroom_balance_1v0``
      - ``headroom.balance_1v0_ut``
@@ -106,21 +108,29 @@ specification's, in ``signoff/lowgm_ota.limits.toml``.
 1.1 Headroom bench
 ------------------
 
-The headroom bench holds the bounds of the design review, finding 5.1, on
-the pair drain X. One walk starts at the corner's VDD and zero input, steps
-±10 mV for gm, and runs the differential input to +0.3 V and −0.3 V, the
-edges of the 0.6 V linear range. At each edge the pair side that carries the
-most current gives X − S. The walk then lowers VDD in 20 mV steps to 1.08 V
-and to 1.0 V and takes the ±10 mV steps at each, so that every point starts
-from the solution of the one before. The supply is a source at the corner's
-VDD in series with a step that is zero at the operating point, and the
-input's common mode takes half of the same step, so that source stepping
-ramps both with the other sources. Each margin is the lesser of the two
-sides, divided by UT at the corner's temperature, and each gm is divided by
-the same corner's gm at its own VDD for the supply rows. A missing, short or
-garbled walk, a missing node, a part of the walk at another supply or a gm
-at the corner's VDD that is not positive stops the script with an error,
-which voids the run.
+The headroom bench and the linearity bench hold the bounds of the design
+review, finding 5.1, on the pair drain X. The linearity walk passes the
+edges of the 0.6 V linear range, +0.3 V and −0.3 V, at the corner's VDD,
+and ``benches/edge.py`` takes X − S there of the pair side that carries the
+most current, divided by UT at the corner's temperature. The headroom walk
+starts at the corner's VDD and zero input, steps ±10 mV for gm, lowers VDD
+in 20 mV steps to 1.08 V and to 1.0 V and takes the ±10 mV steps at each, so
+that every point starts from the solution of the one before. The supply is a
+source at the corner's VDD in series with a step that is zero at the
+operating point, and the input's common mode takes half of the same step, so
+that source stepping ramps both with the other sources. Each margin is the
+lesser of the two sides, divided by UT, and each gm is divided by the same
+corner's gm at its own VDD for the supply rows. A missing, short or garbled
+walk, a missing node, a part of the walk at another supply, a temperature
+that is not a number or a gm at the corner's VDD that is not positive stops
+the script with an error, which voids the run.
+
+The range walk to ±0.3 V was first part of the headroom walk, where the
+planted fault ``bias_fixed_from_vss`` fell back on gmin and source stepping
+at the hot corners. On the linearity walk it costs no run of its own, and the
+fault's runs of the supply row took 162 s at the 11 corners against 404 s
+with the range walk inside and 578 s with three walks, in ``signoff sim``
+runs three corners at a time on 2026-12-25.
 
 2 Runs
 ======
@@ -448,13 +458,13 @@ typical the offset −8.4 mV is the zero-input current over gm. The headroom
 bench's walk has 43.5 fA at OUT at zero input, and −43.5 fA / 5.19 pS
 gives −8.4 mV, which the gm bench finds as the crossing.
 
-The headroom bench's figures are given in the next table, from ``signoff
-sim signoff/lowgm_ota.toml headroom --schematic`` at the 11 corners with the
-single walk of section 1.1. Margins are in units of UT at the corner's
-temperature, and the last two columns are gm at 1.08 V and 1.0 V over gm at
-1.2 V. The three walks that came before gave the same figures to the last
-digit shown, except X − S at 1.0 V, which read 12.81 at ff_cold and 10.36
-at fs_cold.
+The headroom figures are given in the next table, from ``signoff sim
+signoff/lowgm_ota.toml headroom linearity --schematic`` at the 11 corners on
+2026-12-25, with the walks of section 1.1. Margins are in units of UT at the
+corner's temperature, and the last two columns are gm at 1.08 V and 1.0 V
+over gm at 1.2 V. Against the single headroom walk that came before, no
+figure moved by more than 0.04 %, and the edge margins agree within 0.0002
+UT.
 
 .. list-table::
    :header-rows: 1
@@ -516,7 +526,7 @@ at fs_cold.
      - 0.823
    * - ff_cold
      - 11.65
-     - 12.80
+     - 12.81
      - 4.78
      - 4.75
      - 9.31
@@ -530,7 +540,7 @@ at fs_cold.
      - 4.20
      - 8.04
      - 8.00
-     - 0.894
+     - 0.893
      - 0.822
    * - sf_cold
      - 13.89
@@ -539,7 +549,7 @@ at fs_cold.
      - 4.89
      - 8.85
      - 8.82
-     - 0.908
+     - 0.909
      - 0.845
    * - sf_hot
      - 8.30
@@ -548,11 +558,11 @@ at fs_cold.
      - 4.45
      - 7.97
      - 7.95
-     - 0.893
+     - 0.892
      - 0.820
    * - fs_cold
      - 9.23
-     - 10.37
+     - 10.36
      - 4.78
      - 4.75
      - 7.75
@@ -646,8 +656,10 @@ simulates the row that must fail alone. The build copies the rebuilt
 netlists over the committed ones, since the OTA is judged on its schematic.
 The fixed bias takes nets out of the netlist, and a node set that names a
 missing net voids every run in ngspice, so its build also runs ``make
-nominal``. The faults are listed in the next table, and all three were
-caught in the run of section 3.
+nominal``. The bias fault stands first in the list, since sign-off starts
+the faults in that order on its two workers and its runs are the longest.
+The faults are listed in the next table, and all three were caught in the
+run of section 3.
 
 .. list-table::
    :header-rows: 1

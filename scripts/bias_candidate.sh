@@ -20,15 +20,20 @@ grep -q "^bias         = \"$form\"" "$out/design.toml"
 cp "$out/views/spice/lowgm_ota.spice" "$root/views/spice/"
 
 # node set of this netlist, since a node set that names a missing net voids every run
-cp benches/operating_point.sp benches/gm.sp "$root/benches/"
+cp benches/operating_point.sp benches/gm.sp benches/split.sp "$root/benches/"
 "$bin/arlen-sizer" nominal --build "$out" --root "$root"
 
-# a configuration that judges this netlist with its own node set
-sed "s|\$ROOT/benches/nodeset.inc|\$ROOT/$root/benches/nodeset.inc|" benches/headroom.sp > "$out/headroom.sp"
-sed -e "s|schematic = \"views/spice/{cell}.spice\"|schematic = \"$root/views/spice/{cell}.spice\"|" \
-    -e "s|deck = \"benches/headroom.sp\"|deck = \"$out/headroom.sp\"|" signoff/lowgm_ota.toml > "$out/lowgm_ota.toml"
-grep -q "$out/headroom.sp" "$out/lowgm_ota.toml"
+# a configuration that judges this netlist with its own node set; the linearity bench gives the edge
+config=signoff/lowgm_ota.toml
+for bench in headroom linearity; do
+    sed "s|\$ROOT/benches/nodeset.inc|\$ROOT/$root/benches/nodeset.inc|" benches/$bench.sp > "$out/$bench.sp"
+    sed "s|deck = \"benches/$bench.sp\"|deck = \"$out/$bench.sp\"|" "$config" > "$out/$bench.toml"
+    grep -q "$out/$bench.sp" "$out/$bench.toml"
+    config=$out/$bench.toml
+done
+sed "s|schematic = \"views/spice/{cell}.spice\"|schematic = \"$root/views/spice/{cell}.spice\"|" "$config" > "$out/lowgm_ota.toml"
+grep -q "$root/views/spice" "$out/lowgm_ota.toml"
 status=0
-signoff sim "$out/lowgm_ota.toml" headroom --schematic > "$out/headroom.log" || status=$?
+signoff sim "$out/lowgm_ota.toml" headroom linearity --schematic > "$out/headroom.log" || status=$?
 cat "$out/headroom.log"
 exit $status

@@ -128,6 +128,7 @@ def test_a_garbled_nominal_fails(tmp_path, text, message):
 def test_the_committed_nominal_is_of_the_committed_netlist():
     assert benches.recorded_digest(ROOT / benches.NOMINAL) == kit.digest(NETLIST)
     assert benches.recorded_digest(ROOT / benches.NODESET) == kit.digest(NETLIST)
+    assert benches.recorded_digest(ROOT / benches.SPLIT_SET) == kit.digest(NETLIST)
 
 
 def test_a_nominal_of_another_netlist_is_refused(tmp_path):
@@ -157,6 +158,63 @@ def test_node_sets_of_other_nodes_are_refused_either_way():
         benches.node_lines({"out": 0.6, "xdut.s1": 0.43}, {"out": 0.5})
     with pytest.raises(SimulationError, match="at 1 V holds the node xdut.s1, which the one at 1.2 V does not"):
         benches.node_lines({"out": 0.6}, {"out": 0.5, "xdut.s1": 0.34})
+
+
+# ---------------------------------------------------------------- node set of the split bench
+OTA_CALLS   = {"xtail": (("ibias", "s1", "s2", "vss"), "tail_bias"),
+               "xcascode": (("x1", "x2", "da1", "vcas", "vss"), "cascode_splitter"),
+               "xoutput": (("mo2", "out", "ibias", "vdd", "vss"), "output_mirror")}
+SPLIT_CALLS = {"xtail": (("ibias", "s1", "s2", "0"), "tail_bias"),
+               "xcascode": (("x1", "x2", "da1", "vcas", "0"), "split_pair")}
+
+
+def test_split_nodes_keep_the_shared_nets_and_the_nodes_of_the_same_cells():
+    nodes = {"ibias": 0.29, "out": 0.6, "xdut.x1": 0.79, "xdut.mo2": 0.4, "xdut.xtail.m5_1_1": 0.04,
+             "xdut.xcascode.m3_1_1": 0.5, "xdut.xoutput.m17_1_2": 0.3}
+    found = benches.split_nodes(nodes, OTA_CALLS, SPLIT_CALLS)
+    # xcascode is another cell in this split bench, and xoutput is not called there
+    assert found == {"ibias": 0.29, "x1": 0.79, "xtail.m5_1_1": 0.04}
+
+
+def test_two_nodes_on_one_split_node_are_refused():
+    with pytest.raises(SimulationError, match="both fall on x1"):
+        benches.split_nodes({"x1": 0.7, "xdut.x1": 0.79}, OTA_CALLS, SPLIT_CALLS)
+
+
+def test_calls_are_read_with_their_nets_and_cell():
+    lines = ["* title", "xtail  ibias s1 s2 0 tail_bias", "vdd vdd 0 1.2", "XPAIR INP INN S1 S2 X1 X2 X1 X2 0 split_pair"]
+    assert benches.instances(lines, "deck") == {"xtail": (("ibias", "s1", "s2", "0"), "tail_bias"),
+                                                "xpair": (("inp", "inn", "s1", "s2", "x1", "x2", "x1", "x2", "0"),
+                                                          "split_pair")}
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["xtail ibias s1", "+ s2 0 tail_bias"], "goes on over a \\+ line"),
+    (["xtail tail_bias"], "without nets and a cell"),
+])
+def test_calls_that_cannot_be_read_are_refused(lines, message):
+    with pytest.raises(SimulationError, match=message):
+        benches.instances(lines, "deck")
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt other a b\n.ends other\n", "holds 0 .subckt lowgm_ota"),
+    (".subckt lowgm_ota a b\nxtail a b tail_bias\n", "has no .ends"),
+])
+def test_a_netlist_without_the_ota_is_refused(text, message):
+    with pytest.raises(SimulationError, match=message):
+        benches.subcircuit(text, "lowgm_ota", "netlist")
+
+
+def test_the_committed_split_node_set_names_only_nodes_of_the_split_bench():
+    split = benches.instances((ROOT / benches.SPLIT).read_text().splitlines(), benches.SPLIT)
+    nets = {net for wired, _ in split.values() for net in wired}
+    names = [line.split("v(")[1].split(")")[0] for line in (ROOT / benches.SPLIT_SET).read_text().splitlines()
+             if line.startswith(".nodeset")]
+    inside = [name for name in names if "." in name]
+    assert len(names) > 200 and len(inside) > 200
+    assert all(name.split(".")[0] in split for name in inside)
+    assert all(name in nets for name in names if "." not in name)
 
 
 def test_nominal_command_without_the_netlist_fails_in_one_line(tmp_path, capsys):

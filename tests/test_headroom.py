@@ -13,9 +13,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+# the bench scripts import their walk reader as a sibling, as they do when run from the deck
+sys.path.insert(0, str(ROOT / "benches"))
 SPEC = importlib.util.spec_from_file_location("headroom", ROOT / "benches" / "headroom.py")
 headroom = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(headroom)
+import walk as walk_reader  # noqa: E402
 
 UT = 0.025
 ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "lowgm_ota.toml").read_text())["spec"]}
@@ -42,10 +45,10 @@ def ramp(start, end, points):
 
 def walk(top=None, mid=None, low=None, columns=headroom.COLUMNS):
     """Text of the whole walk; each argument overrides one part's rows."""
-    rows = (top or part(29, 1.2)) + ramp(1.2, 1.08, 5) + (mid or part(5, 1.08)) + ramp(1.08, 1.0, 3) + (low or part(5, 1.0))
+    rows = (top or part(5, 1.2)) + ramp(1.2, 1.08, 5) + (mid or part(5, 1.08)) + ramp(1.08, 1.0, 3) + (low or part(5, 1.0))
     lines = [" ".join(columns)]
     for index, row in enumerate(rows):
-        row = dict(row, **{"v-sweep": index * headroom.STEP})
+        row = dict(row, **{"v-sweep": index * walk_reader.STEP})
         lines.append(" ".join(f"{row[name]:.9e}" for name in columns))
     return "\n".join(lines) + "\n"
 
@@ -61,20 +64,12 @@ def figures(tmp_path, text=None, **parts):
 
 def test_parts_sit_where_the_deck_puts_them():
     deck = (ROOT / "benches" / "headroom.sp").read_text()
-    assert "dc vs 0 0.46 0.01" in deck and headroom.POINTS == 47
-    assert "0.34,{1.08 - vdd}, 0.38,{1.08 - vdd}, 0.42,{1.0 - vdd}" in deck
-    assert [first * headroom.STEP for first, _, _ in headroom.PARTS.values()] == pytest.approx([0, 0.34, 0.42])
+    assert "dc vs 0 0.22 0.01" in deck and headroom.POINTS == 23
+    assert "0.10,{1.08 - vdd}, 0.14,{1.08 - vdd}, 0.18,{1.0 - vdd}" in deck
+    assert [first * walk_reader.STEP for first, _, _ in headroom.PARTS.values()] == pytest.approx([0, 0.10, 0.18])
 
 
 # ---------------------------------------------------------------- margins against the rows
-@pytest.mark.parametrize("margin, meets", [(3.99, False), (4.01, True)])
-def test_edge_margin_just_either_side_of_the_row(tmp_path, margin, meets):
-    edge = {headroom.EDGE_HIGH: {"x": (0.45 + margin * UT, 0.75)}}
-    found = figures(tmp_path, top=part(29, 1.2, at=edge))["edge_ut"]
-    assert found == pytest.approx(margin, rel=1e-6, abs=0)
-    assert (found >= ROWS["headroom_edge"]["min"]) is meets
-
-
 @pytest.mark.parametrize("label", ["1v08", "1v0"])
 @pytest.mark.parametrize("margin, meets", [(3.99, False), (4.01, True)])
 def test_dump_margin_just_either_side_of_the_row(tmp_path, label, margin, meets):
@@ -100,15 +95,9 @@ def test_balance_takes_the_lesser_side_in_either_order(tmp_path, first, second):
     assert figures(tmp_path, low=part(5, 1.0, at=low))["balance_1v0_ut"] == pytest.approx(5.0, rel=1e-6, abs=0)
 
 
-@pytest.mark.parametrize("high, low", [(5.0, 8.0), (8.0, 5.0)])
-def test_edge_takes_the_side_that_carries_the_most_in_either_order(tmp_path, high, low):
-    at = {headroom.EDGE_HIGH: {"x": (0.45 + high * UT, 0.75)}, headroom.EDGE_LOW: {"x": (0.75, 0.45 + low * UT)}}
-    assert figures(tmp_path, top=part(29, 1.2, at=at))["edge_ut"] == pytest.approx(5.0, rel=1e-6, abs=0)
-
-
 # ---------------------------------------------------------------- gm over the supply
 def test_gm_is_the_slope_of_the_steps_by_hand(tmp_path):
-    found = figures(tmp_path, top=part(29, 1.2, gm=5e-12), mid=part(5, 1.08, gm=4.5e-12), low=part(5, 1.0, gm=4e-12))
+    found = figures(tmp_path, top=part(5, 1.2, gm=5e-12), mid=part(5, 1.08, gm=4.5e-12), low=part(5, 1.0, gm=4e-12))
     # (0.01 * gm - (-0.01 * gm)) / 0.02 V gives gm back
     assert found["gm_1v2_ps"] == pytest.approx(5.0, rel=1e-9, abs=0)
     assert found["gm_ratio_1v08"] == pytest.approx(0.9, rel=1e-9, abs=0)
@@ -124,7 +113,7 @@ def test_supply_ratio_just_either_side_of_the_row(tmp_path, gm, meets):
 
 def test_no_ratio_to_a_gm_that_is_not_positive(tmp_path):
     with pytest.raises(headroom.WalkError, match="no ratio"):
-        figures(tmp_path, top=part(29, 1.2, gm=-1e-12))
+        figures(tmp_path, top=part(5, 1.2, gm=-1e-12))
 
 
 # ---------------------------------------------------------------- walks that must fail
@@ -149,7 +138,7 @@ def test_garbled_line_fails(tmp_path):
 
 def test_short_walk_fails(tmp_path):
     text = "\n".join(walk().splitlines()[:-1]) + "\n"
-    with pytest.raises(headroom.WalkError, match="46 points"):
+    with pytest.raises(headroom.WalkError, match="22 points"):
         figures(tmp_path, text)
 
 
@@ -159,9 +148,9 @@ def test_walk_at_another_supply_fails(tmp_path):
 
 
 def test_first_part_that_leaves_the_corners_supply_fails(tmp_path):
-    top = part(29, 1.2)
-    top[20]["v(vdd)"] = 1.19
-    with pytest.raises(headroom.WalkError, match="point 20 of the walk is 1.19 V where its part 1v2 holds 1.2 V"):
+    top = part(5, 1.2)
+    top[3]["v(vdd)"] = 1.19
+    with pytest.raises(headroom.WalkError, match="point 3 of the walk is 1.19 V where its part 1v2 holds 1.2 V"):
         figures(tmp_path, top=top)
 
 
@@ -169,7 +158,7 @@ def test_script_prints_figures_and_fails_without_its_walks(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(folder(tmp_path)))
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "headroom.py")], env=env, capture_output=True, text=True)
     assert done.returncode == 0
-    assert "edge_ut = 12" in done.stdout
+    assert "balance_1v0_ut = 12" in done.stdout
     (tmp_path / headroom.FILE).unlink()
     failed = subprocess.run([sys.executable, str(ROOT / "benches" / "headroom.py")], env=env, capture_output=True, text=True)
     assert failed.returncode == 1 and "is missing" in failed.stderr

@@ -3,6 +3,8 @@
 # The OTA benches' own arithmetic on stand-in cells
 # ----------------------------------------------------------------------------
 
+import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
@@ -15,6 +17,11 @@ STAND_IN = ROOT / "tests" / "cases" / "benches" / "stand_in_ota.spice"
 NOMINAL = 5e-12
 
 pytestmark = pytest.mark.ngspice
+
+sys.path.insert(0, str(ROOT / "benches"))
+EDGE_SPEC = importlib.util.spec_from_file_location("edge", ROOT / "benches" / "edge.py")
+edge = importlib.util.module_from_spec(EDGE_SPEC)
+EDGE_SPEC.loader.exec_module(edge)
 
 
 # ---------------------------------------------------------------- runs
@@ -77,6 +84,14 @@ def test_the_range_ends_where_the_slope_leaves_twenty_percent(tmp_path, ratio, s
     found = run(tmp_path, "linearity", transfer, ["range_v", "slope_ps"])
     assert found["slope_ps"] == pytest.approx(5.0, rel=1e-4)
     assert found["range_v"] == pytest.approx(span, abs=1e-9)
+
+
+def test_the_linearity_walk_gives_the_edge_margin_of_the_stand_in(tmp_path):
+    # X - S of the stand-in is VDD / 3 on both sides, 0.4 V at 1.2 V over UT at 27 C
+    run(tmp_path, "linearity", "5e-12 * vd", ["range_v"])
+    walk = edge.read(tmp_path / "run" / edge.FILE, edge.COLUMNS, edge.POINTS)
+    found = edge.figures(walk, edge.thermal_voltage("27"))
+    assert found["edge_ut"] == pytest.approx(0.4 / (8.617333e-5 * 300.15), rel=1e-6)
 
 
 @pytest.mark.parametrize("kink, span", [(-0.2, 0.69), (0.2, 0.69)])

@@ -21,6 +21,8 @@ GM_BENCH  = "benches/gm.sp"
 OP_BENCH  = "benches/operating_point.sp"
 NOMINAL   = "benches/nominal.inc"
 NODESET   = "benches/nodeset.inc"
+SPLIT     = "benches/split.sp"
+SPLIT_SET = "benches/split_nodeset.inc"
 NODE_FILE = "ota_nodes.ic"
 SUPPLY    = 1.2     # the nominal's supply
 LOWEST    = 1.0     # the lowest supply of the benches, that of gm_yield_1v0
@@ -29,6 +31,7 @@ LOWEST    = 1.0     # the lowest supply of the benches, that of gm_yield_1v0
 WRITERS = {
     NOMINAL:               GENERATOR,
     NODESET:               GENERATOR,
+    SPLIT_SET:             GENERATOR,
     "benches/design.inc":  "arlen-sizer views (make update-views)",
 }
 
@@ -176,8 +179,66 @@ def node_lines(high, low):
     return "\n".join(lines)
 
 
+# ---------------------------------------------------------------- node set of the split bench
+def instances(lines, where):
+    """{instance: (nets, cell)} of the subcircuit calls among netlist lines, in lower case."""
+    found = {}
+    previous = []
+    for line in lines:
+        fields = line.split()
+        if line.lstrip().startswith("+"):
+            if previous and previous[0].lower().startswith("x"):
+                raise SimulationError(f"{where}: the call {previous[0]} goes on over a + line, "
+                                      f"which the split node set does not read")
+            continue
+        previous = fields
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        if len(fields) < 3:
+            raise SimulationError(f"{where}: {line.strip()!r} is a subcircuit call without nets and a cell")
+        found[fields[0].lower()] = (tuple(net.lower() for net in fields[1:-1]), fields[-1].lower())
+    return found
+
+
+def subcircuit(text, name, where):
+    """The lines of one .subckt of a netlist."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise SimulationError(f"{where} holds {len(starts)} .subckt {name} where one is needed")
+    for k in range(starts[0] + 1, len(lines)):
+        if lines[k].lower().startswith(".ends"):
+            return lines[starts[0] + 1:k]
+    raise SimulationError(f"{where}: .subckt {name} has no .ends")
+
+
+def split_nodes(nodes, ota, split):
+    """The nodes of the OTA bench that the split bench holds too, under their names there.
+
+    A net of the OTA is kept where the split bench wires a net of that name, and a node inside
+    one of the OTA's instances where the split bench calls the same cell by the same name.
+    """
+    nets = {net for wired, _ in split.values() for net in wired}
+    found = {}
+    for name, value in nodes.items():
+        parts = name.split(".")
+        if parts[0] != "xdut":
+            local = name if len(parts) == 1 and name in nets else None
+        elif len(parts) == 2:
+            local = parts[1] if parts[1] in nets else None
+        else:
+            cell = split.get(parts[1], (None, None))[1]
+            local = ".".join(parts[1:]) if cell is not None and cell == ota.get(parts[1], (None, None))[1] else None
+        if local is None:
+            continue
+        if local in found:
+            raise SimulationError(f"the OTA bench's nodes {name} and another both fall on {local} of the split bench")
+        found[local] = value
+    return found
+
+
 def nominal(root, build, progress=print):
-    """Write nodeset.inc and nominal.inc from mismatch-free typical runs."""
+    """Write nodeset.inc, split_nodeset.inc and nominal.inc from mismatch-free typical runs."""
     root, folder = Path(root), Path(build) / "nominal"
     netlist = root / OTA
     if not netlist.is_file():
@@ -195,6 +256,24 @@ def nominal(root, build, progress=print):
         "* alone, a mismatch sample at 1.08 V took gmin stepping and 47 s instead of 7 s.",
         node_lines(high, low), ""])
 
+    # node set of the split bench, whose cells are the OTA's under the OTA's instance names
+    ota = instances(subcircuit(netlist.read_text(), "lowgm_ota", netlist), netlist)
+    split_deck = root / SPLIT
+    try:
+        split = instances(split_deck.read_text().splitlines(), split_deck)
+    except FileNotFoundError:
+        raise SimulationError(f"bench {split_deck} is missing") from None
+    split_high, split_low = split_nodes(high, ota, split), split_nodes(low, ota, split)
+    inside = sum("." in name for name in split_high)
+    if not inside:
+        raise SimulationError(f"{split_deck} calls none of the OTA's cells under the OTA's instance names, "
+                              f"so no node set is written for it")
+    split_set = "\n".join([
+        *banner("split_nodeset.inc", "Node set of the split bench from the OTA's", netlist), "",
+        f"* The {len(split_high)} nodes of the OTA's node set that {SPLIT} holds too, on the same lines.",
+        node_lines(split_high, split_low), ""])
+    progress(f"split bench: {len(split_high)} of {len(high)} nodes, {inside} of them inside its cells")
+
     # gm with the new node set
     corner = f"tt, 27 C, VDD {SUPPLY:g} V, no mismatch"
     progress(f"[3/3] {GM_BENCH} at {corner}, from the new node set")
@@ -211,12 +290,12 @@ def nominal(root, build, progress=print):
         raise SimulationError(f"{GM_BENCH} at {corner} gave gm_ps = {gm}, not a positive gm; see {folder / 'gm.log'}")
     progress(f"[3/3] gm_ps = {gm:.7g} pS ({time.perf_counter() - started:.1f} s)")
 
-    # both files or neither
+    # every file or none
     nominal_text = "\n".join([*banner("nominal.inc", f"Mismatch-free typical gm at VDD {SUPPLY:g} V", netlist), "",
                               f"* gm_ps of {GM_BENCH} at {corner}, in pS",
                               f".csparam gm_nominal = {gm:.7g}", ""])
     staged = []
-    for name, content in ((NODESET, nodeset), (NOMINAL, nominal_text)):
+    for name, content in ((NODESET, nodeset), (SPLIT_SET, split_set), (NOMINAL, nominal_text)):
         partial = root / f"{name}.partial"
         partial.write_text(content)
         staged.append((partial, root / name))

@@ -457,7 +457,7 @@ def main(argv=None):
     p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")
     p.set_defaults(run=study)
 
-    p = commands.add_parser("nominal", help="write benches/nodeset.inc and benches/nominal.inc from a typical run")
+    p = commands.add_parser("nominal", help="write benches/nodeset.inc, split_nodeset.inc and nominal.inc from a typical run")
     p.add_argument("--build", default="build", help="run folder under BUILD/nominal (default build)")
     p.add_argument("--root", default=".", help="the project root that holds benches/ and views/ (default .)")
     p.add_argument("--kit", default="ihp-sg13g2", help="process kit (only ihp-sg13g2)")

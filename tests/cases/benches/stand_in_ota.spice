@@ -11,4 +11,11 @@ TRANSFER
 bout VSS OUT i = transfer(v(INP) - v(INN), v(SEL300) / v(VDD)) - conductance * (v(OUT) - 0.5 * v(VDD))
 rbias IBIAS VSS 100k
 rload VDD VSS 1meg
+* pair drains and sources at 2/3 and 1/3 of VDD, on dividers that draw 0.8 pA in all
+rx1 VDD X1 1e12
+rs1 X1 S1 1e12
+rt1 S1 VSS 1e12
+rx2 VDD X2 1e12
+rs2 X2 S2 1e12
+rt2 S2 VSS 1e12
 .ends lowgm_ota
