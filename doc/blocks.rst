@@ -581,7 +581,10 @@ bench datasheet, section 1.1, with each form at the 11 corners, through
 ``scripts/bias_candidate.sh``, which writes the design, the netlist and the
 node set of each form under ``build/bias/``. The least figure of each row over
 the corners, with its corner, is given in the next table, on the schematic,
-from the runs of 2026-12-25.
+from the runs of 2026-12-25. The supply form was run again after the edge
+moved to the linearity walk, and gave the same least figures but 0.892 for
+``supply_gm_1v08``, which the table now shows. The other two forms were not
+run again.
 
 .. list-table::
    :header-rows: 1
@@ -624,7 +627,7 @@ from the runs of 2026-12-25.
      - 0.05, ss_cold, 9 outside
    * - ``supply_gm_1v08``
      - 0.8 to 1.25
-     - 0.893, sf_hot
+     - 0.892, sf_hot
      - 0.845, fs_hot
      - 4.89, ss_cold, 2 outside
    * - ``supply_gm_1v0``
@@ -809,8 +812,11 @@ instantiates the cell under test with the other cells it needs as loads.
        ``degeneration_resistor``, ``cascode_splitter`` with VCAS from
        ``bias_dump_replica`` and ``bias_cascode_replica``, inputs at VDD/2,
        ``dump_diodes`` on DB1/DB2 and an ``spmirror`` on each of DA1/DA2.
-       It starts from ``benches/split_nodeset.inc``, the OTA's typical node
-       set on the 223 nodes the two share, which ``make nominal`` writes.
+       It starts from ``benches/split_nodeset.inc``, which ``make nominal``
+       writes from the OTA's typical node set at 1.2 V on the 223 schematic
+       nodes the two share. On the extracted cells that sign-off runs, the
+       nets between the cells keep their names and take their values, and
+       ngspice passes over the inner nodes with a warning.
        ``ratio_m1`` and ``ratio_m2`` as dumped over split current at the
        cascode drains
    * - ``benches/output_mirror.sp``

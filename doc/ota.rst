@@ -329,8 +329,93 @@ architecture, section 5.1, by 32 s. Its steps are given in the next table.
      - 2068
      - 
 
-The margin is thin. The bias fault alone takes about seven minutes of the
-faults check, and its headroom runs are the first place to shorten.
+On the machine of the runs that follow, which runs ngspice slower, the
+same ``.ci/run`` at c7ca7bb, with the headroom bench in one walk, took
+2420 s, past the 35 minutes. The mirror bench, whose deck and cell had not
+changed, took 244 s of ngspice there against 173 s at 156280b. The sign-off
+benches were then shortened without cutting a row, a corner or a sample.
+The edge margin moved to the linearity walk, the headroom walk kept the
+supply part alone, the split bench gained a node set and the bias fault
+moved to the head of the fault list. The runs at c7ca7bb and at the commit
+that made those changes, 1dc31a3, pinned to two cores in the same way on
+2026-12-25, gave the step times in the next table. In the second run the
+split bench stopped on a syntax error of its node set on the extracted
+cells, which the node set's plain values now avoid, so its 19 s stand for
+about 37 s on two workers, from 74 s of ngspice at the 11 corners in a
+``signoff sim`` of the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Step
+     - c7ca7bb (s)
+     - 1dc31a3 (s)
+   * - tests
+     - 126
+     - 109
+   * - views
+     - 31
+     - 26
+   * - compare tables
+     - 184
+     - 158
+   * - compare
+     - 326
+     - 285
+   * - model at every corner
+     - 12
+     - 10
+   * - sign-off, of which spec and faults
+     - 1718, 1170 and 547
+     - 1102, 861 and 239
+   * - whole ``.ci/run``
+     - 2420
+     - 1710
+
+The steps that did not change ran 12 to 17 % faster in the second run, so
+part of the gain is the machine. The bench times of the two sign-off runs
+are given in the next table, in seconds of ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Bench
+     - c7ca7bb
+     - 1dc31a3
+   * - ``gm``
+     - 1090
+     - 872
+   * - ``linearity``
+     - 449
+     - 372
+   * - ``mirror``
+     - 244
+     - 211
+   * - ``split``
+     - 205
+     - 19, stopped
+   * - ``headroom``
+     - 166
+     - 88
+   * - ``supply``
+     - 99
+     - 87
+   * - ``output_mirror``
+     - 37
+     - 28
+   * - ``gm_scale``
+     - 33
+     - 26
+   * - ``tail``
+     - 5
+     - 4
+
+The faults check fell from 547 s to 239 s. Its longest entry, the bias
+fault, runs the headroom bench alone at the 11 corners on one worker, and
+the range walk that its fixed-bias netlist fell back on stepping in is no
+longer part of that bench.
 
 The 120 mismatch samples of the ``gm`` bench take about 4.6 s each, of which
 1.7 s goes to reading the models and the netlist, the same with and without

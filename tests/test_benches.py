@@ -206,6 +206,13 @@ def test_a_netlist_without_the_ota_is_refused(text, message):
         benches.subcircuit(text, "lowgm_ota", "netlist")
 
 
+def test_split_node_set_lines_are_plain_values():
+    # a braced value on a node that an extracted cell lacks is a syntax error in ngspice
+    assert benches.fixed_lines({"x1": 0.79, "xtail.m5_1_1": 0.0385748}).splitlines() == [
+        ".nodeset v(x1) = 0.79", ".nodeset v(xtail.m5_1_1) = 0.0385748"]
+    assert "{" not in (ROOT / benches.SPLIT_SET).read_text()
+
+
 def test_the_committed_split_node_set_names_only_nodes_of_the_split_bench():
     split = benches.instances((ROOT / benches.SPLIT).read_text().splitlines(), benches.SPLIT)
     nets = {net for wired, _ in split.values() for net in wired}

@@ -237,6 +237,11 @@ def split_nodes(nodes, ota, split):
     return found
 
 
+def fixed_lines(nodes):
+    """.nodeset lines of plain values."""
+    return "\n".join(f".nodeset v({node}) = {value:.9g}" for node, value in nodes.items())
+
+
 def nominal(root, build, progress=print):
     """Write nodeset.inc, split_nodeset.inc and nominal.inc from mismatch-free typical runs."""
     root, folder = Path(root), Path(build) / "nominal"
@@ -263,15 +268,18 @@ def nominal(root, build, progress=print):
         split = instances(split_deck.read_text().splitlines(), split_deck)
     except FileNotFoundError:
         raise SimulationError(f"bench {split_deck} is missing") from None
-    split_high, split_low = split_nodes(high, ota, split), split_nodes(low, ota, split)
+    split_high = split_nodes(high, ota, split)
     inside = sum("." in name for name in split_high)
     if not inside:
         raise SimulationError(f"{split_deck} calls none of the OTA's cells under the OTA's instance names, "
                               f"so no node set is written for it")
     split_set = "\n".join([
         *banner("split_nodeset.inc", "Node set of the split bench from the OTA's", netlist), "",
-        f"* The {len(split_high)} nodes of the OTA's node set that {SPLIT} holds too, on the same lines.",
-        node_lines(split_high, split_low), ""])
+        f"* The {len(split_high)} nodes of the OTA's node set that {SPLIT} holds too, at VDD {SUPPLY:g} V, the",
+        "* bench's only supply. The values are plain numbers, since sign-off runs the bench on the",
+        "* extracted cells, whose inner nodes have other names. ngspice passes over a plain node set",
+        "* on a node it lacks with a warning, where a braced one stops the run with a syntax error.",
+        fixed_lines(split_high), ""])
     progress(f"split bench: {len(split_high)} of {len(high)} nodes, {inside} of them inside its cells")
 
     # gm with the new node set
