@@ -5,9 +5,8 @@
 
 import os
 import sys
-from pathlib import Path
 
-from walk import WalkError, read
+from walk import WalkError, post, read
 
 COLUMNS = ("v-sweep", "v(xdut.x1)", "v(xdut.s1)", "v(xdut.x2)", "v(xdut.s2)")
 FILE = "linearity.txt"
@@ -38,19 +37,8 @@ def figures(walk, ut):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("edge.py: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        ut = thermal_voltage(os.environ.get("SIGNOFF_TEMP"))
-        values = figures(read(Path(folder) / FILE, COLUMNS, POINTS), ut)
-    except WalkError as error:
-        print(f"edge.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post("edge.py", lambda folder: figures(read(folder / FILE, COLUMNS, POINTS),
+                                                  thermal_voltage(os.environ.get("SIGNOFF_TEMP"))))
 
 
 if __name__ == "__main__":

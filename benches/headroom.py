@@ -3,11 +3,10 @@
 # Figures of the headroom bench from its walk
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
-from walk import WalkError, read
+from walk import WalkError, post, read
 
 COLUMNS = ("v-sweep", "v(vdd)", "v(ut)", "i(vout)", "v(xdut.x1)", "v(xdut.s1)", "v(xdut.x2)", "v(xdut.s2)",
            "v(xdut.db1)", "v(xdut.db2)", "v(xdut.da1)", "v(xdut.da2)")
@@ -72,18 +71,7 @@ def read_walks(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("headroom.py: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        values = figures(read_walks(folder))
-    except WalkError as error:
-        print(f"headroom.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post("headroom.py", lambda folder: figures(read_walks(folder)))
 
 
 if __name__ == "__main__":

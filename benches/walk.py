@@ -4,6 +4,8 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
+import sys
 from pathlib import Path
 
 STEP = 0.01
@@ -37,3 +39,19 @@ def read(path, columns, points):
         if abs(row[0] - index * STEP) > 1e-6:
             raise WalkError(f"{path}: point {index} is at s = {row[0]:g}, not {index * STEP:g}")
     return {name: [row[k] for row in rows] for k, name in enumerate(columns)}
+
+
+def post(script, compute):
+    """Print the figures that compute draws from the run folder; the exit status that sign-off reads."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{script}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        values = compute(Path(folder))
+    except WalkError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
