@@ -207,7 +207,7 @@ it unset.
    * - Command
      - Work
    * - ``make nominal``
-     - writes ``nodeset.inc`` and ``nominal.inc``
+     - writes ``nodeset.inc``, ``split_nodeset.inc`` and ``nominal.inc``
    * - ``make yield``
      - 500 samples at 1.08 V and 1.0 V on every core
    * - ``arlen-sizer yield --samples 16 --workers 4``

@@ -44,7 +44,7 @@ make check
 
 `make study` runs the sizing study of the tail ratio k, the place of the split and the unit area of the split unit, model and ngspice side by side, on one ngspice thread per core. It writes its tables and plots beside `doc/study.rst`, which ends with the decision that bounds the optimiser's search.
 
-`make bias-candidates` runs the headroom bench with each form of the cascode bias at every corner, each with the netlist and node set of its own form under `build/bias/`, and prints the rows of each. `make nominal` runs the OTA at typical without mismatch and writes the two files that the benches include, the node set `benches/nodeset.inc` and the nominal gm `benches/nominal.inc`. Run it after every change of `views/spice/lowgm_ota.spice`. `make yield` runs 500 fixed-seed mismatch samples of the gm bench at VDD 1.08 V and 1.0 V on a dask cluster, one ngspice thread a worker, and prints the yield of the 0.5x to 2x gm window with its Wilson 95 % lower bound. A rerun skips the samples already done, and `--scheduler ADDRESS` sends the samples to a cluster of other machines. `doc/yield.rst` describes the run and its judge.
+`make bias-candidates` runs the headroom and linearity benches with each form of the cascode bias at every corner, each with the netlist and node set of its own form under `build/bias/`, and prints the rows of each. `make nominal` runs the OTA at typical without mismatch and writes the three files that the benches include, the node set `benches/nodeset.inc`, the split bench's share of it `benches/split_nodeset.inc` and the nominal gm `benches/nominal.inc`. Run it after every change of `views/spice/lowgm_ota.spice`. `make yield` runs 500 fixed-seed mismatch samples of the gm bench at VDD 1.08 V and 1.0 V on a dask cluster, one ngspice thread a worker, and prints the yield of the 0.5x to 2x gm window with its Wilson 95 % lower bound. A rerun skips the samples already done, and `--scheduler ADDRESS` sends the samples to a cluster of other machines. `doc/yield.rst` describes the run and its judge.
 
 `make tables` builds the gm/ID, noise, gate-current and off-current tables of both devices at the five processes and three temperatures under `build/tables/`, with one ngspice run per core. `make table-report` plots them and compares them with the plan's figures and with direct probes, and `make table-slice` rewrites the small slice in `tests/cases/tables/` that the tests read.
 
