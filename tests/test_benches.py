@@ -231,6 +231,14 @@ def test_nominal_command_without_the_netlist_fails_in_one_line(tmp_path, capsys)
     assert "lowgm_ota.spice is missing" in capsys.readouterr().err
 
 
+def test_nominal_command_without_the_split_bench_fails_before_any_run(tmp_path, capsys):
+    root = copy_root(tmp_path)
+    (root / benches.SPLIT).unlink()
+    assert cli.main(["nominal", "--root", str(root), "--build", str(tmp_path / "build")]) == 2
+    assert "split.sp is missing" in capsys.readouterr().err
+    assert not (tmp_path / "build" / "nominal").exists()
+
+
 # ---------------------------------------------------------------- fresh runs
 @pytest.mark.ngspice
 def test_a_fresh_typical_gm_is_the_committed_nominal(tmp_path):

@@ -250,6 +250,14 @@ def nominal(root, build, progress=print):
         raise SimulationError(f"netlist {netlist} is missing; run make update-views")
     ngspice.require()
 
+    # both netlists read before the runs, so that a missing or unreadable one stops at once
+    ota = instances(subcircuit(netlist.read_text(), "lowgm_ota", netlist), netlist)
+    split_deck = root / SPLIT
+    try:
+        split = instances(split_deck.read_text().splitlines(), split_deck)
+    except FileNotFoundError:
+        raise SimulationError(f"bench {split_deck} is missing") from None
+
     # node set
     high = operating_point(root, netlist, folder, SUPPLY, "[1/3]", progress)
     low = operating_point(root, netlist, folder, LOWEST, "[2/3]", progress)
@@ -262,12 +270,6 @@ def nominal(root, build, progress=print):
         node_lines(high, low), ""])
 
     # node set of the split bench, whose cells are the OTA's under the OTA's instance names
-    ota = instances(subcircuit(netlist.read_text(), "lowgm_ota", netlist), netlist)
-    split_deck = root / SPLIT
-    try:
-        split = instances(split_deck.read_text().splitlines(), split_deck)
-    except FileNotFoundError:
-        raise SimulationError(f"bench {split_deck} is missing") from None
     split_high = split_nodes(high, ota, split)
     inside = sum("." in name for name in split_high)
     if not inside:
