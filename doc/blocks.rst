@@ -484,7 +484,9 @@ at ss -20 °C, with XA1 and XB1 4.0 and 4.5 mV apart.
 
 The fixed-gate resistor is one stack of 19 NMOS units of 0.15/10 µm with the
 gate on VDD, the 0.15 × 190 µm device of the architecture, section 1.4,
-drawn in units. The triode candidate is one 0.5/0.5 µm unit each for M3 and
+drawn in units. With its gate on VDD, the resistor's conductance, and so
+gm, falls as the input common mode rises, so the gm-C cell's tau grows with
+its input level. The triode candidate is one 0.5/0.5 µm unit each for M3 and
 M4. The probe ``tests/cases/probe_triode_degeneration.sp`` (tt, 27 °C, ideal
 120 nA tails) gave the figures in the next table.
 

@@ -21,8 +21,10 @@ dump diodes. Series-parallel PMOS mirrors divide that current by 900, or by
 two halves at OUT. The architecture, section 1.2, lists every device.
 
 ``gmc_cell`` ties OUT to INN and loads that node with a ``cap_cmim``
-capacitor. Its output follows a step at INP with the time constant C/gm, and a
-decoupling buffer reads the node (the architecture, section 2).
+capacitor. Its output follows a step at INP with the time constant
+C/(gm + go + g_gate). The gate current on INN and go make it shorter than
+C/gm, most at the hot corners. A decoupling buffer reads the node (the
+architecture, section 2).
 
 Every block of the OTA, the pair-drain cascode in both its forms included, is
 built as a cell that passes DRC, LVS, extraction and LEF (the blocks datasheet, section 1), while
@@ -131,8 +133,8 @@ The next table gives each with its fix and its cover.
        holds its range at typical, 0.72 V, against the 0.76 V of the ngspice
        sweep ``tests/cases/probe_linear_range.sp`` (equation model datasheet,
        section 3). On the schematic the ``linear_range`` row is met at every
-       corner, least 0.61 V at ff_cold (OTA bench datasheet, section 3), and
-       its layout item stands as ``lowgm_ota:spec:linear_range``.
+       corner with the balanced drive only (OTA bench datasheet, section 3),
+       and its item stands as ``lowgm_ota:spec:linear_range``.
    * - 1.2
      - Overlap tunnelling from 60 M2b drains at VDD puts 2.5 to 19 pA onto
        INN, and the gm-C cell settles near 1.11 V.
@@ -470,9 +472,9 @@ of its findings with its cover. The study figures come from the run of
        3). In form splitter the range holds 0.66 V or more down to k = 0.08
        and falls to 0.34 V at k = 0.04, while all 40 front-end samples lie
        within ±200 mV only at k = 0.08 with the 1/1 µm unit. At the design
-       point's k = 0.12 the ``linear_range`` row is met on the schematic,
-       least 0.61 V at ff_cold, and the OTA's open-loop offset σ is 175 mV
-       over 40 samples (OTA bench datasheet, section 3).
+       point's k = 0.12 the ``linear_range`` row is met on the schematic
+       with the balanced drive only, and the OTA's open-loop offset σ is
+       175 mV over 40 samples (OTA bench datasheet, section 3).
        ``gmc_offset_mismatch`` stands as
        ``lowgm_ota:spec:gmc_offset_mismatch``.
    * - 3.2

@@ -33,8 +33,10 @@ reports each row as the item ``ROW/schematic``. The row itself stays open in
        go over gm; the window 0.5x to 2x of ``gm_nominal``
    * - ``linearity``
      - ``range_v``, ``edge_ut``
-     - the full differential span about zero, in a ±0.5 V sweep of 10 mV
-       steps, over which the slope stays within 20 % of its value at zero;
+     - the full differential span about zero, with INP and INN moved by
+       +d/2 and −d/2 about a fixed common mode of VDD/2, in a ±0.5 V sweep
+       of 10 mV steps, over which the slope stays within 20 % of its value
+       at zero;
        the pair drain's headroom at the edges of the 0.6 V range, read from
        the same walk by ``benches/edge.py``
    * - ``supply``
@@ -537,8 +539,10 @@ schematic of the design point with the supply bias, on five cores, on
 The compare column is ``arlen-sizer compare``'s ngspice range from
 ``build/compare/compare.csv`` of the same tree. gm lies within 3 to 10 pS at
 every corner, least 3.91 pS at ff_hot. The range is least at ff_cold,
-0.11 V above its row. go over gm exceeds its bound of 0.1 at the five hot
-corners, 0.335 at ff_hot, and that row stands in ``signoff/pending``. At
+0.11 V above its row. With INN held at VDD/2 and INP swept, as the gm-C cell
+applies its input, the range fails the 0.6 V row at every corner. go over gm
+exceeds its bound of 0.1 at the five hot corners, 0.335 at ff_hot, and that
+row stands in ``signoff/pending``. At
 typical the offset −8.4 mV is the zero-input current over gm. The headroom
 bench's walk has 43.5 fA at OUT at zero input, and −43.5 fA / 5.19 pS
 gives −8.4 mV, which the gm bench finds as the crossing.

@@ -82,7 +82,8 @@ CHECKS = (
           "the output current's change at either end of the +-0.5 V sweep is about gm times 0.5 V, "
           "so it takes gm's limit, and a halved or doubled current fails"),
     Check("tau",          "ms", 1e-3,        "tau_ms",        "relative", 0.25,  0,      False,
-          "tau is C over gm with the same capacitor corner on both sides, so it takes gm's limit"),
+          "tau is C over the node's gm, go and INN gate conductance with the same capacitor corner on "
+          "both sides, so it takes gm's limit"),
     Check("noise",        "mV", 1e-3,        "noise_mv",      "relative", 0.30,  0,      False,
           "the model integrates flicker noise that the tables hold at 1, 10 and 100 Hz only "
           "through the cell's pole"),
