@@ -695,6 +695,17 @@ parallel units, and each dummy row above and below takes the unit and the
 gate count of the nearest row's unit size, so a row of long sink units is
 not framed as wide as a row of eight short ones.
 
+An NMOS floorplan may also hold a tie row, a contacted ptap strip across the
+ring that joins both its sides. The strip keeps 0.33 µm of Activ space to the
+rows beside it, so that its pSD stays 0.3 µm from their gates. The drawer
+stops if any part of a device's Activ lies farther than the 20 µm of LU.a and
+LU.b from a tie. The output mirror's rows and columns span more than 40 µm in
+both directions. Without a tie row its middle units would lie 20.2 µm from the
+ring, and the drawer refuses that floorplan (``tests/test_layout.py``). A tie
+row halfway up the mirror rows brings every unit within reach and adds
+0.53 µm to the cell's height. M16 and M17 share each row, so both stacks meet
+the strip alike.
+
 The size of each cell, from the GDS of ``make views``, is given in the next
 table.
 
@@ -746,8 +757,8 @@ table.
      - 80.9
      - 0.5
    * - ``output_mirror``
-     - 41.06 × 67.07
-     - 2753.6
+     - 41.06 × 67.60
+     - 2775.3
      - 20.3
    * - ``spmirror``
      - 28.62 × 10.99
@@ -755,7 +766,7 @@ table.
      - 13.2
 
 With the resistor, the splitter, the supply bias and two mirrors the blocks
-cover 9751 µm², 4.9 times the 2000 µm² area row. The regular routing costs about 2.9 µm of height a row,
+cover 9773 µm², 4.9 times the 2000 µm² area row. The regular routing costs about 2.9 µm of height a row,
 while a unit is 0.15 to 0.5 µm wide, so the long-L tail and resistor rows
 and the 480 units of the output stacks are mostly channel. A denser drawing
 belongs to the step that lays the OTA out whole, and the unit sizes to the

@@ -105,6 +105,8 @@ def plan_devices(plan):
     bulk = plan.get("bulk", plan.get("well"))
     found = Counter()
     for row in plan["rows"]:
+        if "tie" in row:
+            continue
         size = plan["unit"] if "unit" in plan else row
         for segment in row["segments"]:
             for k, gate in enumerate(segment["gates"]):
@@ -140,6 +142,8 @@ def test_every_row_ends_in_dummies(cell):
     for row in (rows[0], rows[-1]):
         assert all(set(s["gates"] + s["diffusions"]) == {tie} for s in row["segments"])
     for row in rows[1:-1]:
+        if "tie" in row:
+            continue
         for end in (row["segments"][0], row["segments"][-1]):
             assert set(end["gates"] + end["diffusions"]) == {tie}, row["name"]
 

@@ -177,13 +177,37 @@ def unknown_model(plan):
     plan["model"] = "sg13_hv_nmos"
 
 
+def tie_in_pmos(plan):
+    plan["rows"].insert(2, {"name": "tie", "tie": True})
+
+
+def tie_not_true(plan):
+    plan.update(model="sg13_lv_nmos", bulk="VSS")
+    plan["rows"].insert(2, {"name": "tie", "tie": "yes"})
+
+
+def tie_at_the_edge(plan):
+    plan.update(model="sg13_lv_nmos", bulk="VSS")
+    plan["rows"].insert(0, {"name": "tie", "tie": True})
+
+
+def ties_side_by_side(plan):
+    plan.update(model="sg13_lv_nmos", bulk="VSS")
+    plan["rows"][2:2] = [{"name": "tie_low", "tie": True}, {"name": "tie_high", "tie": True}]
+
+
 @pytest.mark.klayout
 @pytest.mark.parametrize("text, message", [
     ('{"cell": "small", "rows": [', "is not JSON"),
     (plan_text(old_form), "is in the old array form"),
     (plan_text(off_step_finger), "row pair: w = 0.155u is under 0.3u and no multiple of 10 nm"),
     (plan_text(unknown_model), "model = 'sg13_hv_nmos' is not drawn"),
-], ids=["garbled", "old_form", "off_step_finger", "unknown_model"])
+    (plan_text(tie_in_pmos), "row tie: tie rows are drawn in NMOS cells only"),
+    (plan_text(tie_not_true), 'row tie: a tie row holds only a name and "tie": true'),
+    (plan_text(tie_at_the_edge), "row tie: a tie row must lie between two rows of devices"),
+    (plan_text(ties_side_by_side), "row tie_low: a tie row must lie between two rows of devices"),
+], ids=["garbled", "old_form", "off_step_finger", "unknown_model", "tie_in_pmos", "tie_not_true", "tie_at_the_edge",
+        "ties_side_by_side"])
 def test_drawer_stops_on_a_bad_plan_with_exit_2(tmp_path, text, message):
     path = tmp_path / "plan.json"
     path.write_text(text)
@@ -252,6 +276,53 @@ def test_cascode_is_drawn_with_every_unit_and_pin(tmp_path, form):
     labels = labels_on_metal(gds, cascode.name)
     assert sorted(labels) == sorted(cascode.ports)
     assert all(labels.values()), [pin for pin, good in labels.items() if not good]
+
+
+# ---------------------------------------------------------------- substrate ties
+def far_from_ties(gds, cell):
+    """Parts of N+ Activ outside NWell beyond 20 um of a ptap, the ptap grown by octagons inside the round reach."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+
+    def region(number):
+        return db.Region(top.begin_shapes_rec(layout.layer(number, 0))).merged()
+
+    activ, implant, well = region(1), region(14), region(31)
+    ptap = (activ & implant) - well
+    return ((activ - implant) - well) - ptap.sized(20000, 20000, 0), ptap
+
+
+def output_mirror_plan(tmp_path, with_tie):
+    plan = design.load(ROOT / "designs" / "lowgm_ota.toml").ota.output.floorplan()
+    if not with_tie:
+        plan["rows"] = [row for row in plan["rows"] if "tie" not in row]
+    path = tmp_path / "plan.json"
+    path.write_text(json.dumps(plan))
+    return path, plan
+
+
+@pytest.mark.klayout
+def test_output_mirror_without_its_tie_row_is_refused(tmp_path):
+    # without the tie the middle units lie 20.2 um from the ring, just past LU.b
+    path, _ = output_mirror_plan(tmp_path, with_tie=False)
+    result = run_drawer(path, tmp_path / "out.gds", tmp_path / "home")
+    assert result.returncode == 2, result.stderr
+    assert "6 parts of device Activ lie over 20 um from a substrate or well tie (LU.a, LU.b)" in result.stderr
+    assert "(20.3, 20.3)" in result.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
+@pytest.mark.klayout
+def test_output_mirror_keeps_every_unit_within_reach_of_a_tie(tmp_path):
+    path, plan = output_mirror_plan(tmp_path, with_tie=True)
+    assert [row["name"] for row in plan["rows"]].index("tie") == 6
+    gds = tmp_path / "output_mirror.gds"
+    draw(path, gds, tmp_path / "run")
+    far, ptap = far_from_ties(gds, "output_mirror")
+    assert far.is_empty(), [str(polygon.bbox()) for polygon in far.each()]
+    # the strip joins the ring, so the ties are one piece
+    assert ptap.count() == 1
 
 
 # ---------------------------------------------------------------- LEF writer

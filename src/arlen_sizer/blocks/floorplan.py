@@ -27,6 +27,10 @@ def signal_row(name, unit, segments, tie):
     return row(name, unit, [island(tie), *segments, island(tie)])
 
 
+def tie_row(name):
+    return {"name": name, "tie": True}
+
+
 def gate_count(entry):
     return sum(len(s["gates"]) for s in entry["segments"]) + len(entry["segments"]) - 1
 

@@ -76,6 +76,12 @@ class OutputMirror(Cell):
         rows.append(fp.signal_row("drain_end", self.drain_end, ends, "VSS"))
         mirror = fp.framed(rows, self.unit, "VSS")
 
+        # The mirror rows span more than twice the 20 um of LU.b in both
+        # directions, so a ptap row halfway up keeps every unit near a tie.
+        # Both stacks share each row and so meet it alike.
+        middle = 1 + len(first) // 2
+        mirror.insert(middle, fp.tie_row("tie"))
+
         # level shift and lift, one row each for their own unit
         bias = []
         for array, gate in ((follower, "IN"), (sink, "NBIAS"), (lift, "LIFT")):

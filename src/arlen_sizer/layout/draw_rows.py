@@ -14,7 +14,7 @@ import pya
 
 # the shared module lies beside this script, which klayout runs by path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from shapes import CONT, GRID, LAYERS, PSD_TAP, TAP_WIDTH, ring, square, write_gds, write_labels  # noqa: E402
+from shapes import CONT, GRID, LAYERS, PSD_TAP, TAP_PITCH, TAP_WIDTH, even_points, ring, square, write_gds, write_labels  # noqa: E402
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
@@ -44,6 +44,8 @@ M2_SPACE       = 210
 M2_AREA        = 144000
 NWELL_TAP      = 240
 NWELL_PTAP     = 240
+GATPOLY_ACTIV  = 70
+PSD_NFET_GATE  = 300
 LATCHUP        = 20000
 
 # ---------------------------------------------------------------- drawing choices
@@ -62,6 +64,8 @@ VIA_M2         = VIA // 2 + ENDCAP
 COLUMN_OFFSET  = 600
 RING_MARGIN    = 400
 PSD_ENCLOSURE  = 200
+TIE_ACTIV      = PSD_NFET_GATE + PSD_TAP
+TIE_POLY       = GATPOLY_ACTIV + PSD_TAP
 PIN_LENGTH     = 500
 LONE_PIN       = (800, 300)
 LONE_PIN_STEP  = 1200
@@ -149,6 +153,9 @@ def read_plan(path):
         if not isinstance(row, dict):
             raise PlanError(f"row {number} is not an object")
         name = row.get("name", f"number {number}")
+        if "tie" in row:
+            read_tie(plan, number, row, name)
+            continue
         for key in ("name", "w", "l", "segments"):
             if key not in row:
                 raise PlanError(f"row {name} has no '{key}'")
@@ -174,6 +181,16 @@ def read_plan(path):
     if repeated:
         raise PlanError(f"row {repeated[0]} is named twice")
     return plan
+
+
+def read_tie(plan, number, row, name):
+    if row["tie"] is not True or set(row) != {"name", "tie"}:
+        raise PlanError(f"row {name}: a tie row holds only a name and \"tie\": true")
+    if plan["model"] != "sg13_lv_nmos":
+        raise PlanError(f"row {name}: tie rows are drawn in NMOS cells only")
+    rows = plan["rows"]
+    if number in (0, len(rows) - 1) or any(isinstance(rows[k], dict) and "tie" in rows[k] for k in (number - 1, number + 1)):
+        raise PlanError(f"row {name}: a tie row must lie between two rows of devices")
 
 
 # ---------------------------------------------------------------- kit unit
@@ -247,6 +264,7 @@ class Row:
     segments: list
     x: int = 0
     y: int = 0
+    tie_below: bool = False
     gate_nets: list = field(default_factory=list)
     head_nets: list = field(default_factory=list)
 
@@ -283,17 +301,35 @@ class Row:
     def upper_track(self, level):
         return snap(min(self.unit.gate_y[0], self.free_head_bottom) - UPPER_FIRST) - level * STEP
 
+    # Metal1 reach into the channels above and below
+    @property
+    def top_m1(self):
+        if self.gate_nets:
+            return self.lower_track(len(self.gate_nets) - 1) + VIA_M1
+        return self.contact_y - CONT // 2 - ENDCAP + PAD_M1_HEIGHT
+
+    @property
+    def bottom_m1(self):
+        if self.head_nets:
+            return min(self.free_head_bottom, self.upper_track(len(self.head_nets) - 1) - VIA_M1)
+        return self.free_head_bottom
+
 
 def build_rows(plan, units):
     rows = []
+    tie = False
     for entry in plan["rows"]:
+        if "tie" in entry:
+            tie = True
+            continue
         unit = units[(entry["w"], entry["l"])]
         segments = [Segment(list(s["diffusions"]), list(s["gates"])) for s in entry["segments"]]
         x = 0
         for segment in segments:
             segment.x = x
             x += unit.pitch * len(segment.gates) + unit.head + SEGMENT_GAP
-        rows.append(Row(entry["name"], unit, segments))
+        rows.append(Row(entry["name"], unit, segments, tie_below=tie))
+        tie = False
     widest = max(row.width for row in rows)
     for row in rows:
         row.x = 10 * ((widest - row.width) // 20)
@@ -302,12 +338,8 @@ def build_rows(plan, units):
 
 def stacking_step(lower, upper):
     """Least step from the lower row's origin to the upper one's, over the channel between them."""
-    top_m1 = lower.lower_track(len(lower.gate_nets) - 1) + VIA_M1 if lower.gate_nets else lower.contact_y - CONT // 2 - ENDCAP + PAD_M1_HEIGHT
-    bottom_m1 = upper.free_head_bottom
-    if upper.head_nets:
-        bottom_m1 = min(bottom_m1, upper.upper_track(len(upper.head_nets) - 1) - VIA_M1)
     needed = [
-        top_m1 + M1_SPACE - bottom_m1,
+        lower.top_m1 + M1_SPACE - upper.bottom_m1,
         lower.contact_y + PAD // 2 + POLY_SPACE - upper.unit.gate_y[0],
         lower.unit.height + ACTIV_SPACE,
     ]
@@ -315,6 +347,25 @@ def stacking_step(lower, upper):
         needed.append(lower.lower_track(len(lower.gate_nets) - 1) + WIRE // 2 + M2_SPACE
                       - upper.upper_track(len(upper.head_nets) - 1) + WIRE // 2)
     return up(max(needed))
+
+
+def tie_steps(lower, upper):
+    """Least steps from the lower row's origin to a tie strip's bottom, and from its top to the upper row's origin.
+
+    The strip's pSD keeps 0.3 um from both rows' gates (pSD.j) and off their
+    poly, and its Metal1 keeps the Metal1 space to both rows' stubs.
+    """
+    below = [
+        lower.unit.height + TIE_ACTIV,
+        lower.contact_y + PAD // 2 + TIE_POLY,
+        lower.top_m1 + M1_SPACE,
+    ]
+    above = [
+        TIE_ACTIV,
+        TIE_POLY - upper.unit.gate_y[0],
+        M1_SPACE - upper.bottom_m1,
+    ]
+    return up(max(below)), up(max(above))
 
 
 # ---------------------------------------------------------------- drawing
@@ -333,6 +384,8 @@ class Drawer:
     def prepare(self):
         units = {}
         for entry in self.plan["rows"]:
+            if "tie" in entry:
+                continue
             key = (entry["w"], entry["l"])
             if key not in units:
                 units[key] = measure_unit(self.layout, self.plan["model"], *key)
@@ -348,9 +401,16 @@ class Drawer:
             row.gate_nets = list(dict.fromkeys(net for net, _ in row.gates() if net in self.routed))
             row.head_nets = list(dict.fromkeys(net for net, _ in row.heads() if net in self.routed))
 
+        self.ties = []
         for lower, upper in zip(self.rows, self.rows[1:]):
-            upper.y = lower.y + stacking_step(lower, upper)
-            print(f"  {lower.name} to {upper.name}: {upper.y - lower.y} nm")
+            if upper.tie_below:
+                below, above = tie_steps(lower, upper)
+                self.ties.append(lower.y + below)
+                upper.y = lower.y + below + TAP_WIDTH + above
+                print(f"  {lower.name} to {upper.name}: {upper.y - lower.y} nm over a tie row")
+            else:
+                upper.y = lower.y + stacking_step(lower, upper)
+                print(f"  {lower.name} to {upper.name}: {upper.y - lower.y} nm")
 
     # ------------------------------------------------ devices and their metal
     def draw_row(self, row):
@@ -469,13 +529,20 @@ class Drawer:
             ring(sheet, ptap, with_implant=True)
             rings[self.bulk] = ntap.enlarged(TAP_WIDTH, TAP_WIDTH)
             rings[self.substrate] = ptap.enlarged(TAP_WIDTH, TAP_WIDTH)
+            ties = pya.Region(ntap.enlarged(TAP_WIDTH, TAP_WIDTH)) - pya.Region(ntap)
         else:
             ptap = inside.enlarged(RING_MARGIN, RING_MARGIN)
             ring(sheet, ptap, with_implant=True)
             rings[self.substrate] = ptap.enlarged(TAP_WIDTH, TAP_WIDTH)
+            ties = pya.Region(rings[self.substrate]) - pya.Region(ptap)
+            for bottom in self.ties:
+                ties.insert(self.draw_tie(ptap.left, bottom, ptap.right))
         outline = rings[self.substrate]
         self.draw_tracks(spans, rings, outline.top)
-        self.check_latchup(core, ptap if not self.pmos else ntap)
+        devices = pya.Region()
+        for box in core.boxes["Activ"]:
+            devices.insert(box)
+        self.check_latchup(devices, ties, outline)
 
         # pins
         middle = snap((outline.bottom + outline.top) // 2)
@@ -495,17 +562,31 @@ class Drawer:
             print(f"note: pin {pin} reaches no device; drawn as a lone pin")
         return outline
 
-    def check_latchup(self, core, tie):
-        """Warn where a device lies farther from the tie ring than LU.a and LU.b allow."""
-        centre = tie.center()
-        for box in core.boxes["Activ"]:
-            x = min(max(centre.x, box.left), box.right)
-            y = min(max(centre.y, box.bottom), box.top)
-            reach = min(x - tie.left, tie.right - x, y - tie.bottom, tie.top - y)
-            if reach > LATCHUP:
-                print(f"warning: Activ at ({x / 1000:g}, {y / 1000:g}) um lies {reach / 1000:g} um inside the tie ring, "
-                      f"over the {LATCHUP / 1000:g} um of LU.a and LU.b")
-                return
+    def draw_tie(self, left, bottom, right):
+        """A contacted ptap strip across the ring, joined to its sides."""
+        box = pya.Box(left, bottom, right, bottom + TAP_WIDTH)
+        sheet = self.sheet
+        sheet.add("Activ", box.left, box.bottom, box.right, box.top)
+        sheet.add("Metal1", box.left, box.bottom, box.right, box.top)
+        sheet.add("pSD", box.left, box.bottom - PSD_TAP, box.right, box.top + PSD_TAP)
+        for x in even_points(left + TAP_PITCH, right - TAP_PITCH, TAP_PITCH):
+            sheet.add("Cont", *square(x, box.center().y, CONT))
+        return box
+
+    def check_latchup(self, devices, ties, outline):
+        """Stop where any part of a device's Activ lies farther from a tie than LU.a and LU.b allow.
+
+        Sizing mode 0 grows each tie corner into an octagon whose corners lie
+        on the round reach, so the grown ties stay inside it and a pass here
+        is a pass of the rule.
+        """
+        far = devices - ties.sized(LATCHUP, LATCHUP, 0)
+        if far.is_empty():
+            return
+        places = sorted((box.bottom, box.left) for box in (polygon.bbox() for polygon in far.each()))
+        shown = ", ".join(f"({(x - outline.left) / 1000:g}, {(y - outline.bottom) / 1000:g})" for y, x in places[:3])
+        raise PlanError(f"{len(places)} parts of device Activ lie over {LATCHUP / 1000:g} um from a substrate or well tie "
+                        f"(LU.a, LU.b), from the lower left corners {shown} um; add a tie row between the rows there")
 
     def write(self, gds_path):
         layout = self.layout
