@@ -696,11 +696,14 @@ gate count of the nearest row's unit size, so a row of long sink units is
 not framed as wide as a row of eight short ones.
 
 An NMOS floorplan may also hold a tie row, a contacted ptap strip across the
-ring that joins both its sides. The strip keeps 0.33 µm of Activ space to the
-rows beside it, so that its pSD stays 0.3 µm from their gates. The drawer
-stops if any part of a device's Activ lies farther than the 20 µm of LU.a and
-LU.b from a tie. The output mirror's rows and columns span more than 40 µm in
-both directions. Without a tie row its middle units would lie 20.2 µm from the
+ring that joins both its sides. The strip keeps at least 0.33 µm of Activ
+space to the rows beside it, so that its pSD stays 0.3 µm from their gates,
+and the Metal1 space to their stubs, which sets the gap in the output mirror.
+The drawer stops if any part of a device's Activ lies farther than the 20 µm
+of LU.a and LU.b from a tie.
+
+The output mirror's rows and columns span more than 40 µm in both
+directions. Without a tie row its middle units would lie 20.2 µm from the
 ring, and the drawer refuses that floorplan (``tests/test_layout.py``). A tie
 row halfway up the mirror rows brings every unit within reach and adds
 0.53 µm to the cell's height. M16 and M17 share each row, so both stacks meet
