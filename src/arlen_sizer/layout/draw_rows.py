@@ -83,12 +83,15 @@ class Sheet:
     def add(self, layer, left, bottom, right, top):
         self.boxes[layer].append(pya.Box(left, bottom, right, top))
 
-    def bbox(self, layers):
+    def region(self, layers):
         region = pya.Region()
         for layer in layers:
             for box in self.boxes.get(layer, []):
                 region.insert(box)
-        return region.bbox()
+        return region
+
+    def bbox(self, layers):
+        return self.region(layers).bbox()
 
 
 # ---------------------------------------------------------------- reading the plan
@@ -539,10 +542,7 @@ class Drawer:
                 ties.insert(self.draw_tie(ptap.left, bottom, ptap.right))
         outline = rings[self.substrate]
         self.draw_tracks(spans, rings, outline.top)
-        devices = pya.Region()
-        for box in core.boxes["Activ"]:
-            devices.insert(box)
-        self.check_latchup(devices, ties, outline)
+        self.check_latchup(core.region(("Activ",)), ties, outline)
 
         # pins
         middle = snap((outline.bottom + outline.top) // 2)
